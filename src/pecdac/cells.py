@@ -1,0 +1,101 @@
+"""Device tables of the drawn cells, shared by the schematic and the layout."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    d: str = ""
+    g: str = ""
+    s: str = ""
+    b: str = ""
+
+    @property
+    def is_cap(self):
+        return self.model.startswith("cap_")
+
+    @property
+    def is_pfet(self):
+        return self.model.startswith("pfet")
+
+    @property
+    def nets(self):
+        return (self.d, self.g, self.s, self.b)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    devices: tuple
+
+
+def load_design(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"design file {path} is missing")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def _number(section, key, least):
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"bootsw.{key} must be a number, got {value!r}")
+    if value < least:
+        raise ValueError(f"bootsw.{key} = {value} is under {least}")
+    return float(value)
+
+
+def bootsw(design):
+    """The gate-boosted sampling and reset switch, pecdac8_bootsw.
+
+    Control: EN and not PD gives ENI, its complement ENB. With ENB high the boost
+    capacitor (top Q, bottom P) charges to VDD and the gate G is pulled to VSS
+    through a cascode (MGR at VDD keeps MGD's drain under VDD). With ENI high P
+    follows IN through MBIN, Q follows P + VDD, and MT passes Q to G. X, the
+    gate of MT, sits at VDD when off and at P when on, so no pfet sees more than
+    VDD across its oxide. MCH, gated by G, recharges Q only while G is low.
+    """
+    if "bootsw" not in design:
+        raise ValueError("design file has no [bootsw] section")
+    section = design["bootsw"]
+    switch_w = _number(section, "switch_w", 0.42)
+    switch_l = _number(section, "switch_l", 0.35)
+    side = _number(section, "boost_side", 2.0)
+    bottom_w = _number(section, "bottom_w", 0.42)
+    transfer_w = _number(section, "transfer_w", 0.42)
+    helper_l = _number(section, "helper_l", 0.15)
+    devices = (
+        # CONTROL
+        Device("mi1n", "nfet_01v8", 0.42, 0.15, "enn", "en", "vss", "vss"),
+        Device("mi1p", "pfet_01v8", 0.84, 0.15, "enn", "en", "vdd", "vdd"),
+        Device("mo1n", "nfet_01v8", 0.42, 0.15, "eni", "enn", "vss", "vss"),
+        Device("mo2n", "nfet_01v8", 0.42, 0.15, "eni", "pd", "vss", "vss"),
+        Device("mo1p", "pfet_01v8", 1.68, 0.15, "mid", "enn", "vdd", "vdd"),
+        Device("mo2p", "pfet_01v8", 1.68, 0.15, "eni", "pd", "mid", "vdd"),
+        Device("mi2n", "nfet_01v8", 0.84, 0.15, "enb", "eni", "vss", "vss"),
+        Device("mi2p", "pfet_01v8", 1.68, 0.15, "enb", "eni", "vdd", "vdd"),
+        # BOOST
+        Device("cb", "cap_mim_m3_1", side, side, d="q", s="p"),
+        Device("mch", "pfet_01v8", 0.84, helper_l, "q", "g", "vdd", "q"),
+        Device("mb0", "nfet_01v8", 0.84, helper_l, "p", "enb", "vss", "vss"),
+        Device("mbin", "nfet_01v8_lvt", bottom_w, switch_l, "p", "g", "in", "vss"),
+        Device("mt", "pfet_01v8_lvt", transfer_w, helper_l, "g", "x", "q", "q"),
+        Device("mxp", "pfet_01v8", 0.42, helper_l, "x", "eni", "vdd", "vdd"),
+        Device("mxe", "nfet_01v8_lvt", 0.42, helper_l, "x", "eni", "p", "vss"),
+        Device("mxg", "nfet_01v8_lvt", 0.42, helper_l, "x", "g", "p", "vss"),
+        Device("mgr", "nfet_01v8", 0.84, helper_l, "g", "vdd", "y", "vss"),
+        Device("mgd", "nfet_01v8", 0.84, helper_l, "y", "enb", "vss", "vss"),
+        # SWITCH
+        Device("ms", "nfet_01v8_lvt", switch_w, switch_l, "out", "g", "in", "vss"),
+    )
+    return Cell("pecdac8_bootsw", ("in", "out", "en", "pd", "vdd", "vss"), devices)
