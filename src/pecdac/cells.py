@@ -36,6 +36,7 @@ class Cell:
     name: str
     ports: tuple
     devices: tuple
+    order: tuple = ()    # net order of the wiring channels, from the first track out
 
 
 def load_design(path):
@@ -60,7 +61,7 @@ def bootsw(design):
 
     Control: EN and not PD gives ENI, its complement ENB. With ENB high the boost
     capacitor (top Q, bottom P) charges to VDD and the gate G is pulled to VSS
-    through a cascode (MGR at VDD keeps MGD's drain under VDD). With ENI high P
+    through the cascode MGR. With ENI high P
     follows IN through MBIN, Q follows P + VDD, and MT passes Q to G. X, the
     gate of MT, sits at VDD when off and at P when on, so no pfet sees more than
     VDD across its oxide. MCH, gated by G, recharges Q only while G is low.
@@ -75,27 +76,34 @@ def bootsw(design):
     transfer_w = _number(section, "transfer_w", 0.42)
     helper_l = _number(section, "helper_l", 0.15)
     devices = (
-        # CONTROL
-        Device("mi1n", "nfet_01v8", 0.42, 0.15, "enn", "en", "vss", "vss"),
+        # CONTROL AND HELPER PFETS
         Device("mi1p", "pfet_01v8", 0.84, 0.15, "enn", "en", "vdd", "vdd"),
-        Device("mo1n", "nfet_01v8", 0.42, 0.15, "eni", "enn", "vss", "vss"),
-        Device("mo2n", "nfet_01v8", 0.42, 0.15, "eni", "pd", "vss", "vss"),
         Device("mo1p", "pfet_01v8", 1.68, 0.15, "mid", "enn", "vdd", "vdd"),
         Device("mo2p", "pfet_01v8", 1.68, 0.15, "eni", "pd", "mid", "vdd"),
-        Device("mi2n", "nfet_01v8", 0.84, 0.15, "enb", "eni", "vss", "vss"),
         Device("mi2p", "pfet_01v8", 1.68, 0.15, "enb", "eni", "vdd", "vdd"),
-        # BOOST
-        Device("cb", "cap_mim_m3_1", side, side, d="q", s="p"),
-        Device("mch", "pfet_01v8", 0.84, helper_l, "q", "g", "vdd", "q"),
-        Device("mb0", "nfet_01v8", 0.84, helper_l, "p", "enb", "vss", "vss"),
-        Device("mbin", "nfet_01v8_lvt", bottom_w, switch_l, "p", "g", "in", "vss"),
-        Device("mt", "pfet_01v8_lvt", transfer_w, helper_l, "g", "x", "q", "q"),
         Device("mxp", "pfet_01v8", 0.42, helper_l, "x", "eni", "vdd", "vdd"),
+        Device("mgu", "pfet_01v8", 0.84, helper_l, "y", "enb", "vdd", "vdd"),
+        # CONTROL AND HELPER NFETS
+        Device("mi1n", "nfet_01v8", 0.42, 0.15, "enn", "en", "vss", "vss"),
+        Device("mo1n", "nfet_01v8", 0.42, 0.15, "eni", "enn", "vss", "vss"),
+        Device("mo2n", "nfet_01v8", 0.42, 0.15, "eni", "pd", "vss", "vss"),
+        Device("mi2n", "nfet_01v8", 0.84, 0.15, "enb", "eni", "vss", "vss"),
+        Device("mgd", "nfet_01v8", 0.42, helper_l, "y", "enb", "vss", "vss"),
+        Device("mb0", "nfet_01v8", 0.84, helper_l, "p", "enb", "vss", "vss"),
         Device("mxe", "nfet_01v8_lvt", 0.42, helper_l, "x", "eni", "p", "vss"),
+        # GATE NODE
         Device("mxg", "nfet_01v8_lvt", 0.42, helper_l, "x", "g", "p", "vss"),
-        Device("mgr", "nfet_01v8", 0.84, helper_l, "g", "vdd", "y", "vss"),
-        Device("mgd", "nfet_01v8", 0.84, helper_l, "y", "enb", "vss", "vss"),
-        # SWITCH
+        Device("mbin", "nfet_01v8_lvt", bottom_w, switch_l, "p", "g", "in", "vss"),
         Device("ms", "nfet_01v8_lvt", switch_w, switch_l, "out", "g", "in", "vss"),
+        Device("mgr", "nfet_01v8", 1.68, helper_l, "g", "vdd", "y", "vss"),
+        Device("mt", "pfet_01v8_lvt", transfer_w, helper_l, "g", "x", "q", "q"),
+        Device("mch", "pfet_01v8", 0.84, helper_l, "q", "g", "vdd", "q"),
+        # BOOST CAPACITOR
+        Device("cb", "cap_mim_m3_1", side, side, d="q", s="p"),
     )
-    return Cell("pecdac8_bootsw", ("in", "out", "en", "pd", "vdd", "vss"), devices)
+
+    # The gate and the boost capacitor's top plate keep away from other nets,
+    # because every femtofarad they share lowers the boost ratio. Names
+    # starting with '-' hold an empty track.
+    order = ("out", "vss", "in", "p", "q", "-q", "g", "-g", "x", "eni", "vdd", "y", "mid", "enb", "enn", "en", "pd")
+    return Cell("pecdac8_bootsw", ("in", "out", "en", "pd", "vdd", "vss"), devices, order)

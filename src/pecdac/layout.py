@@ -145,8 +145,8 @@ def _group(device):
 
 
 def place(cell, geos):
-    """Device origins: the row left to right, extents bottom-aligned at y = 0."""
-    order = sorted((d for d in cell.devices if not d.is_cap), key=lambda d: (not d.is_pfet, d.is_pfet and d.b != "vdd"))
+    """Device origins: the row left to right in table order, extents bottom-aligned at y = 0."""
+    order = [d for d in cell.devices if not d.is_cap]
     origins, x, previous = {}, 0, None
     for device in order:
         ext = geos[device.name].extent
@@ -172,14 +172,19 @@ def plan(cell, geos):
         terminals["top"].setdefault(device.g, []).append((box[0] + ox, box[3] + oy, box[2] + ox))
 
     top_edge = max(_shift(geos[d.name].extent, origins[d.name])[3] for d in row)
-    bottom_nets = sorted(terminals["bottom"], key=lambda n: (n not in ("vss", "vdd"), n))
+    rank = {net: i for i, net in enumerate(cell.order)}
+    unranked = [n for side in terminals.values() for n in side if n not in rank]
+    if unranked:
+        raise LayoutError(f"nets missing from the channel order of {cell.name}: {sorted(set(unranked))}")
+    bottom_nets = sorted(terminals["bottom"], key=rank.get)
     cap = next(d for d in cell.devices if d.is_cap)
     for net in (cap.d, cap.s):
         if net not in bottom_nets:
             bottom_nets.append(net)
-    top_nets = sorted(terminals["top"])
-    track_y = {("bottom", n): -CHANNEL_GAP - i * TRACK_PITCH for i, n in enumerate(bottom_nets)}
-    track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(top_nets)})
+    top_nets = sorted(terminals["top"], key=rank.get)
+    track_y = {("bottom", n): -CHANNEL_GAP - i * TRACK_PITCH for i, n in enumerate(_spaced(bottom_nets, cell.order))}
+    track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(_spaced(top_nets, cell.order))})
+    track_y = {key: y for key, y in track_y.items() if not key[1].startswith("-")}
     links = [n for n in top_nets if n in bottom_nets]
     column_x = {n: row_right + CHANNEL_GAP + i * COLUMN_PITCH for i, n in enumerate(links)}
     spans = {key: [] for key in track_y}
@@ -238,6 +243,12 @@ def plan(cell, geos):
     if absent:
         raise LayoutError(f"ports with no wire: {absent}")
     return origins, shapes, labels
+
+
+def _spaced(nets, order):
+    """Nets in channel order, with the empty tracks that follow a net kept."""
+    present = set(nets)
+    return [n for n in order if n in present or (n.startswith("-") and n[1:] in present)]
 
 
 def _shift(box, origin):

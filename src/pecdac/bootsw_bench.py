@@ -1,0 +1,197 @@
+"""Transient benches of pecdac8_bootsw: boost ratio, device voltages and on-resistance."""
+
+import json
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells, runner, spec
+
+PORTS = {"in": "in", "out": "out", "en": "en", "pd": "pd", "vdd": "vdd", "vss": "vss"}
+CHANNEL = (("d", "g"), ("d", "s"), ("g", "s"))
+BODY = (("g", "b"), ("d", "b"), ("s", "b"))
+RON_TOLERANCE = 0.25
+STRESS_LIMIT = 1.95
+WINDOW_NS = 85
+LOAD = "2.9p"
+DELTA = 1e-3
+WORKERS = 4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Fet:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+
+
+def read_fets(text):
+    """The MOS devices of a flat subcircuit, with the bench's names for their nets."""
+    fets = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "Xx":
+            continue
+        models = [w for w in words if w.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise BenchError(f"cannot read the device line {line!r}")
+        if "fet" not in models[0]:
+            continue
+        nets = words[1:words.index(models[0])]
+        if len(nets) != 4:
+            raise BenchError(f"a MOS device needs four nets: {line!r}")
+        d, g, s, b = (PORTS.get(n, f"xdut.{n}") for n in nets)
+        fets.append(Fet(words[0].lower(), models[0][len("sky130_fd_pr__"):], d, g, s, b))
+    if not fets:
+        raise BenchError("no MOS device found in the netlist")
+    return fets
+
+
+def pairs(fets):
+    """(figure, node a, node b, kind) for every terminal pair that is not one node."""
+    found = []
+    for fet in fets:
+        for kind, group in (("channel", CHANNEL), ("body", BODY)):
+            for a, b in group:
+                node_a, node_b = getattr(fet, a), getattr(fet, b)
+                if node_a != node_b:
+                    found.append((f"{fet.name}_{a}{b}", node_a, node_b, kind))
+    return found
+
+
+def worst_voltage(figures, pair_list, kind):
+    """(volts, figure) of the largest |V| across any pair of one kind."""
+    worst = None
+    for name, _, _, pair_kind in pair_list:
+        if pair_kind != kind:
+            continue
+        for end in ("hi", "lo"):
+            key = f"{name}_{end}"
+            if key not in figures or not math.isfinite(figures[key]):
+                raise BenchError(f"figure {key} is missing")
+            value = abs(figures[key])
+            if worst is None or value > worst[0]:
+                worst = (value, name)
+    if worst is None:
+        raise BenchError(f"no {kind} pair to judge")
+    return worst
+
+
+def ron_failures(ron_extracted, ron_schematic, ron_full_boost, ron_min_boost, tolerance=RON_TOLERANCE):
+    """Reasons why the on-resistance check fails; empty when it passes."""
+    values = (ron_extracted, ron_schematic, ron_full_boost, ron_min_boost)
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values):
+        raise BenchError(f"on-resistances must be positive numbers: {values}")
+    failures = []
+    spread = abs(ron_extracted / ron_schematic - 1)
+    if spread > tolerance:
+        failures.append(f"extracted and schematic differ by {spread:.0%}")
+    for label, value in (("extracted", ron_extracted), ("schematic", ron_schematic)):
+        if not ron_full_boost <= value <= ron_min_boost:
+            failures.append(f"{label} {value:.0f} Ohm outside {ron_full_boost:.0f} to {ron_min_boost:.0f} Ohm")
+    return failures
+
+
+def boost_failures(k, least):
+    if isinstance(k, bool) or not isinstance(k, (int, float)) or not math.isfinite(k):
+        raise BenchError(f"boost ratio {k!r} is not a number")
+    return [] if k >= least else [f"boost ratio {k:.3f} under {least}"]
+
+
+def _delta(vin, vdd):
+    return -DELTA if vin > vdd / 2 else DELTA
+
+
+def transient(netlist, fets, corner, name, vin, root, out_start=None, hold=None):
+    pair_list = pairs(fets)
+    params = {"netlist": Path(netlist).resolve(), "vin": vin, "window": WINDOW_NS, "cload": LOAD,
+              "out_start": out_start if out_start is not None else 0, "hold": hold,
+              "hold_delta": (hold - vin) if hold is not None else 0,
+              "pairs": [(n, a, b) for n, a, b, _ in pair_list]}
+    expect = ["k_min", "k_end"] + (["ron"] if hold is not None else [])
+    return runner.run("bootsw_tran.sp.j2", params, corner, name, expect, root=root), pair_list
+
+
+def main_switch(design):
+    return next(d for d in cells.bootsw(design).devices if d.name == "ms")
+
+
+def ron_dc(device, corner, name, points, root):
+    params = {"model": device.model, "w": device.w, "l": device.l, "delta": points[0]["delta"], "points": points}
+    figures = runner.run("ron_dc.sp.j2", params, corner, name, [f"r{i}" for i in range(len(points))], root=root)
+    return [figures[f"r{i}"] for i in range(len(points))]
+
+
+def check(design_path, limits_path, extracted, root="build", out="build/bootsw/report.json"):
+    """Runs the boost, stress and on-resistance benches; returns the report and its failures."""
+    design = cells.load_design(design_path)
+    least = float(design["bootsw"]["min_boost_ratio"])
+    corners = {c.name: c for c in spec.read_corners(limits_path)}
+    missing = [n for n in ("tt", "ss_cold", "ss_hot", "ff_hot") if n not in corners]
+    if missing:
+        raise BenchError(f"limits file has no corner {missing}")
+    if not Path(extracted).is_file():
+        raise BenchError(f"extracted netlist {extracted} is missing; run signoff extract first")
+    fets = read_fets(Path(extracted).read_text())
+    device = main_switch(design)
+    jobs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for corner_name in ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"):
+            corner = corners.get(corner_name)
+            if corner is None:
+                continue
+            vdd = corner.vdd
+            for label, vin, start in (("sample_vdd_from_vcm", vdd, vdd / 2), ("sample_0_from_vcm", 0.0, vdd / 2),
+                                      ("sample_vdd_from_0", vdd, 0.0), ("reset_from_below_ground", vdd / 2, -vdd / 2)):
+                jobs[("stress", corner_name, label)] = pool.submit(
+                    transient, extracted, fets, corner, f"bootsw_{corner_name}_{label}", vin, root, out_start=start)
+            if corner_name == "ff_cold":
+                continue
+            for vin in (0.0, vdd / 2, vdd):
+                hold = vin + _delta(vin, vdd)
+                jobs[("ron", corner_name, vin)] = pool.submit(
+                    transient, extracted, fets, corner, f"bootsw_{corner_name}_ron_{vin:.2f}", vin, root, hold=hold)
+        results = {key: job.result() for key, job in jobs.items()}
+
+        dc_jobs = {}
+        for (kind, corner_name, vin), (figures, _) in results.items():
+            if kind != "ron":
+                continue
+            corner = corners[corner_name]
+            points = [{"vin": vin, "k": k, "delta": _delta(vin, corner.vdd)} for k in (1.0, least, figures["k_end"])]
+            dc_jobs[(corner_name, vin)] = pool.submit(ron_dc, device, corner, f"ron_dc_{corner_name}_{vin:.2f}", points, root)
+        dc = {key: job.result() for key, job in dc_jobs.items()}
+
+    report = {"boost": [], "stress": [], "ron": [], "failures": []}
+    for (kind, corner_name, label), (figures, pair_list) in results.items():
+        if kind == "stress":
+            channel = worst_voltage(figures, pair_list, "channel")
+            body = worst_voltage(figures, pair_list, "body")
+            row = {"corner": corner_name, "case": label, "k_min": figures["k_min"], "out_end": figures.get("out_end"),
+                   "channel_v": channel[0], "channel_at": channel[1], "body_v": body[0], "body_at": body[1]}
+            report["stress"].append(row)
+            if label == "sample_vdd_from_vcm":
+                report["boost"].append({"corner": corner_name, "k_min": figures["k_min"], "k_end": figures["k_end"]})
+                report["failures"] += [f"{corner_name}: {f}" for f in boost_failures(figures["k_min"], least)]
+                if corner_name == "ff_hot" and channel[0] > STRESS_LIMIT:
+                    report["failures"].append(f"ff_hot: {channel[1]} sees {channel[0]:.3f} V")
+        else:
+            full, low, schematic = dc[(corner_name, label)]
+            row = {"corner": corner_name, "vin": label, "k": figures["k_end"], "ron_extracted": figures["ron"],
+                   "ron_schematic": schematic, "ron_full_boost": full, "ron_min_boost": low}
+            row["failures"] = ron_failures(figures["ron"], schematic, full, low)
+            report["ron"].append(row)
+            report["failures"] += [f"{corner_name} vin {label:.2f}: {f}" for f in row["failures"]]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=2) + "\n")
+    return report
