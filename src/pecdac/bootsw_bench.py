@@ -13,7 +13,9 @@ PORTS = {"in": "in", "out": "out", "en": "en", "pd": "pd", "vdd": "vdd", "vss": 
 CHANNEL = (("d", "g"), ("d", "s"), ("g", "s"))
 BODY = (("g", "b"), ("d", "b"), ("s", "b"))
 RON_TOLERANCE = 0.25
-STRESS_LIMIT = 1.95
+# The other cases step the output to a far rail with the gate boosted; the
+# block's code timing keeps them out of operation, so they are reported only.
+JUDGED = ("sample_vdd_from_vcm", "sample_0_from_vcm")
 WINDOW_NS = 85
 LOAD = "2.9p"
 DELTA = 1e-3
@@ -36,6 +38,9 @@ class Fet:
 
 def read_fets(text):
     """The MOS devices of a flat subcircuit, with the bench's names for their nets."""
+    subcircuits = [line for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if len(subcircuits) != 1:
+        raise BenchError(f"expected one flat .subckt, found {len(subcircuits)}")
     fets = []
     for line in text.splitlines():
         words = line.split()
@@ -76,8 +81,8 @@ def worst_voltage(figures, pair_list, kind):
             continue
         for end in ("hi", "lo"):
             key = f"{name}_{end}"
-            if key not in figures or not math.isfinite(figures[key]):
-                raise BenchError(f"figure {key} is missing")
+            if not isinstance(figures.get(key), float) or not math.isfinite(figures[key]):
+                raise BenchError(f"figure {key} is missing or not a number")
             value = abs(figures[key])
             if worst is None or value > worst[0]:
                 worst = (value, name)
@@ -97,14 +102,24 @@ def ron_failures(ron_extracted, ron_schematic, ron_full_boost, ron_min_boost, to
         failures.append(f"extracted and schematic differ by {spread:.0%}")
     for label, value in (("extracted", ron_extracted), ("schematic", ron_schematic)):
         if not ron_full_boost <= value <= ron_min_boost:
-            failures.append(f"{label} {value:.0f} Ohm outside {ron_full_boost:.0f} to {ron_min_boost:.0f} Ohm")
+            failures.append(f"{label} {value:.1f} Ohm outside {ron_full_boost:.1f} to {ron_min_boost:.1f} Ohm")
     return failures
 
 
 def boost_failures(k, least):
-    if isinstance(k, bool) or not isinstance(k, (int, float)) or not math.isfinite(k):
-        raise BenchError(f"boost ratio {k!r} is not a number")
-    return [] if k >= least else [f"boost ratio {k:.3f} under {least}"]
+    for value in (k, least):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"boost ratio {value!r} is not a number")
+    return [] if k >= least else [f"boost ratio {k:.4f} under {least}"]
+
+
+def stress_failures(rows, limit):
+    """The operating cases over every corner: the largest drain, gate and source voltage stays at the limit."""
+    failures = []
+    for row in rows:
+        if row["case"] in JUDGED and row["channel_v"] > limit:
+            failures.append(f"{row['corner']} {row['case']}: {row['channel_at']} sees {row['channel_v']:.3f} V")
+    return failures
 
 
 def _delta(vin, vdd):
@@ -131,17 +146,24 @@ def ron_dc(device, corner, name, points, root):
     return [figures[f"r{i}"] for i in range(len(points))]
 
 
-def check(design_path, limits_path, extracted, root="build", out="build/bootsw/report.json"):
+def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw.spice", root="build",
+          out="build/bootsw/report.json"):
     """Runs the boost, stress and on-resistance benches; returns the report and its failures."""
     design = cells.load_design(design_path)
-    least = float(design["bootsw"]["min_boost_ratio"])
+    least = cells.number(design.get("bootsw", {}), "min_boost_ratio", 0.0)
+    limit = next((row.max for row in spec.read_spec(limits_path) if row.name == "device_stress"), None)
+    if limit is None:
+        raise BenchError(f"{limits_path} has no device_stress row")
     corners = {c.name: c for c in spec.read_corners(limits_path)}
     missing = [n for n in ("tt", "ss_cold", "ss_hot", "ff_hot") if n not in corners]
     if missing:
         raise BenchError(f"limits file has no corner {missing}")
     if not Path(extracted).is_file():
         raise BenchError(f"extracted netlist {extracted} is missing; run signoff extract first")
+    if not Path(schematic).is_file():
+        raise BenchError(f"schematic netlist {schematic} is missing; run pecdac netlist first")
     fets = read_fets(Path(extracted).read_text())
+    schematic_fets = read_fets(Path(schematic).read_text())
     device = main_switch(design)
     jobs = {}
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -160,6 +182,9 @@ def check(design_path, limits_path, extracted, root="build", out="build/bootsw/r
                 hold = vin + _delta(vin, vdd)
                 jobs[("ron", corner_name, vin)] = pool.submit(
                     transient, extracted, fets, corner, f"bootsw_{corner_name}_ron_{vin:.2f}", vin, root, hold=hold)
+                jobs[("schematic", corner_name, vin)] = pool.submit(
+                    transient, schematic, schematic_fets, corner, f"bootsw_{corner_name}_sch_{vin:.2f}", vin, root,
+                    hold=hold)
         results = {key: job.result() for key, job in jobs.items()}
 
         dc_jobs = {}
@@ -167,7 +192,8 @@ def check(design_path, limits_path, extracted, root="build", out="build/bootsw/r
             if kind != "ron":
                 continue
             corner = corners[corner_name]
-            points = [{"vin": vin, "k": k, "delta": _delta(vin, corner.vdd)} for k in (1.0, least, figures["k_end"])]
+            k_schematic = results[("schematic", corner_name, vin)][0]["k_end"]
+            points = [{"vin": vin, "k": k, "delta": _delta(vin, corner.vdd)} for k in (1.0, least, k_schematic)]
             dc_jobs[(corner_name, vin)] = pool.submit(ron_dc, device, corner, f"ron_dc_{corner_name}_{vin:.2f}", points, root)
         dc = {key: job.result() for key, job in dc_jobs.items()}
 
@@ -182,15 +208,17 @@ def check(design_path, limits_path, extracted, root="build", out="build/bootsw/r
             if label == "sample_vdd_from_vcm":
                 report["boost"].append({"corner": corner_name, "k_min": figures["k_min"], "k_end": figures["k_end"]})
                 report["failures"] += [f"{corner_name}: {f}" for f in boost_failures(figures["k_min"], least)]
-                if corner_name == "ff_hot" and channel[0] > STRESS_LIMIT:
-                    report["failures"].append(f"ff_hot: {channel[1]} sees {channel[0]:.3f} V")
-        else:
-            full, low, schematic = dc[(corner_name, label)]
-            row = {"corner": corner_name, "vin": label, "k": figures["k_end"], "ron_extracted": figures["ron"],
-                   "ron_schematic": schematic, "ron_full_boost": full, "ron_min_boost": low}
-            row["failures"] = ron_failures(figures["ron"], schematic, full, low)
+        elif kind == "ron":
+            full, low, ron_schematic = dc[(corner_name, label)]
+            row = {"corner": corner_name, "vin": label, "k": figures["k_end"],
+                   "k_schematic": results[("schematic", corner_name, label)][0]["k_end"],
+                   "ron_extracted": figures["ron"], "ron_schematic": ron_schematic, "ron_full_boost": full,
+                   "ron_min_boost": low}
+            row["failures"] = ron_failures(figures["ron"], ron_schematic, full, low)
             report["ron"].append(row)
             report["failures"] += [f"{corner_name} vin {label:.2f}: {f}" for f in row["failures"]]
+    report["stress_limit"] = limit
+    report["failures"] += stress_failures(report["stress"], limit)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=2) + "\n")

@@ -1,5 +1,6 @@
 """Device tables of the drawn cells, shared by the schematic and the layout."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,10 +48,10 @@ def load_design(path):
         return tomllib.load(handle)
 
 
-def _number(section, key, least):
+def number(section, key, least):
     value = section.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"bootsw.{key} must be a number, got {value!r}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"bootsw.{key} must be a finite number, got {value!r}")
     if value < least:
         raise ValueError(f"bootsw.{key} = {value} is under {least}")
     return float(value)
@@ -69,12 +70,12 @@ def bootsw(design):
     if "bootsw" not in design:
         raise ValueError("design file has no [bootsw] section")
     section = design["bootsw"]
-    switch_w = _number(section, "switch_w", 0.42)
-    switch_l = _number(section, "switch_l", 0.35)
-    side = _number(section, "boost_side", 2.0)
-    bottom_w = _number(section, "bottom_w", 0.42)
-    transfer_w = _number(section, "transfer_w", 0.42)
-    helper_l = _number(section, "helper_l", 0.15)
+    switch_w = number(section, "switch_w", 0.42)
+    switch_l = number(section, "switch_l", 0.35)
+    side = number(section, "boost_side", 2.0)
+    bottom_w = number(section, "bottom_w", 0.42)
+    transfer_w = number(section, "transfer_w", 0.42)
+    helper_l = number(section, "helper_l", 0.15)
     devices = (
         # CONTROL AND HELPER PFETS
         Device("mi1p", "pfet_01v8", 0.84, 0.15, "enn", "en", "vdd", "vdd"),

@@ -1,12 +1,54 @@
 import argparse
+import sys
+from pathlib import Path
 
-from pecdac import spec
+from pecdac import bootsw_bench, cells, layout, netlist, report, spec
+
+DESIGN = "design/pecdac8.toml"
 
 
 def show_corners(arguments):
     for corner in spec.read_corners(arguments.limits):
         print(f"{corner.name} {corner.process} {corner.vdd} V {corner.temp} C res {corner.res} cap {corner.cap}")
     return 0
+
+
+def write_netlists(arguments):
+    for path in netlist.write_all(arguments.design, arguments.out):
+        print(f"wrote {path}")
+    return 0
+
+
+def draw_layouts(arguments):
+    design = cells.load_design(arguments.design)
+    cell = cells.bootsw(design)
+    gds = layout.draw(cell, Path(arguments.build) / "layout" / cell.name, Path(arguments.build) / "layout" / f"{cell.name}.gds")
+    print(f"wrote {gds}")
+    return 0
+
+
+def build(arguments):
+    write_netlists(arguments)
+    return draw_layouts(arguments)
+
+
+def check_bootsw(arguments):
+    design = cells.load_design(arguments.design)
+    limits = design.get("limits")
+    if not limits:
+        raise SystemExit(f"{arguments.design} names no limits file")
+    result = bootsw_bench.check(arguments.design, limits, arguments.extracted, root=arguments.build,
+                                out=Path(arguments.build) / "bootsw" / "report.json")
+    text = report.bootsw_markdown(result, arguments.extracted)
+    if arguments.doc:
+        Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.doc).write_text(text)
+        print(f"wrote {arguments.doc}")
+    print(text)
+    for failure in result["failures"]:
+        print(f"FAIL {failure}")
+    print("bootsw check " + ("FAIL" if result["failures"] else "PASS"))
+    return 1 if result["failures"] else 0
 
 
 def main(argv=None):
@@ -18,9 +60,27 @@ def main(argv=None):
     corners.add_argument("limits", help="path to NAME.limits.toml")
     corners.set_defaults(handler=show_corners)
 
+    # BUILD
+    for name, handler, text in (("netlist", write_netlists, "render the schematic netlists"),
+                                ("layout", draw_layouts, "draw the layouts in Magic"),
+                                ("build", build, "netlists and layouts")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--design", default=DESIGN)
+        command.add_argument("--out", default="netlist", help="folder of the schematic netlists")
+        command.add_argument("--build", default="build")
+        command.set_defaults(handler=handler)
+
+    # BOOTSW BENCHES
+    check = commands.add_parser("check-bootsw", help="boost ratio, device voltages and Ron of the extracted cell")
+    check.add_argument("--design", default=DESIGN)
+    check.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
+    check.add_argument("--build", default="build")
+    check.add_argument("--doc", help="write the markdown report here too")
+    check.set_defaults(handler=check_bootsw)
+
     arguments = parser.parse_args(argv)
     return arguments.handler(arguments)
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    sys.exit(main())

@@ -172,12 +172,16 @@ def plan(cell, geos):
         terminals["top"].setdefault(device.g, []).append((box[0] + ox, box[3] + oy, box[2] + ox))
 
     top_edge = max(_shift(geos[d.name].extent, origins[d.name])[3] for d in row)
+    caps = [d for d in cell.devices if d.is_cap]
+    if len(caps) != 1:
+        raise LayoutError(f"{cell.name} needs exactly one boost capacitor, has {len(caps)}")
+    cap = caps[0]
     rank = {net: i for i, net in enumerate(cell.order)}
     unranked = [n for side in terminals.values() for n in side if n not in rank]
+    unranked += [n for n in (cap.d, cap.s) if n not in rank]
     if unranked:
         raise LayoutError(f"nets missing from the channel order of {cell.name}: {sorted(set(unranked))}")
     bottom_nets = sorted(terminals["bottom"], key=rank.get)
-    cap = next(d for d in cell.devices if d.is_cap)
     for net in (cap.d, cap.s):
         if net not in bottom_nets:
             bottom_nets.append(net)
@@ -256,8 +260,10 @@ def _shift(box, origin):
 
 
 def draw(cell, folder, gds):
-    """Probe, plan and draw one cell; writes its .mag, GDS and a Magic DRC count."""
+    """Probe, plan and draw one cell; writes its .mag and GDS."""
     folder = Path(folder)
+    Path(gds).unlink(missing_ok=True)
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
     geos = probe(cell, folder / "probe")
     origins, shapes, labels = plan(cell, geos)
     placements = []
@@ -267,8 +273,7 @@ def draw(cell, folder, gds):
         placements.append((device, generator_parameters(device), ox + geo.fixed[0], oy + geo.fixed[1]))
     script = templates.render("layout.tcl.j2", cell=cell, placements=placements, shapes=shapes, labels=labels,
                               gds=str(Path(gds).resolve()))
-    out = magic_command(script, folder / "draw")
-    count = re.search(r"^DRC_COUNT (\d+)", out, re.M)
-    if not count:
-        raise LayoutError("Magic printed no DRC count")
-    return int(count[1])
+    magic_command(script, folder / "draw")
+    if not Path(gds).is_file():
+        raise LayoutError(f"Magic wrote no {gds}")
+    return Path(gds)

@@ -1,0 +1,158 @@
+Design review of pecdac8
+========================
+
+The plan of pecdac8 was reviewed before design work began, and a second review
+of the plan and the specification followed. Each row below is one finding,
+with its failing case, what was changed and the test or run that covers it.
+A row whose test is not built yet says so and names the part of the plan that
+will build it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One P-side MSB unit moved to a dummy gives only -0.5 LSB of
+       differential DNL, so a planted fault passes a differential-only
+       figure.
+     - serious
+     - dnl and inl are the worst of VTOPP - VTOPN and of each side's array
+       alone, each in its own average step.
+     - Not built yet. The linearity bench and its post script, with the
+       127-unit weights expected at -1.0 LSB, and the fault
+       msb_unit_to_dummy come with the benches stage (Verification,
+       Benches and Faults).
+   * - 2
+     - The DC operating point of .noise leaves the boost capacitor
+       uncharged, so the boosted gate sits near 0 V and the integrated noise
+       reads about 400 times low.
+     - serious
+     - The noise bench holds each boosted gate at VIN + VDD with a bench
+       source and fails unless each top plate is within 1 mV of its input.
+     - Not built yet. The noise bench and the kT/C cross-check come with the
+       sizing cross-checks and the benches stage (The sizing tool,
+       Relations; Verification, Benches).
+   * - 3
+     - Returning the code to mid puts each top plate back at its previous
+       sample, so sampling VDD after 0 V puts 2.52 V between the boosted
+       gate and the channel at ff_hot.
+     - serious
+     - Each conversion opens with 15 ns of RESET before SAMPLE; the
+       device_stress row judges the largest gate-to-source or gate-to-drain
+       voltage.
+     - The cell alone: ``pecdac check-bootsw`` (doc/bootsw.md) gives 1.76 V
+       at ff_hot when the cell samples VDD from VCM, and 2.14 V from 0 V,
+       which is the case the reset removes. The block's stress bench is not
+       built yet (Verification, Benches).
+   * - 4
+     - Both inputs at 0 V put one top plate at -0.3 V on the first trial,
+       where the off nfets leak about 1.5 LSB in one bit period at ff_hot.
+     - moderate
+     - The input common mode is limited to VCM +/- VDD/4; the droop bench
+       holds at the common-mode edge with one top plate at 0 V.
+     - Not built yet. The droop bench comes with the benches stage
+       (Verification, Benches).
+   * - 5
+     - A real boost capacitor shares its charge with the gate, and k = 0.8
+       gives 8.9 kOhm.um at ss_cold and 10.4 at ss_hot; the plan had
+       assumed an ideal gate.
+     - moderate
+     - The boost capacitor is sized for k >= 0.9. After the first extraction
+       gave k = 0.77 at ff_hot with a 12 um capacitor, the gate-node devices
+       were placed together, the gate and top-plate tracks were spaced from
+       other nets and the capacitor grew to 16 um.
+     - ``make check-bootsw``: k from 0.915 (ff_hot) to 0.937 (ss_cold and
+       ss_hot) on the extracted cell, and Ron of the extracted cell against a
+       DC operating point of the schematic's switch at VIN = 0, VDD/2 and VDD
+       at tt, ss_cold, ss_hot and ff_hot, within 25 % and inside the range
+       that k = 0.9 to 1 allows. The wake row is not built yet.
+   * - 6
+     - The kit's plain ss and ff sections carry nominal capacitors, so a tool
+       that loads only them sizes with 9.24 fF units where signoff uses
+       11.24 fF at ss_cold; a Monte Carlo in a plain section has no spread.
+     - moderate
+     - Corners are built from the process, res and cap keys of the limits
+       file.
+     - tests/test_cap_corners.py reads a 2 x 2 um cap_mim_m3_1 at 7.52, 9.24
+       and 11.24 fF within 1 %. The zero-spread Monte Carlo test comes with
+       the characterisation stage (The sizing tool).
+   * - 7
+     - A full-scale MSB step slews and settles in about 6 tau, so sizing at
+       the 3.21 ns bound fails the 20 ns row once the driver delay is added.
+     - moderate
+     - Large-signal effective resistance at ss_cold, design margin of at
+       least 1.4, and a size is accepted only when the MSB transient agrees.
+     - Not built yet. The tau-against-transient cross-check and the settle
+       bench come with the sizing and benches stages (The sizing tool;
+       Verification, Benches).
+   * - 8
+     - A 3.5 um pitch of generator MIM units fails Magic's full rules, and
+       met3 bit wires between units need about 5 um.
+     - moderate
+     - The pitch comes from a DRC run of a small array, and bit nets run on
+       met2 under the bottom plates.
+     - Not built yet. The pitch run and signoff's drc on the array come with
+       the array cell (Layout).
+   * - 9
+     - Dropping ln2 from the -3 dB form was said to undersize the switches.
+     - rejected
+     - None: the bound tightens to 2.22 ns and the switches grow in either
+       form.
+     - tests/test_relations.py holds the hand values 3.21 ns and 49.6 MHz.
+       The planted fault settle_ln2_dropped comes with the sizing stage.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - No row checked that the sampling switch acquires the input in the
+       85 ns of SAMPLE. With a weak boost the top plate is still about
+       10 LSB short at ss_hot while every locked row passes.
+     - serious
+     - A binding row of the project's own, acquire: RESET for 15 ns, then
+       SAMPLE for 85 ns through the extracted boost cells into 3.2 pF per
+       side, each top plate starting at the rail opposite to its input, for
+       +FS and -FS, at most 0.5 LSB.
+     - signoff row acquire (benches/acquire.sp): 0.008 LSB at worst, at
+       ss_hot.
+   * - 2
+     - The plan did not say when the code returns to mid. If B still holds
+       the last code at RESET and returns to mid only with SAMPLE, the top
+       plate is pushed to about 0 V and the boosted gate sits 2.4 V above
+       it at ff_hot.
+     - serious
+     - B must be at mid code from the rising edge of RESET until SAMPLE has
+       fallen (doc/pecdac8.md, Operation).
+     - The cell alone: the case "samples VDD, output from 0 V" of
+       doc/bootsw.md reads 2.14 V at ff_hot, so the case holds for the plan
+       and the timing rule is needed. The datasheet and the Verilog model
+       are not built yet (The sizing tool, views).
+   * - 3
+     - Waking from power-down with the last code held steps a leaked top
+       plate below ground, and the rising reset gate then sees more than
+       1.95 V.
+     - serious
+     - B returns to mid code before PD rises and stays there through the
+       wake reset (doc/pecdac8.md, Operation). The stress bench is to add a
+       wake from leaked top plates.
+     - The cell alone: the case "input VCM, output from -VDD/2" of
+       doc/bootsw.md reads 2.00 V at ff_hot and 2.03 V at ff_cold, so the
+       case holds for the plan. The block's stress bench is not built yet
+       and the case stands in signoff/pending.

@@ -1,0 +1,42 @@
+# pecdac-sizer
+
+pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its first drawn cell is pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset.
+
+## Set-up
+
+The tool needs Python 3.11 with Jinja2 and NumPy, and pytest for the tests. ngspice, Magic, Netgen and KLayout must be on PATH, with the sky130A kit under `$PDK_ROOT`.
+
+```
+make          # netlists and layouts of the default design file, design/pecdac8.toml
+make test     # the unit tests and the short ngspice tests
+```
+
+Both install the package (`pip install -e '.[test]'`) on first use.
+
+| Target | Does |
+|---|---|
+| `make` | renders netlist/ and draws build/layout/*.gds |
+| `make test` | runs the tests under tests/ |
+| `make check-bootsw` | extracts pecdac8_bootsw and runs its boost, device-voltage and on-resistance benches; writes doc/bootsw.md |
+| `make signoff` | runs `signoff run signoff/pecdac8.toml` |
+
+`pecdac --help` lists the commands behind these targets.
+
+## Sign-off
+
+The project relies on `signoff`, the sign-off tool installed on the design machines, to judge every layout and the specification: DRC, LVS, extraction, the benches over corners and mismatch, the locked limits and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that all stand in signoff/pending, each with its reason, and is not signed off.
+
+The specification is signoff/pecdac8.limits.toml, a locked copy that is never edited here. signoff/pecdac8.toml includes it and adds the cells, benches and the project's own rows.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| src/pecdac/ | the package: runner, relations, device tables, netlist and layout generators, benches |
+| src/pecdac/templates/ | Jinja2 templates of decks, netlists and Magic Tcl |
+| design/ | design files |
+| netlist/ | generated schematic netlists, committed with their generator |
+| benches/ | signoff benches |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | reports and the design review table |
+| tests/ | pytest; tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
