@@ -192,3 +192,22 @@ def test_main_switch_gate_to_output(tmp_path):
     k = figures["k_end"]
     hand = corner.vdd + k * corner.vdd - corner.vdd / 2
     assert -figures["xms_dg_lo"] == pytest.approx(hand, rel=0.10)
+
+
+# POWER-DOWN
+
+def test_off_passes_a_quiet_switch():
+    assert bootsw_bench.off_failures(0.01, -0.00004, 1.26) == []
+
+
+def test_off_just_past_each_limit():
+    assert len(bootsw_bench.off_failures(0.1001, 0.0, 1.26)) == 1
+    assert len(bootsw_bench.off_failures(0.0, 1.26 / 512 * 1.001, 1.26)) == 1
+    assert len(bootsw_bench.off_failures(0.0, -1.26 / 512 * 1.001, 1.26)) == 1
+    assert bootsw_bench.off_failures(0.0, 1.26 / 512 * 0.999, 1.26) == []
+
+
+@pytest.mark.parametrize("value", [None, "0.1", True, float("nan")])
+def test_off_rejects_garbled_figures(value):
+    with pytest.raises(BenchError):
+        bootsw_bench.off_failures(value, 0.0, 1.26)

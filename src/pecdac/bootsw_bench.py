@@ -13,6 +13,7 @@ PORTS = {"in": "in", "out": "out", "en": "en", "pd": "pd", "vdd": "vdd", "vss": 
 CHANNEL = (("d", "g"), ("d", "s"), ("g", "s"))
 BODY = (("g", "b"), ("d", "b"), ("s", "b"))
 RON_TOLERANCE = 0.25
+OFF_GATE = 0.1
 # The other cases step the output to a far rail with the gate boosted; the
 # block's code timing keeps them out of operation, so they are reported only.
 JUDGED = ("sample_vdd_from_vcm", "sample_0_from_vcm")
@@ -113,6 +114,19 @@ def boost_failures(k, least):
     return [] if k >= least else [f"boost ratio {k:.4f} under {least}"]
 
 
+def off_failures(gate_peak, out_end, vdd):
+    """With PD high and EN high, the gate stays low and a top plate at 0 V sees under 0.5 LSB of the input at VDD."""
+    for value in (gate_peak, out_end, vdd):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{value!r} is not a number")
+    failures = []
+    if gate_peak > OFF_GATE:
+        failures.append(f"PD high leaves the gate at {gate_peak:.3f} V")
+    if abs(out_end) > vdd / 512:
+        failures.append(f"PD high lets the output reach {out_end * 1e3:.2f} mV")
+    return failures
+
+
 def stress_failures(rows, limit):
     """The operating cases over every corner: the largest drain, gate and source voltage stays at the limit."""
     failures = []
@@ -126,11 +140,11 @@ def _delta(vin, vdd):
     return -DELTA if vin > vdd / 2 else DELTA
 
 
-def transient(netlist, fets, corner, name, vin, root, out_start=None, hold=None):
+def transient(netlist, fets, corner, name, vin, root, out_start=None, hold=None, power_down=False):
     pair_list = pairs(fets)
     params = {"netlist": Path(netlist).resolve(), "vin": vin, "window": WINDOW_NS, "cload": LOAD,
               "out_start": out_start if out_start is not None else 0, "hold": hold,
-              "hold_delta": (hold - vin) if hold is not None else 0,
+              "hold_delta": (hold - vin) if hold is not None else 0, "power_down": power_down,
               "pairs": [(n, a, b) for n, a, b, _ in pair_list]}
     expect = ["k_min", "k_end"] + (["ron"] if hold is not None else [])
     return runner.run("bootsw_tran.sp.j2", params, corner, name, expect, root=root), pair_list
@@ -176,6 +190,9 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
                                       ("sample_vdd_from_0", vdd, 0.0), ("reset_from_below_ground", vdd / 2, -vdd / 2)):
                 jobs[("stress", corner_name, label)] = pool.submit(
                     transient, extracted, fets, corner, f"bootsw_{corner_name}_{label}", vin, root, out_start=start)
+            jobs[("off", corner_name, "pd_overrides_en")] = pool.submit(
+                transient, extracted, fets, corner, f"bootsw_{corner_name}_pd", vdd, root, out_start=0.0,
+                power_down=True)
             if corner_name == "ff_cold":
                 continue
             for vin in (0.0, vdd / 2, vdd):
@@ -197,7 +214,7 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
             dc_jobs[(corner_name, vin)] = pool.submit(ron_dc, device, corner, f"ron_dc_{corner_name}_{vin:.2f}", points, root)
         dc = {key: job.result() for key, job in dc_jobs.items()}
 
-    report = {"boost": [], "stress": [], "ron": [], "failures": []}
+    report = {"boost": [], "stress": [], "off": [], "ron": [], "failures": []}
     for (kind, corner_name, label), (figures, pair_list) in results.items():
         if kind == "stress":
             channel = worst_voltage(figures, pair_list, "channel")
@@ -208,6 +225,11 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
             if label == "sample_vdd_from_vcm":
                 report["boost"].append({"corner": corner_name, "k_min": figures["k_min"], "k_end": figures["k_end"]})
                 report["failures"] += [f"{corner_name}: {f}" for f in boost_failures(figures["k_min"], least)]
+        elif kind == "off":
+            row = {"corner": corner_name, "gate_peak": figures["gate_peak"], "out_end": figures["out_end"]}
+            report["off"].append(row)
+            report["failures"] += [f"{corner_name}: {f}" for f in off_failures(figures["gate_peak"], figures["out_end"],
+                                                                             corners[corner_name].vdd)]
         elif kind == "ron":
             full, low, ron_schematic = dc[(corner_name, label)]
             row = {"corner": corner_name, "vin": label, "k": figures["k_end"],

@@ -45,6 +45,14 @@ def bootsw_markdown(result, extracted):
                [(CASES.get(r["case"], r["case"]), r["corner"], f"{r['out_end']:.4f}", f"{r['channel_v']:.3f}",
                  r["channel_at"], f"{r['body_v']:.3f}", r["body_at"]) for r in stress]),
         "",
+        "## Power-down",
+        "",
+        "PD and EN both high for the whole run, the input at VDD and the output starting at 0 V. The check fails if "
+        "the gate rises above 0.1 V or the output moves by more than half an LSB (VDD/512).",
+        "",
+        _table(["Corner", "Gate peak (V)", "Output at end (mV)"],
+               [(r["corner"], f"{r['gate_peak']:.4f}", f"{r['out_end'] * 1e3:.3f}") for r in sorted(result["off"], key=lambda r: r["corner"])]),
+        "",
         "## On-resistance",
         "",
         "Extracted: the enabled cell in a transient with the output held 1 mV from the input. Schematic: a DC "

@@ -10,7 +10,11 @@ vin in 0 {{ vin }}
 
 * STIMULUS
 * PD high first so the boost capacitor starts charged, then one enable pulse.
+{% if power_down %}
+vpd pd 0 {vdd}
+{% else %}
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+{% endif %}
 ven en 0 pwl(0 0 30n 0 31n {vdd} {{ 31 + window }}n {vdd} {{ 32 + window }}n 0)
 
 * LOAD
@@ -32,6 +36,7 @@ run
 let boost = v(xdut.g) - v(in)
 meas tran gate_low min boost from=41n to={{ 30 + window }}n
 meas tran gate_end find boost at={{ 30 + window }}n
+meas tran gate_peak max v(xdut.g)
 let k_min = gate_low/{{ vdd }}
 let k_end = gate_end/{{ vdd }}
 print k_min

@@ -42,6 +42,18 @@ Largest |V| between drain, gate and source of any device (channel), and between 
 | samples VDD, output from VCM | ss_hot | 1.1400 | 1.644 | x15_ds | 2.212 | x6_gb |
 | samples VDD, output from VCM | tt | 1.2000 | 1.764 | x15_ds | 2.317 | x6_gb |
 
+## Power-down
+
+PD and EN both high for the whole run, the input at VDD and the output starting at 0 V. The check fails if the gate rises above 0.1 V or the output moves by more than half an LSB (VDD/512).
+
+| Corner | Gate peak (V) | Output at end (mV) |
+|---|---|---|
+| ff_cold | 0.0021 | -0.036 |
+| ff_hot | 0.0087 | -0.020 |
+| ss_cold | 0.0017 | -0.035 |
+| ss_hot | 0.0038 | -0.029 |
+| tt | 0.0028 | -0.034 |
+
 ## On-resistance
 
 Extracted: the enabled cell in a transient with the output held 1 mV from the input. Schematic: a DC operating point of the main switch alone with its gate at VIN + k*VDD, k as the same transient gives on the schematic netlist. The check fails where the two differ by more than 25 % or where either lies outside the range from k = 1 to the design's least boost ratio.
