@@ -7,11 +7,10 @@ import subprocess
 from collections.abc import Mapping
 from pathlib import Path
 
-import jinja2
-
+from pecdac import templates
 from pecdac.models import model_lines
 
-TEMPLATES = Path(__file__).parent / "templates"
+TEMPLATES = templates.FOLDER
 TIMEOUT = 1800
 RESERVED = {"models", "temp", "vdd", "corner", "seed"}
 
@@ -105,11 +104,7 @@ def render(template, params, corner, mismatch=False, seed=None):
     if not path.is_file():
         raise FileNotFoundError(f"template {template} not found")
 
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(path.parent)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
+    environment = templates.environment(path.parent.resolve())
     values = dict(params)
     values.update(
         models="\n".join(model_lines(corner, mismatch)),

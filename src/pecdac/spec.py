@@ -53,37 +53,28 @@ def load(path):
     return data
 
 
-def read_corners(path):
-    data = load(path)
-    tables = data.get("corner")
+def _tables(path, data, key, label, read):
+    tables = data.get(key)
     if not isinstance(tables, list) or not tables:
-        raise SpecError(f"{path}: no [[corner]] tables")
+        raise SpecError(f"{path}: no [[{key}]] {label}s")
 
-    corners = []
+    found = []
     for index, table in enumerate(tables):
-        where = f"{path}: corner {index + 1}"
-        corner = _corner(table, where)
-        if any(corner.name == other.name for other in corners):
-            raise SpecError(f"{where}: corner name {corner.name!r} repeats")
-        corners.append(corner)
-    return corners
+        where = f"{path}: {label} {index + 1}"
+        item = read(table, where)
+        if any(item.name == other.name for other in found):
+            raise SpecError(f"{where}: {label} name {item.name!r} repeats")
+        found.append(item)
+    return found
+
+
+def read_corners(path):
+    return _tables(path, load(path), "corner", "corner", _corner)
 
 
 def read_spec(path):
-    data = load(path)
     names = {corner.name for corner in read_corners(path)}
-    tables = data.get("spec")
-    if not isinstance(tables, list) or not tables:
-        raise SpecError(f"{path}: no [[spec]] rows")
-
-    rows = []
-    for index, table in enumerate(tables):
-        where = f"{path}: spec row {index + 1}"
-        row = _spec_row(table, where, names)
-        if any(row.name == other.name for other in rows):
-            raise SpecError(f"{where}: row name {row.name!r} repeats")
-        rows.append(row)
-    return rows
+    return _tables(path, load(path), "spec", "spec row", lambda table, where: _spec_row(table, where, names))
 
 
 def _corner(table, where):
