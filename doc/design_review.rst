@@ -1,7 +1,7 @@
 Design review of pecdac8
 ========================
 
-The plan of pecdac8 was reviewed before design work began, and a second review
+The plan of pecdac8 went through a design review before design work began, and a second review
 of the plan and the specification followed. Each row below is one finding,
 with its failing case, what was changed and the test or run that covers it.
 A row whose test is not built yet says so and names the part of the plan that

@@ -14,6 +14,7 @@ CHANNEL = (("d", "g"), ("d", "s"), ("g", "s"))
 BODY = (("g", "b"), ("d", "b"), ("s", "b"))
 RON_TOLERANCE = 0.25
 OFF_GATE = 0.1
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 # The other cases step the output to a far rail with the gate boosted; the
 # block's code timing keeps them out of operation, so they are reported only.
 JUDGED = ("sample_vdd_from_vcm", "sample_0_from_vcm")
@@ -146,7 +147,7 @@ def transient(netlist, fets, corner, name, vin, root, out_start=None, hold=None,
               "out_start": out_start if out_start is not None else 0, "hold": hold,
               "hold_delta": (hold - vin) if hold is not None else 0, "power_down": power_down,
               "pairs": [(n, a, b) for n, a, b, _ in pair_list]}
-    expect = ["k_min", "k_end"] + (["ron"] if hold is not None else [])
+    expect = ["k_min", "k_end", "gate_peak"] + (["ron"] if hold is not None else ["out_end"])
     return runner.run("bootsw_tran.sp.j2", params, corner, name, expect, root=root), pair_list
 
 
@@ -169,7 +170,7 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
     if limit is None:
         raise BenchError(f"{limits_path} has no device_stress row")
     corners = {c.name: c for c in spec.read_corners(limits_path)}
-    missing = [n for n in ("tt", "ss_cold", "ss_hot", "ff_hot") if n not in corners]
+    missing = [n for n in CORNERS if n not in corners]
     if missing:
         raise BenchError(f"limits file has no corner {missing}")
     if not Path(extracted).is_file():
@@ -181,10 +182,8 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
     device = main_switch(design)
     jobs = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        for corner_name in ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"):
-            corner = corners.get(corner_name)
-            if corner is None:
-                continue
+        for corner_name in CORNERS:
+            corner = corners[corner_name]
             vdd = corner.vdd
             for label, vin, start in (("sample_vdd_from_vcm", vdd, vdd / 2), ("sample_0_from_vcm", 0.0, vdd / 2),
                                       ("sample_vdd_from_0", vdd, 0.0), ("reset_from_below_ground", vdd / 2, -vdd / 2)):
@@ -219,7 +218,7 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
         if kind == "stress":
             channel = worst_voltage(figures, pair_list, "channel")
             body = worst_voltage(figures, pair_list, "body")
-            row = {"corner": corner_name, "case": label, "k_min": figures["k_min"], "out_end": figures.get("out_end"),
+            row = {"corner": corner_name, "case": label, "k_min": figures["k_min"], "out_end": figures["out_end"],
                    "channel_v": channel[0], "channel_at": channel[1], "body_v": body[0], "body_at": body[1]}
             report["stress"].append(row)
             if label == "sample_vdd_from_vcm":
