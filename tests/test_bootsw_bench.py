@@ -211,3 +211,18 @@ def test_off_just_past_each_limit():
 def test_off_rejects_garbled_figures(value):
     with pytest.raises(BenchError):
         bootsw_bench.off_failures(value, 0.0, 1.26)
+
+
+# NAMES
+
+def test_schematic_names_match_by_nets_not_order():
+    schematic = bootsw_bench.read_fets(CELL)
+    extracted = bootsw_bench.read_fets(CELL.replace("XMS out g in", "X0 in g out").replace("xmt g x q q", "X1 g x q q"))
+    assert bootsw_bench.schematic_names(extracted, schematic) == {"x0": "xms", "x1": "xmt"}
+    assert bootsw_bench.schematic_names(list(reversed(extracted)), schematic) == {"x0": "xms", "x1": "xmt"}
+
+
+def test_schematic_names_keep_an_unmatched_device():
+    schematic = bootsw_bench.read_fets(CELL)
+    extracted = bootsw_bench.read_fets(CELL.replace("XMS out g in vss", "X0 out g in vdd"))
+    assert bootsw_bench.schematic_names(extracted, schematic)["x0"] == "x0"

@@ -63,6 +63,23 @@ def read_fets(text):
     return fets
 
 
+def schematic_names(extracted, schematic):
+    """Extracted device name to schematic name, where model, gate, body and channel nets match one device."""
+    def key(fet):
+        return fet.model, fet.g, fet.b, frozenset((fet.d, fet.s))
+
+    found = {}
+    for fet in extracted:
+        matches = [other.name for other in schematic if key(other) == key(fet)]
+        found[fet.name] = matches[0] if len(matches) == 1 else fet.name
+    return found
+
+
+def _rename(figure, names):
+    device, _, pair = figure.rpartition("_")
+    return f"{names.get(device, device)} {pair}"
+
+
 def pairs(fets):
     """(figure, node a, node b, kind) for every terminal pair that is not one node."""
     found = []
@@ -179,6 +196,7 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
         raise BenchError(f"schematic netlist {schematic} is missing; run pecdac netlist first")
     fets = read_fets(Path(extracted).read_text())
     schematic_fets = read_fets(Path(schematic).read_text())
+    names = schematic_names(fets, schematic_fets)
     device = main_switch(design)
     jobs = {}
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -219,7 +237,8 @@ def check(design_path, limits_path, extracted, schematic="netlist/pecdac8_bootsw
             channel = worst_voltage(figures, pair_list, "channel")
             body = worst_voltage(figures, pair_list, "body")
             row = {"corner": corner_name, "case": label, "k_min": figures["k_min"], "out_end": figures["out_end"],
-                   "channel_v": channel[0], "channel_at": channel[1], "body_v": body[0], "body_at": body[1]}
+                   "channel_v": channel[0], "channel_at": _rename(channel[1], names), "body_v": body[0],
+                   "body_at": _rename(body[1], names)}
             report["stress"].append(row)
             if label == "sample_vdd_from_vcm":
                 report["boost"].append({"corner": corner_name, "k_min": figures["k_min"], "k_end": figures["k_end"]})

@@ -21,26 +21,26 @@ Largest |V| between drain, gate and source of any device (channel), and between 
 
 | Case | Corner | Output at end (V) | Channel (V) | at | Body (V) | at |
 |---|---|---|---|---|---|---|
-| input VCM, output from -VDD/2 | ff_cold | 0.6300 | 2.029 | x6_dg | 1.811 | x6_gb |
-| input VCM, output from -VDD/2 | ff_hot | 0.6300 | 2.005 | x6_dg | 1.805 | x6_gb |
-| input VCM, output from -VDD/2 | ss_cold | 0.5700 | 1.840 | x6_dg | 1.659 | x6_gb |
-| input VCM, output from -VDD/2 | ss_hot | 0.5700 | 1.856 | x6_dg | 1.657 | x6_gb |
-| input VCM, output from -VDD/2 | tt | 0.6000 | 1.946 | x6_dg | 1.735 | x6_gb |
-| samples 0 V, output from VCM | ff_cold | -0.0000 | 1.494 | x3_dg | 1.502 | x2_db |
-| samples 0 V, output from VCM | ff_hot | 0.0000 | 1.453 | x2_ds | 1.470 | x2_db |
-| samples 0 V, output from VCM | ss_cold | 0.0000 | 1.378 | x3_dg | 1.381 | x2_db |
-| samples 0 V, output from VCM | ss_hot | 0.0000 | 1.350 | x3_dg | 1.364 | x2_db |
-| samples 0 V, output from VCM | tt | 0.0000 | 1.426 | x3_dg | 1.435 | x2_db |
-| samples VDD, output from 0 V | ff_cold | 1.2600 | 2.126 | x6_dg | 2.423 | x6_gb |
-| samples VDD, output from 0 V | ff_hot | 1.2600 | 2.136 | x6_dg | 2.417 | x6_gb |
-| samples VDD, output from 0 V | ss_cold | 1.1400 | 1.863 | x6_dg | 2.216 | x6_gb |
-| samples VDD, output from 0 V | ss_hot | 1.1400 | 1.913 | x6_dg | 2.214 | x6_gb |
-| samples VDD, output from 0 V | tt | 1.2000 | 2.014 | x6_dg | 2.319 | x6_gb |
-| samples VDD, output from VCM | ff_cold | 1.2600 | 1.878 | x15_ds | 2.420 | x6_gb |
-| samples VDD, output from VCM | ff_hot | 1.2600 | 1.760 | x15_ds | 2.416 | x6_gb |
-| samples VDD, output from VCM | ss_cold | 1.1400 | 1.765 | x15_ds | 2.212 | x6_gb |
-| samples VDD, output from VCM | ss_hot | 1.1400 | 1.644 | x15_ds | 2.212 | x6_gb |
-| samples VDD, output from VCM | tt | 1.2000 | 1.764 | x15_ds | 2.317 | x6_gb |
+| input VCM, output from -VDD/2 | ff_cold | 0.6300 | 2.029 | xms dg | 1.811 | xms gb |
+| input VCM, output from -VDD/2 | ff_hot | 0.6300 | 2.005 | xms dg | 1.805 | xms gb |
+| input VCM, output from -VDD/2 | ss_cold | 0.5700 | 1.840 | xms dg | 1.659 | xms gb |
+| input VCM, output from -VDD/2 | ss_hot | 0.5700 | 1.856 | xms dg | 1.657 | xms gb |
+| input VCM, output from -VDD/2 | tt | 0.6000 | 1.946 | xms dg | 1.735 | xms gb |
+| samples 0 V, output from VCM | ff_cold | -0.0000 | 1.494 | xmt dg | 1.502 | xmxe db |
+| samples 0 V, output from VCM | ff_hot | 0.0000 | 1.453 | xmxe ds | 1.470 | xmxe db |
+| samples 0 V, output from VCM | ss_cold | 0.0000 | 1.378 | xmt dg | 1.381 | xmxe db |
+| samples 0 V, output from VCM | ss_hot | 0.0000 | 1.350 | xmt dg | 1.364 | xmxe db |
+| samples 0 V, output from VCM | tt | 0.0000 | 1.426 | xmt dg | 1.435 | xmxe db |
+| samples VDD, output from 0 V | ff_cold | 1.2600 | 2.126 | xms dg | 2.423 | xms gb |
+| samples VDD, output from 0 V | ff_hot | 1.2600 | 2.136 | xms dg | 2.417 | xms gb |
+| samples VDD, output from 0 V | ss_cold | 1.1400 | 1.863 | xms dg | 2.216 | xms gb |
+| samples VDD, output from 0 V | ss_hot | 1.1400 | 1.913 | xms dg | 2.214 | xms gb |
+| samples VDD, output from 0 V | tt | 1.2000 | 2.014 | xms dg | 2.319 | xms gb |
+| samples VDD, output from VCM | ff_cold | 1.2600 | 1.878 | xmgr ds | 2.420 | xms gb |
+| samples VDD, output from VCM | ff_hot | 1.2600 | 1.760 | xmgr ds | 2.416 | xms gb |
+| samples VDD, output from VCM | ss_cold | 1.1400 | 1.765 | xmgr ds | 2.212 | xms gb |
+| samples VDD, output from VCM | ss_hot | 1.1400 | 1.644 | xmgr ds | 2.212 | xms gb |
+| samples VDD, output from VCM | tt | 1.2000 | 1.764 | xmgr ds | 2.317 | xms gb |
 
 ## Power-down
 
