@@ -2,7 +2,6 @@
 
 import json
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -110,11 +109,17 @@ def worst_voltage(figures, pair_list, kind):
     return worst
 
 
+def _numbers(values, what):
+    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise BenchError(f"{what} must be numbers: {values}")
+
+
 def ron_failures(ron_extracted, ron_schematic, ron_full_boost, ron_min_boost, tolerance=RON_TOLERANCE):
     """Reasons why the on-resistance check fails; empty when it passes."""
     values = (ron_extracted, ron_schematic, ron_full_boost, ron_min_boost)
-    if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values):
-        raise BenchError(f"on-resistances must be positive numbers: {values}")
+    _numbers(values, "on-resistances")
+    if any(v <= 0 for v in values):
+        raise BenchError(f"on-resistances must be positive: {values}")
     failures = []
     spread = abs(ron_extracted / ron_schematic - 1)
     if spread > tolerance:
@@ -126,17 +131,13 @@ def ron_failures(ron_extracted, ron_schematic, ron_full_boost, ron_min_boost, to
 
 
 def boost_failures(k, least):
-    for value in (k, least):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"boost ratio {value!r} is not a number")
+    _numbers((k, least), "boost ratios")
     return [] if k >= least else [f"boost ratio {k:.4f} under {least}"]
 
 
 def off_failures(gate_peak, out_end, vdd):
     """With PD high and EN high, the gate stays low and a top plate at 0 V sees under 0.5 LSB of the input at VDD."""
-    for value in (gate_peak, out_end, vdd):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{value!r} is not a number")
+    _numbers((gate_peak, out_end, vdd), "power-down figures")
     failures = []
     if gate_peak > OFF_GATE:
         failures.append(f"PD high leaves the gate at {gate_peak:.3f} V")

@@ -176,20 +176,16 @@ def plan(cell, geos):
     if len(caps) != 1:
         raise LayoutError(f"{cell.name} needs exactly one boost capacitor, has {len(caps)}")
     cap = caps[0]
-    rank = {net: i for i, net in enumerate(cell.order)}
-    unranked = [n for side in terminals.values() for n in side if n not in rank]
-    unranked += [n for n in (cap.d, cap.s) if n not in rank]
+    unranked = [n for side in terminals.values() for n in side if n not in cell.order]
+    unranked += [n for n in (cap.d, cap.s) if n not in cell.order]
     if unranked:
         raise LayoutError(f"nets missing from the channel order of {cell.name}: {sorted(set(unranked))}")
-    bottom_nets = sorted(terminals["bottom"], key=rank.get)
-    for net in (cap.d, cap.s):
-        if net not in bottom_nets:
-            bottom_nets.append(net)
-    top_nets = sorted(terminals["top"], key=rank.get)
-    track_y = {("bottom", n): -CHANNEL_GAP - i * TRACK_PITCH for i, n in enumerate(_spaced(bottom_nets, cell.order))}
-    track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(_spaced(top_nets, cell.order))})
+    bottom_nets = _spaced(set(terminals["bottom"]) | {cap.d, cap.s}, cell.order)
+    top_nets = _spaced(set(terminals["top"]), cell.order)
+    track_y = {("bottom", n): -CHANNEL_GAP - i * TRACK_PITCH for i, n in enumerate(bottom_nets)}
+    track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(top_nets)})
     track_y = {key: y for key, y in track_y.items() if not key[1].startswith("-")}
-    links = [n for n in top_nets if n in bottom_nets]
+    links = [n for n in top_nets if n in bottom_nets and not n.startswith("-")]
     column_x = {n: row_right + CHANNEL_GAP + i * COLUMN_PITCH for i, n in enumerate(links)}
     spans = {key: [] for key in track_y}
 
