@@ -12,7 +12,7 @@ $(INSTALLED): pyproject.toml
 
 build: $(INSTALLED)
 	$(PECDAC) build --design $(DESIGN)
-	$(PECDAC) netlist --design $(DESIGN) --out build/netlist
+	$(PECDAC) netlist --design $(DESIGN) --out build/netlist --benches build/benches
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -60,12 +60,11 @@ def number(section, key, least):
 def bootsw(design):
     """The gate-boosted sampling and reset switch, pecdac8_bootsw.
 
-    Control: EN and not PD gives ENI, its complement ENB. With ENB high the boost
-    capacitor (top Q, bottom P) charges to VDD and the gate G is pulled to VSS
-    through the cascode MGR. With ENI high P
-    follows IN through MBIN, Q follows P + VDD, and MT passes Q to G. X, the
-    gate of MT, sits at VDD when off and at P when on, so no pfet sees more than
-    VDD across its oxide. MCH, gated by G, recharges Q only while G is low.
+    ENN is the complement of EN, ENI = NOR(ENN, PD) and ENB = NAND(EN, ENI).
+    With ENB high the boost capacitor (top Q, bottom P) charges to VDD through
+    MCH, P is held at VSS and the gate G is pulled to VSS through the cascode
+    MGR. With ENI high MXE ties X to P, so MT passes Q to G, and G drives MBIN,
+    which lets P follow IN so that Q and G ride at IN + VDD.
     """
     if "bootsw" not in design:
         raise ValueError("design file has no [bootsw] section")
@@ -75,30 +74,37 @@ def bootsw(design):
     side = number(section, "boost_side", 2.0)
     bottom_w = number(section, "bottom_w", 0.42)
     transfer_w = number(section, "transfer_w", 0.42)
-    helper_l = number(section, "helper_l", 0.15)
+
+    # A pfet with VDD across it in power-down is a standard pfet_01v8 at
+    # L = 0.18 um. At 0.15 um it leaks 76 pA/um at tt, and an lvt pfet at
+    # 0.35 um leaks 2.4 nA/um. pfets that only conduct or sit at Vds = 0 in
+    # power-down use the stronger short or lvt devices.
     devices = (
-        # CONTROL AND HELPER PFETS
-        Device("mi1p", "pfet_01v8", 0.84, 0.15, "enn", "en", "vdd", "vdd"),
-        Device("mo1p", "pfet_01v8", 1.68, 0.15, "mid", "enn", "vdd", "vdd"),
-        Device("mo2p", "pfet_01v8", 1.68, 0.15, "eni", "pd", "mid", "vdd"),
-        Device("mi2p", "pfet_01v8", 1.68, 0.15, "enb", "eni", "vdd", "vdd"),
-        Device("mxp", "pfet_01v8", 0.42, helper_l, "x", "eni", "vdd", "vdd"),
-        Device("mgu", "pfet_01v8", 0.84, helper_l, "y", "enb", "vdd", "vdd"),
-        # CONTROL AND HELPER NFETS
-        Device("mi1n", "nfet_01v8", 0.42, 0.15, "enn", "en", "vss", "vss"),
-        Device("mo1n", "nfet_01v8", 0.42, 0.15, "eni", "enn", "vss", "vss"),
-        Device("mo2n", "nfet_01v8", 0.42, 0.15, "eni", "pd", "vss", "vss"),
-        Device("mi2n", "nfet_01v8", 0.84, 0.15, "enb", "eni", "vss", "vss"),
-        Device("mgd", "nfet_01v8", 0.42, helper_l, "y", "enb", "vss", "vss"),
-        Device("mb0", "nfet_01v8", 0.84, helper_l, "p", "enb", "vss", "vss"),
-        Device("mxe", "nfet_01v8_lvt", 0.42, helper_l, "x", "eni", "p", "vss"),
+        # EN INVERTER AND NOR
+        Device("men", "nfet_01v8", 0.5, 0.15, "enn", "en", "vss", "vss"),
+        Device("mon", "nfet_01v8", 1.0, 0.15, "eni", "enn", "vss", "vss"),
+        Device("mdn", "nfet_01v8", 1.0, 0.15, "eni", "pd", "vss", "vss"),
+        Device("mep", "pfet_01v8", 4.0, 0.18, "enn", "en", "vdd", "vdd"),
+        Device("mop", "pfet_01v8_lvt", 6.0, 0.35, "mid", "enn", "vdd", "vdd"),
+        Device("mdp", "pfet_01v8", 6.0, 0.18, "eni", "pd", "mid", "vdd"),
+        # NAND AND HELPER PFETS
+        Device("mbp", "pfet_01v8", 2.0, 0.15, "enb", "eni", "vdd", "vdd"),
+        Device("map", "pfet_01v8_lvt", 3.0, 0.35, "enb", "en", "vdd", "vdd"),
+        Device("mxp", "pfet_01v8", 1.0, 0.15, "x", "eni", "vdd", "vdd"),
+        Device("mgu", "pfet_01v8", 5.0, 0.18, "y", "enb", "vdd", "vdd"),
+        # NAND AND HELPER NFETS
+        Device("man", "nfet_01v8", 2.0, 0.15, "enb", "eni", "nm", "vss"),
+        Device("mbn", "nfet_01v8", 2.0, 0.15, "nm", "en", "vss", "vss"),
+        Device("mgd", "nfet_01v8", 2.0, 0.15, "y", "enb", "vss", "vss"),
+        Device("mb0", "nfet_01v8", 4.0, 0.15, "p", "enb", "vss", "vss"),
+        Device("mxe", "nfet_01v8_lvt", 1.0, 0.15, "x", "eni", "p", "vss"),
         # GATE NODE
-        Device("mxg", "nfet_01v8_lvt", 0.42, helper_l, "x", "g", "p", "vss"),
+        Device("mxg", "nfet_01v8_lvt", 0.42, 1.0, "x", "g", "p", "vss"),
         Device("mbin", "nfet_01v8_lvt", bottom_w, switch_l, "p", "g", "in", "vss"),
         Device("ms", "nfet_01v8_lvt", switch_w, switch_l, "out", "g", "in", "vss"),
-        Device("mgr", "nfet_01v8", 1.68, helper_l, "g", "vdd", "y", "vss"),
-        Device("mt", "pfet_01v8_lvt", transfer_w, helper_l, "g", "x", "q", "q"),
-        Device("mch", "pfet_01v8", 0.84, helper_l, "q", "g", "vdd", "q"),
+        Device("mgr", "nfet_01v8", 3.0, 0.35, "g", "vdd", "y", "vss"),
+        Device("mt", "pfet_01v8", transfer_w, 0.18, "g", "x", "q", "q"),
+        Device("mch", "pfet_01v8", 0.84, 0.35, "q", "g", "vdd", "q"),
         # BOOST CAPACITOR
         Device("cb", "cap_mim_m3_1", side, side, d="q", s="p"),
     )
@@ -106,5 +112,6 @@ def bootsw(design):
     # The gate and the boost capacitor's top plate keep away from other nets,
     # because every femtofarad they share lowers the boost ratio. Names
     # starting with '-' hold an empty track.
-    order = ("out", "vss", "in", "p", "q", "-q", "g", "-g", "x", "eni", "vdd", "y", "mid", "enb", "enn", "en", "pd")
+    order = ("enb", "eni", "enn", "y", "x", "mid", "nm", "en", "pd", "out", "in", "vss", "vdd", "p", "-q", "q",
+             "-g", "g")
     return Cell("pecdac8_bootsw", ("in", "out", "en", "pd", "vdd", "vss"), devices, order)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from pecdac import bootsw_bench, cells, layout, netlist, report, spec
+from pecdac import benches, bootsw_bench, cells, layout, netlist, report, spec
 
 DESIGN = "design/pecdac8.toml"
 
@@ -16,6 +16,8 @@ def show_corners(arguments):
 def write_netlists(arguments):
     for path in netlist.write_all(arguments.design, arguments.out):
         print(f"wrote {path}")
+    cell = cells.bootsw(cells.load_design(arguments.design))
+    print(f"wrote {benches.write_stress(cell, arguments.benches)}")
     return 0
 
 
@@ -67,6 +69,7 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--design", default=DESIGN)
         command.add_argument("--out", default="netlist", help="folder of the schematic netlists")
+        command.add_argument("--benches", default="benches", help="folder of the generated benches")
         command.add_argument("--build", default="build")
         command.set_defaults(handler=handler)
 

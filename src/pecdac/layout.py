@@ -186,7 +186,8 @@ def plan(cell, geos):
     track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(top_nets)})
     track_y = {key: y for key, y in track_y.items() if not key[1].startswith("-")}
     links = [n for n in top_nets if n in bottom_nets and not n.startswith("-")]
-    column_x = {n: row_right + CHANNEL_GAP + i * COLUMN_PITCH for i, n in enumerate(links)}
+    column_x = _columns({n: [(x0 + x1) // 2 for side in terminals.values() for x0, _, x1 in side.get(n, [])]
+                         for n in links})
     spans = {key: [] for key in track_y}
 
     # TERMINAL DROPS
@@ -213,7 +214,7 @@ def plan(cell, geos):
 
     # BOOST CAPACITOR
     cap_geo = geos[cap.name]
-    link_right = max(column_x.values(), default=row_right) + COLUMN_WIDTH
+    link_right = max([row_right] + list(column_x.values())) + COLUMN_WIDTH
     cap_origin = (link_right + CAP_GAP - cap_geo.metal["met3"][0], CHANNEL_GAP - cap_geo.metal["met3"][1])
     origins[cap.name] = cap_origin
     top_plate = _shift(cap_geo.metal["top"], cap_origin)
@@ -243,6 +244,29 @@ def plan(cell, geos):
     if absent:
         raise LayoutError(f"ports with no wire: {absent}")
     return origins, shapes, labels
+
+
+def _columns(drops):
+    """x of each link column: the free place nearest the middle of its net's drops.
+
+    The columns cross the device row on met3, so each one stays within its net's
+    own span and the tracks it joins stay short.
+    """
+    placed = {}
+    for net in sorted(drops, key=lambda n: (max(drops[n]) - min(drops[n]), n)):
+        xs = drops[net]
+        middle = (min(xs) + max(xs)) // 2
+        step = 0
+        while True:
+            for x in (middle + step, middle - step):
+                if all(abs(x - other) >= COLUMN_PITCH for other in placed.values()) and \
+                        all(abs(x - drop) >= COLUMN_PITCH // 2 + VIA_PAD // 2 for drop in xs):
+                    placed[net] = x
+                    break
+            if net in placed:
+                break
+            step += 10
+    return placed
 
 
 def _spaced(nets, order):
