@@ -11,8 +11,11 @@ $(INSTALLED): pyproject.toml
 	mkdir -p build && touch $@
 
 build: $(INSTALLED)
-	$(PECDAC) build --design $(DESIGN)
-	$(PECDAC) netlist --design $(DESIGN) --out build/netlist --benches build/benches
+	$(PECDAC) build --design $(DESIGN) --out build/netlist --benches build/benches
+
+# The committed netlists and generated benches; signoff's rebuilt check holds them to build/.
+views: $(INSTALLED)
+	$(PECDAC) netlist --design $(DESIGN)
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -20,8 +23,10 @@ test: $(INSTALLED)
 extract: build
 	signoff extract $(SIGNOFF) pecdac8_bootsw
 
+# The report lists the cell's signoff figures when a signoff run of this layout is at hand.
+RUN = build/signoff/pecdac8
 check-bootsw: extract
-	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md
+	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
 
 signoff: build
 	signoff run $(SIGNOFF)
@@ -29,4 +34,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all build test extract check-bootsw signoff clean
+.PHONY: all build views test extract check-bootsw signoff clean

@@ -33,11 +33,14 @@ c3 top3 0 {cload}
 run
 
 * MEASURE
-meas tran t_edge when v(pd)={vdd/2} fall=1
-meas tran t_up0 when v(xdut0.g)={0.9*vdd} rise=1
-meas tran t_up1 when v(xdut1.g)={0.9*1.5*vdd} rise=1
-meas tran t_up2 when v(xdut2.g)={0.9*1.5*vdd} rise=1
-meas tran t_up3 when v(xdut3.g)={0.9*2*vdd} rise=1
+* Each gate is searched from the PD edge, so one that is up during power-down
+* fails the run.
+meas tran supply find v(vdd) at=1n
+meas tran t_edge when v(pd)=0.5*supply fall=1
+meas tran t_up0 when v(xdut0.g)=0.9*supply rise=1 td=t_edge
+meas tran t_up1 when v(xdut1.g)=0.9*1.5*supply rise=1 td=t_edge
+meas tran t_up2 when v(xdut2.g)=0.9*1.5*supply rise=1 td=t_edge
+meas tran t_up3 when v(xdut3.g)=0.9*2*supply rise=1 td=t_edge
 let wake_0_ns = (t_up0 - t_edge)*1e9
 let wake_vcm_low_ns = (t_up1 - t_edge)*1e9
 let wake_vcm_high_ns = (t_up2 - t_edge)*1e9

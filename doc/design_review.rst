@@ -48,10 +48,12 @@ First review
      - Each conversion opens with 15 ns of RESET before SAMPLE; the
        device_stress row judges the largest gate-to-source or gate-to-drain
        voltage.
-     - The cell alone: ``pecdac check-bootsw`` (doc/bootsw.md) gives 1.76 V
-       at ff_hot when the cell samples VDD from VCM, and 2.14 V from 0 V,
-       which is the case the reset removes. The block's stress bench is not
-       built yet (Verification, Benches).
+     - The cell alone: the row bootsw_stress (four cells wired as the
+       block's switches, through wake, reset, -FS and +FS) gives 1.78 V at
+       worst, at ff_cold. Sampling VDD onto a plate left at 0 V, the case the
+       reset removes, would put VIN + k*VDD = 2.42 V across the main switch
+       at ff_hot. The block's stress bench is not built yet (Verification,
+       Benches).
    * - 4
      - Both inputs at 0 V put one top plate at -0.3 V on the first trial,
        where the off nfets leak about 1.5 LSB in one bit period at ff_hot.
@@ -69,11 +71,12 @@ First review
        gave k = 0.77 at ff_hot with a 12 um capacitor, the gate-node devices
        were placed together, the gate and top-plate tracks were spaced from
        other nets and the capacitor grew to 16 um.
-     - ``make check-bootsw``: k from 0.915 (ff_hot) to 0.937 (ss_cold and
-       ss_hot) on the extracted cell, and Ron of the extracted cell against a
-       DC operating point of the schematic's switch at VIN = 0, VDD/2 and VDD
-       at tt, ss_cold, ss_hot and ff_hot, within 25 % and inside the range
-       that k = 0.9 to 1 allows. The wake row is not built yet.
+     - The row bootsw_boost holds k at 0.9 or more on the extracted cell at
+       every corner (0.922 at ff_hot to 0.945 at ss_cold after the redrawing
+       below). ``make check-bootsw`` holds the extracted cell's Ron against a
+       DC operating point of the schematic's switch at the extracted k,
+       within 10 %, at every corner and at VIN = 0, VDD/2 and VDD. The block's
+       wake row is not built yet.
    * - 6
      - The kit's plain ss and ff sections carry nominal capacitors, so a tool
        that loads only them sizes with 9.24 fF units where signoff uses
@@ -130,8 +133,9 @@ Second review
        SAMPLE for 85 ns through the extracted boost cells into 3.2 pF per
        side, each top plate starting at the rail opposite to its input, for
        +FS and -FS, at most 0.5 LSB.
-     - signoff row acquire (benches/acquire.sp): 0.008 LSB at worst, at
-       ss_hot.
+     - signoff row acquire (benches/acquire.sp), read 20 ns after SAMPLE
+       falls so that it holds the charge injection and the turn-off: 0.041
+       LSB at worst, at ss_hot.
    * - 2
      - The plan did not say when the code returns to mid. If B still holds
        the last code at RESET and returns to mid only with SAMPLE, the top
@@ -140,10 +144,11 @@ Second review
      - serious
      - B must be at mid code from the rising edge of RESET until SAMPLE has
        fallen (doc/pecdac8.md, Operation).
-     - The cell alone: the case "samples VDD, output from 0 V" of
-       doc/bootsw.md reads 2.14 V at ff_hot, so the case holds for the plan
-       and the timing rule is needed. The datasheet and the Verilog model
-       are not built yet (The sizing tool, views).
+     - The cell alone: the gate rises to VIN + k*VDD = 2.42 V at ff_hot
+       (k = 0.922 from the row bootsw_boost) over a plate at 0 V, so the case
+       holds for the plan and the timing rule is needed. The first drawing of
+       the cell read 2.14 V in the same case. The datasheet and the Verilog
+       model are not built yet (The sizing tool, views).
    * - 3
      - Waking from power-down with the last code held steps a leaked top
        plate below ground, and the rising reset gate then sees more than
@@ -152,7 +157,68 @@ Second review
      - B returns to mid code before PD rises and stays there through the
        wake reset (doc/pecdac8.md, Operation). The stress bench is to add a
        wake from leaked top plates.
-     - The cell alone: the case "input VCM, output from -VDD/2" of
-       doc/bootsw.md reads 2.00 V at ff_hot and 2.03 V at ff_cold, so the
-       case holds for the plan. The block's stress bench is not built yet
+     - The cell alone: a plate at -VDD/2 under a reset gate at VCM + k*VDD
+       sees 2.42 V at ff_hot, and the first drawing of the cell read 2.00 V
+       at ff_hot and 2.03 V at ff_cold in that case, so the case holds for
+       the plan. The row bootsw_stress wakes the cells from plates leaked to
+       their inputs at the rails. The block's stress bench is not built yet
        and the case stands in signoff/pending.
+
+Boost switch after its first drawing
+------------------------------------
+
+The first drawing of pecdac8_bootsw was run again on its extracted netlist
+and gave four more cases. Each is now a row of the cell in
+signoff/pecdac8.toml that signoff judges at every corner (tt only for
+leakage). Figures before and after come from the same benches on the
+extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With PD high one cell drew 2.55 nA at tt, nearly all of it through
+       the lvt transfer pfet MT with VDD across it at Vsg = 0, so four cells
+       took the whole 10 nA of the block's pd_leakage row.
+     - serious
+     - Every pfet that holds VDD across it in power-down is a standard
+       pfet_01v8 at L = 0.18 um, MT among them (5 um wide).
+     - Row bootsw_pdleak, at most 0.5 nA at tt: 0.017 nA. Fault
+       leaky_transfer_pfet puts the lvt MT back and fails it.
+   * - 2
+     - The switch stayed on 10.7 ns after SAMPLE fell at ss_cold, and a
+       bit-6 step 2 ns after the edge moved the held plate by 20.5 LSB. EN
+       reached the gate pulldown through three gates with weak pullups, MXG
+       held X at P while MGD drained G, and long channel wires loaded every
+       control net. The turn-off moved by 3.6 ns with the input.
+     - serious
+     - ENB = NAND(EN, ENI) starts the pulldown one gate after EN falls, MB0
+       (4 um) pulls P and with it G down first, and the link columns of the
+       layout stay within each net's own span.
+     - Row bootsw_turnoff, at most 2 ns: 1.35 ns at ss_hot, 0.63 ns between
+       the inputs. The same bench's step_error_lsb stays under 0.0002 LSB.
+       Fault weak_gate_pulldown fails the row. The first-step rule is in
+       doc/pecdac8.md.
+   * - 3
+     - The gate took 7.5 ns after PD fell to reach 90 % of IN + VDD at
+       ss_cold, against the 10 ns that the wake budget gives the boost
+       start-up. ENI had one series pullup pair and about 25 fF of wiring.
+     - moderate
+     - ENI = NOR(ENN, PD) rises first and ties X to P, ENB falls a gate
+       later; wider NOR pullups, MGU and MBIN, and shorter control wiring.
+     - Row bootsw_wake, at most 5 ns: 3.98 ns at ss_cold.
+   * - 4
+     - MGR's drain-source reached 1.88 V at ff_cold at turn-off, not the
+       1.76 V at ff_hot that the pending list quoted, and a faster turn-off
+       raises it.
+     - moderate
+     - MB0 pulls P down harder than MGD pulls Y, so G falls with P through
+       MT before MGR holds the difference.
+     - Row bootsw_stress, at most 1.95 V over wake, reset, sample and
+       turn-off of four cells: 1.78 V at ff_cold (MGR, drain to source).

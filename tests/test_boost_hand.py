@@ -1,5 +1,3 @@
-"""The boost ratio of the schematic cell against a charge-sharing hand calculation."""
-
 from pecdac import bootsw_bench, cells, spec
 
 COX = 8.33e-3          # F/m2, 4.15 nm of oxide
@@ -20,9 +18,7 @@ def hand_boost_ratio(cell):
 def test_schematic_boost_matches_charge_sharing(tmp_path):
     cell = cells.bootsw(cells.load_design("design/pecdac8.toml"))
     corner = {c.name: c for c in spec.read_corners("signoff/pecdac8.limits.toml")}["tt"]
-    fets = bootsw_bench.read_fets(open("netlist/pecdac8_bootsw.spice").read())
-    figures, _ = bootsw_bench.transient("netlist/pecdac8_bootsw.spice", fets, corner, "boost_hand", corner.vdd / 2,
-                                        tmp_path, out_start=corner.vdd / 2)
+    figures = bootsw_bench.transient("netlist/pecdac8_bootsw.spice", corner, "boost_hand", corner.vdd / 2, tmp_path)
     hand = hand_boost_ratio(cell)
 
     # The loss 1 - k is what the calculation predicts; it must agree within 40 %,

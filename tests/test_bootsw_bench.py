@@ -1,228 +1,238 @@
+import json
+import os
 from pathlib import Path
 
 import pytest
 
-from pecdac import bootsw_bench, netlist, spec
-from pecdac.bootsw_bench import BenchError, Fet
+from pecdac import bootsw_bench, cells, spec
+from pecdac.bootsw_bench import BenchError
 
 REPO = Path(__file__).parents[1]
+DESIGN = REPO / "design" / "pecdac8.toml"
 SCHEMATIC = REPO / "netlist" / "pecdac8_bootsw.spice"
-LIMITS = REPO / "signoff" / "pecdac8.limits.toml"
-
-CELL = """* three devices
-.subckt pecdac8_bootsw in out en pd vdd vss
-XMS out g in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35
-xmt g x q q sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-xcb q p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-.ends pecdac8_bootsw
-"""
-
-
-# READ_FETS
-
-def test_read_fets_maps_nets():
-    fets = bootsw_bench.read_fets(CELL)
-    assert fets == [Fet("xms", "nfet_01v8_lvt", "out", "xdut.g", "in", "vss"),
-                    Fet("xmt", "pfet_01v8_lvt", "xdut.g", "xdut.x", "xdut.q", "xdut.q")]
-
-
-@pytest.mark.parametrize("line", [
-    "xm1 out g in vss nfet_01v8 w=1 l=0.15",
-    "xm1 out g in vss sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 w=1 l=0.15",
-])
-def test_read_fets_needs_one_model(line):
-    with pytest.raises(BenchError, match="cannot read"):
-        bootsw_bench.read_fets(CELL + line + "\n")
-
-
-@pytest.mark.parametrize("line", [
-    "xm1 out g in sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-    "xm1 out g in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
-])
-def test_read_fets_needs_four_nets(line):
-    with pytest.raises(BenchError, match="four nets"):
-        bootsw_bench.read_fets(CELL + line + "\n")
-
-
-def test_read_fets_needs_a_mos():
-    with pytest.raises(BenchError, match="no MOS"):
-        bootsw_bench.read_fets(".subckt c q p\nxcb q p sky130_fd_pr__cap_mim_m3_1 w=16 l=16\n.ends c\n")
-
-
-@pytest.mark.parametrize("text", ["", CELL + CELL])
-def test_read_fets_needs_one_flat_subcircuit(text):
-    with pytest.raises(BenchError, match="one flat .subckt"):
-        bootsw_bench.read_fets(text)
-
-
-STRESS_ROWS = [
-    {"corner": "ff_hot", "case": "sample_vdd_from_vcm", "channel_v": 1.9, "channel_at": "x6_dg"},
-    {"corner": "ff_cold", "case": "sample_0_from_vcm", "channel_v": 1.5, "channel_at": "x3_dg"},
-    {"corner": "ff_hot", "case": "sample_vdd_from_0", "channel_v": 2.2, "channel_at": "x6_dg"},
-]
-
-
-def test_stress_judges_only_operating_cases():
-    assert bootsw_bench.stress_failures(STRESS_ROWS, 1.95) == []
-    assert bootsw_bench.stress_failures(list(reversed(STRESS_ROWS)), 1.95) == []
-
-
-def test_stress_just_past_the_limit():
-    rows = [dict(STRESS_ROWS[0], channel_v=1.9501)] + STRESS_ROWS[1:]
-    assert bootsw_bench.stress_failures(rows, 1.95) == ["ff_hot sample_vdd_from_vcm: x6_dg sees 1.950 V"]
-    rows = [dict(STRESS_ROWS[1], channel_v=1.96)]
-    assert len(bootsw_bench.stress_failures(rows, 1.95)) == 1
-
-
-# PAIRS
-
-def test_pairs_skip_one_node():
-    found = bootsw_bench.pairs(bootsw_bench.read_fets(CELL))
-    names = [p[0] for p in found]
-    assert names == ["xms_dg", "xms_ds", "xms_gs", "xms_gb", "xms_db", "xms_sb",
-                     "xmt_dg", "xmt_ds", "xmt_gs", "xmt_gb", "xmt_db"]
-    assert found[0] == ("xms_dg", "out", "xdut.g", "channel")
-    assert found[3] == ("xms_gb", "xdut.g", "vss", "body")
-
-
-# WORST_VOLTAGE
-
-PAIRS = [("xa_dg", "a", "b", "channel"), ("xb_dg", "c", "d", "channel"), ("xa_gb", "a", "vss", "body")]
-QUIET = {"xa_dg_hi": 0.5, "xa_dg_lo": -0.4, "xb_dg_hi": 0.3, "xb_dg_lo": -0.2, "xa_gb_hi": 2.4, "xa_gb_lo": 0.0}
-
-
-@pytest.mark.parametrize("key, value, name", [
-    ("xa_dg_hi", 1.7, "xa_dg"),
-    ("xa_dg_lo", -1.7, "xa_dg"),
-    ("xb_dg_hi", 1.7, "xb_dg"),
-    ("xb_dg_lo", -1.7, "xb_dg"),
-])
-def test_worst_voltage_anywhere(key, value, name):
-    figures = dict(QUIET, **{key: value})
-    assert bootsw_bench.worst_voltage(figures, PAIRS, "channel") == (1.7, name)
-
-
-def test_worst_voltage_by_kind():
-    assert bootsw_bench.worst_voltage(QUIET, PAIRS, "channel") == (0.5, "xa_dg")
-    assert bootsw_bench.worst_voltage(QUIET, PAIRS, "body") == (2.4, "xa_gb")
-
-
-@pytest.mark.parametrize("value", [None, float("nan"), float("inf")])
-def test_worst_voltage_bad_figure(value):
-    figures = dict(QUIET)
-    if value is None:
-        del figures["xb_dg_lo"]
-    else:
-        figures["xb_dg_lo"] = value
-    with pytest.raises(BenchError, match="xb_dg_lo"):
-        bootsw_bench.worst_voltage(figures, PAIRS, "channel")
-
-
-def test_worst_voltage_no_pair_of_kind():
-    with pytest.raises(BenchError, match="no body pair"):
-        bootsw_bench.worst_voltage(QUIET, PAIRS[:2], "body")
+LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
+CORNERS = {corner.name: corner for corner in spec.read_corners(LIMITS)}
 
 
 # RON_FAILURES
-# Bounds of 500 and 2000 Ohm keep the spread cases clear of the range check.
 
-@pytest.mark.parametrize("extracted, failing", [(1249, False), (1251, True), (751, False), (749, True)])
-def test_ron_spread(extracted, failing):
-    failures = bootsw_bench.ron_failures(extracted, 1000, 500, 2000)
+@pytest.mark.parametrize("extracted, failing", [(1100, False), (1100.2, True), (900, False), (899.8, True),
+                                                (1000, False)])
+def test_ron_tolerance_edges(extracted, failing):
+    failures = bootsw_bench.ron_failures(extracted, 1000)
     assert bool(failures) == failing
-    assert all("differ" in f for f in failures)
 
 
-@pytest.mark.parametrize("extracted, schematic, label", [
-    (1000.5, 950, "extracted"),
-    (950, 1000.5, "schematic"),
-    (899.5, 950, "extracted"),
-    (950, 899.5, "schematic"),
-])
-def test_ron_outside_bounds(extracted, schematic, label):
-    failures = bootsw_bench.ron_failures(extracted, schematic, 900, 1000)
-    assert len(failures) == 1
-    assert failures[0].startswith(label)
-
-
-def test_ron_on_bounds_passes():
-    assert bootsw_bench.ron_failures(1000, 900, 900, 1000) == []
-    assert bootsw_bench.ron_failures(900, 1000, 900, 1000) == []
+def test_ron_failure_names_both_figures():
+    assert bootsw_bench.ron_failures(1200, 1000) == ["extracted 1200 Ohm is +20.0% from the schematic's 1000 Ohm"]
+    assert bootsw_bench.ron_failures(800, 1000) == ["extracted 800 Ohm is -20.0% from the schematic's 1000 Ohm"]
 
 
 @pytest.mark.parametrize("bad", ["1000", None, True, float("nan"), float("inf"), 0, -1000])
-@pytest.mark.parametrize("slot", range(4))
-def test_ron_rejects_bad_inputs(bad, slot):
-    values = [1000, 1000, 900, 1100]
+@pytest.mark.parametrize("slot", range(2))
+def test_ron_rejects_garbled_inputs(bad, slot):
+    values = [1000, 1000]
     values[slot] = bad
     with pytest.raises(BenchError):
         bootsw_bench.ron_failures(*values)
 
 
-# BOOST_FAILURES
+# BOOST_FIGURES
 
-def test_boost_just_under_and_at_least():
-    assert bootsw_bench.boost_failures(0.9, 0.9) == []
-    failures = bootsw_bench.boost_failures(0.8999, 0.9)
-    assert len(failures) == 1
-    assert "under 0.9" in failures[0]
+def test_boost_figures_in_order():
+    assert bootsw_bench.boost_figures({"k_min": 0.92, "k_end": 0.93}) == (0.92, 0.93)
+    assert bootsw_bench.boost_figures({"k_min": 0.93, "k_end": 0.93}) == (0.93, 0.93)
 
 
-@pytest.mark.parametrize("bad", ["0.95", None, True, float("nan"), float("inf")])
-def test_boost_rejects_bad_ratio(bad):
+def test_boost_least_above_end_is_an_error():
+    with pytest.raises(BenchError, match="above"):
+        bootsw_bench.boost_figures({"k_min": 0.9301, "k_end": 0.93})
+
+
+@pytest.mark.parametrize("figures", [{"k_end": 0.93}, {"k_min": 0.93}, {"k_min": "0.9", "k_end": 0.93},
+                                     {"k_min": 0.9, "k_end": float("nan")}, {"k_min": None, "k_end": 0.93}])
+def test_boost_figures_missing_or_garbled(figures):
     with pytest.raises(BenchError):
-        bootsw_bench.boost_failures(bad, 0.9)
+        bootsw_bench.boost_figures(figures)
 
 
-# HAND VALUE OF THE MAIN SWITCH STRESS
-# Sampling VDD onto a load left at VDD/2, the gate rises to VIN + k*VDD while
-# the output still sits near VDD/2, so the peak gate-to-output voltage is
-# VDD + k*VDD - VDD/2, about 1.77 V at tt.
+# FRESH
 
-def test_main_switch_gate_to_output(tmp_path):
-    schematic = SCHEMATIC
-    if not schematic.is_file():
-        schematic = netlist.write_all(REPO / "design" / "pecdac8.toml", tmp_path / "netlist")[0]
-    corner = next(c for c in spec.read_corners(LIMITS) if c.name == "tt")
-    fets = bootsw_bench.read_fets(schematic.read_text())
-    figures, pair_list = bootsw_bench.transient(schematic, fets, corner, "bootsw_tt_hand", corner.vdd, tmp_path,
-                                                out_start=corner.vdd / 2)
-
-    assert ("xms_dg", "out", "xdut.g", "channel") in pair_list
-    k = figures["k_end"]
-    hand = corner.vdd + k * corner.vdd - corner.vdd / 2
-    assert -figures["xms_dg_lo"] == pytest.approx(hand, rel=0.10)
+def aged(path, seconds):
+    path.write_text("x")
+    os.utime(path, (seconds, seconds))
+    return path
 
 
-# POWER-DOWN
-
-def test_off_passes_a_quiet_switch():
-    assert bootsw_bench.off_failures(0.01, -0.00004, 1.26) == []
-
-
-def test_off_just_past_each_limit():
-    assert len(bootsw_bench.off_failures(0.1001, 0.0, 1.26)) == 1
-    assert len(bootsw_bench.off_failures(0.0, 1.26 / 512 * 1.001, 1.26)) == 1
-    assert len(bootsw_bench.off_failures(0.0, -1.26 / 512 * 1.001, 1.26)) == 1
-    assert bootsw_bench.off_failures(0.0, 1.26 / 512 * 0.999, 1.26) == []
+def test_fresh_passes_a_newer_extraction(tmp_path):
+    sources = [aged(tmp_path / "cell.gds", 100), aged(tmp_path / "design.toml", 100)]
+    bootsw_bench.fresh(aged(tmp_path / "cell.spice", 200), sources)
 
 
-@pytest.mark.parametrize("value", [None, "0.1", True, float("nan")])
-def test_off_rejects_garbled_figures(value):
-    with pytest.raises(BenchError):
-        bootsw_bench.off_failures(value, 0.0, 1.26)
+@pytest.mark.parametrize("stale", ["cell.gds", "design.toml"])
+def test_fresh_refuses_an_older_extraction(tmp_path, stale):
+    sources = [aged(tmp_path / "cell.gds", 100), aged(tmp_path / "design.toml", 100)]
+    aged(tmp_path / stale, 300)
+    extracted = aged(tmp_path / "cell.spice", 200)
+    with pytest.raises(BenchError) as error:
+        bootsw_bench.fresh(extracted, sources)
+    assert str(extracted) in str(error.value) and stale in str(error.value)
 
 
-# NAMES
-
-def test_schematic_names_match_by_nets_not_order():
-    schematic = bootsw_bench.read_fets(CELL)
-    extracted = bootsw_bench.read_fets(CELL.replace("XMS out g in", "X0 in g out").replace("xmt g x q q", "X1 g x q q"))
-    assert bootsw_bench.schematic_names(extracted, schematic) == {"x0": "xms", "x1": "xmt"}
-    assert bootsw_bench.schematic_names(list(reversed(extracted)), schematic) == {"x0": "xms", "x1": "xmt"}
+def test_fresh_needs_every_file(tmp_path):
+    with pytest.raises(BenchError, match="cell.spice is missing"):
+        bootsw_bench.fresh(tmp_path / "cell.spice", [aged(tmp_path / "cell.gds", 100)])
+    with pytest.raises(BenchError, match="other.gds is missing"):
+        bootsw_bench.fresh(aged(tmp_path / "cell.spice", 200), [tmp_path / "other.gds"])
 
 
-def test_schematic_names_keep_an_unmatched_device():
-    schematic = bootsw_bench.read_fets(CELL)
-    extracted = bootsw_bench.read_fets(CELL.replace("XMS out g in vss", "X0 out g in vdd"))
-    assert bootsw_bench.schematic_names(extracted, schematic)["x0"] == "x0"
+# CHECK WITH STUBBED RUNS
+
+class Runs:
+    """Set figures for every transient and DC run; records what check asks for."""
+
+    def __init__(self, ron=1000.0, k=0.93):
+        self.figures, self.solutions, self.asked, self.solved, self.plain = {}, {}, [], [], []
+        self.plain_points = 3
+        for name, corner in CORNERS.items():
+            for vin in bootsw_bench.input_levels(corner.vdd):
+                self.figures[(name, vin)] = {"k_min": k - 0.01, "k_end": k, "ron": ron}
+            self.solutions[name] = [ron] * 3
+
+    def transient(self, netlist, corner, name, vin, root):
+        self.asked.append((corner.name, vin))
+        return dict(self.figures[(corner.name, vin)])
+
+    def dc(self, device, corner, name, points, root, library=None):
+        if library is not None:
+            self.plain.append((corner.name, list(points), Path(library).name))
+            return [value * 1.12 for value in self.solutions[corner.name]][:self.plain_points]
+        self.solved.append((corner.name, list(points)))
+        return list(self.solutions[corner.name])
+
+
+@pytest.fixture
+def built(tmp_path):
+    layout = aged(tmp_path / "cell.gds", 100)
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text())
+    os.utime(design, (100, 100))
+    return design, layout, aged(tmp_path / "cell.spice", 200)
+
+
+def run_check(built, runs, tmp_path, limits=LIMITS):
+    design, layout, extracted = built
+    return bootsw_bench.check(design, limits, extracted, layout, root=tmp_path, out=tmp_path / "report.json",
+                              run_transient=runs.transient, run_dc=runs.dc)
+
+
+def test_check_asks_for_every_corner_and_level(built, tmp_path):
+    runs = Runs()
+    report = run_check(built, runs, tmp_path)
+    expected = {(name, vin) for name, corner in CORNERS.items() for vin in bootsw_bench.input_levels(corner.vdd)}
+    assert sorted(runs.asked) == sorted(expected)
+    assert sorted(name for name, _ in runs.solved) == sorted(CORNERS)
+    assert len(report["ron"]) == 15
+    assert report["failures"] == []
+    assert json.loads((tmp_path / "report.json").read_text())["ron"] == report["ron"]
+
+
+def test_check_solves_the_plain_library_at_ss_hot(built, tmp_path):
+    runs = Runs()
+    runs.figures[("ss_hot", 0.57)].update(k_min=0.9, k_end=0.915)
+    report = run_check(built, runs, tmp_path)
+    assert runs.plain == [("ss_hot", [(0.0, 0.93), (0.57, 0.915), (1.14, 0.93)], "sky130.lib.spice")]
+    assert [row["plain"] / row["combined"] for row in report["plain"]] == pytest.approx([1.12] * 3)
+
+
+def test_check_needs_every_plain_solution(built, tmp_path):
+    runs = Runs()
+    runs.plain_points = 2
+    with pytest.raises(BenchError, match="2 DC solutions"):
+        run_check(built, runs, tmp_path)
+
+
+def test_check_solves_the_schematic_at_the_extracted_k(built, tmp_path):
+    runs = Runs()
+    runs.figures[("ss_hot", 1.14)].update(k_min=0.9, k_end=0.9123)
+    run_check(built, runs, tmp_path)
+    points = dict(runs.solved)["ss_hot"]
+    assert points == [(0.0, 0.93), (0.57, 0.93), (1.14, 0.9123)]
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("level", range(3))
+def test_check_fails_just_past_the_tolerance(built, tmp_path, corner, level):
+    runs = Runs()
+    vin = bootsw_bench.input_levels(CORNERS[corner].vdd)[level]
+    runs.figures[(corner, vin)]["ron"] = 1100.2
+    report = run_check(built, runs, tmp_path)
+    assert report["failures"] == [f"{corner} vin {vin:.2f}: extracted 1100 Ohm is +10.0% from the schematic's "
+                                  "1000 Ohm"]
+
+
+def test_check_passes_at_the_tolerance(built, tmp_path):
+    runs = Runs()
+    runs.figures[("tt", 0.6)]["ron"] = 1100.0
+    runs.solutions["ff_cold"][2] = 1100.0
+    assert run_check(built, runs, tmp_path)["failures"] == []
+
+
+def test_check_fails_a_low_extracted_figure(built, tmp_path):
+    runs = Runs()
+    runs.solutions["ss_cold"][0] = 1112.5
+    report = run_check(built, runs, tmp_path)
+    assert len(report["failures"]) == 1 and report["failures"][0].startswith("ss_cold vin 0.00")
+
+
+def test_check_needs_every_corner(built, tmp_path):
+    text = LIMITS.read_text()
+    start = text.index('[[corner]]\nname = "ff_cold"')
+    limits = tmp_path / "short.limits.toml"
+    limits.write_text(text[:start] + text[text.index("# BINDING ROWS"):])
+    with pytest.raises(BenchError, match="ff_cold"):
+        run_check(built, Runs(), tmp_path, limits)
+
+
+def test_check_needs_every_figure(built, tmp_path):
+    runs = Runs()
+    del runs.figures[("ff_hot", 0.63)]["ron"]
+    with pytest.raises(BenchError, match="ff_hot vin 0.63"):
+        run_check(built, runs, tmp_path)
+
+
+def test_check_needs_every_solution(built, tmp_path):
+    runs = Runs()
+    runs.solutions["tt"] = runs.solutions["tt"][:2]
+    with pytest.raises(BenchError, match="tt: 2 DC solutions"):
+        run_check(built, runs, tmp_path)
+
+
+def test_check_refuses_an_inverted_boost(built, tmp_path):
+    runs = Runs()
+    runs.figures[("ss_cold", 0.57)]["k_min"] = 0.95
+    with pytest.raises(BenchError, match="above"):
+        run_check(built, runs, tmp_path)
+
+
+def test_check_refuses_a_stale_extraction(built, tmp_path):
+    design, layout, extracted = built
+    os.utime(layout, (300, 300))
+    with pytest.raises(BenchError, match="older than"):
+        run_check(built, Runs(), tmp_path)
+
+
+# ONE POINT IN NGSPICE
+# The schematic stands in for the extracted cell: its transient and the DC
+# solution of its main switch at the same k must agree well inside the
+# tolerance.
+
+def test_transient_against_dc_at_tt(tmp_path):
+    corner = CORNERS["tt"]
+    vin = corner.vdd / 2
+    figures = bootsw_bench.transient(SCHEMATIC, corner, "ron_tt", vin, tmp_path)
+    k_min, k_end = bootsw_bench.boost_figures(figures)
+    device = bootsw_bench.main_switch(cells.load_design(DESIGN))
+    [solved] = bootsw_bench.ron_dc(device, corner, "ron_dc_tt", [(vin, k_end)], tmp_path)
+    assert 0.9 < k_min <= k_end < 1
+    assert figures["ron"] == pytest.approx(solved, rel=0.03)

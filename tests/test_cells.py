@@ -8,8 +8,7 @@ from pecdac import cells, netlist
 REPO = Path(__file__).parents[1]
 DESIGN_PATH = REPO / "design" / "pecdac8.toml"
 DESIGN = cells.load_design(DESIGN_PATH)
-LEAST = {"switch_w": 0.42, "switch_l": 0.35, "boost_side": 2.0, "bottom_w": 0.42, "transfer_w": 0.42,
-         "helper_l": 0.15}
+LEAST = {"switch_w": 0.42, "switch_l": 0.35, "boost_side": 2.0, "bottom_w": 0.42, "transfer_w": 0.42}
 
 
 def with_value(key, value):
@@ -31,7 +30,7 @@ def test_bootsw_default_design():
     cell = cells.bootsw(DESIGN)
     assert cell.name == "pecdac8_bootsw"
     assert cell.ports == ("in", "out", "en", "pd", "vdd", "vss")
-    assert len(cell.devices) == 20
+    assert len(cell.devices) == 22
     caps = [d for d in cell.devices if d.is_cap]
     assert len(caps) == 1
     assert caps[0].d == "q"
@@ -58,8 +57,8 @@ def test_bootsw_rejects_non_number(value):
 
 def test_bootsw_rejects_missing_key():
     design = copy.deepcopy(DESIGN)
-    del design["bootsw"]["helper_l"]
-    with pytest.raises(ValueError, match="helper_l"):
+    del design["bootsw"]["transfer_w"]
+    with pytest.raises(ValueError, match="transfer_w is missing"):
         cells.bootsw(design)
 
 
@@ -93,6 +92,6 @@ def test_netlist_mim_plates(rendered):
 
 def test_netlist_device_models(rendered):
     devices = [line for line in rendered if line.startswith("x")]
-    assert len(devices) == 20
+    assert len(devices) == 22
     for line in devices:
         assert sum(word.startswith("sky130_fd_pr__") for word in line.split()) == 1, line

@@ -1,4 +1,5 @@
 import re
+import struct
 from pathlib import Path
 
 import pytest
@@ -140,3 +141,46 @@ def test_plan_cap_net_missing_from_order(geos):
 def test_plan_port_without_wire(geos):
     with pytest.raises(LayoutError, match="en"):
         layout.plan(small_cell(order=ORDER + ("en",), ports=PORTS + ("en",)), geos)
+
+
+# FIXED_DATES
+
+def record(kind, payload=b""):
+    return struct.pack(">HH", 4 + len(payload), kind) + payload
+
+
+def dated(kind, year):
+    return record(kind, struct.pack(">12H", year, 12, 19, 23, 4, 13, year, 12, 19, 23, 4, 21))
+
+
+def stream(year):
+    return (record(0x0002, b"\x02\x58") + dated(0x0102, year) + record(0x0206, b"lib\x00") + dated(0x0502, year)
+            + record(0x0606, b"cell") + record(0x0700) + record(0x0400))
+
+
+def test_fixed_dates_equal_across_builds():
+    first, second = layout.fixed_dates(stream(2026)), layout.fixed_dates(stream(2027))
+    assert first == second
+    assert first.count(layout.EPOCH) == 2
+    assert len(first) == len(stream(2026))
+
+
+def test_fixed_dates_keep_other_records():
+    fixed = layout.fixed_dates(stream(2026))
+    assert fixed.replace(layout.EPOCH, b"") == stream(2026).replace(dated(0x0102, 2026)[4:], b"").replace(
+        dated(0x0502, 2026)[4:], b"")
+
+
+def test_fixed_dates_keep_bytes_after_the_end():
+    assert layout.fixed_dates(stream(2026) + bytes(6)).endswith(record(0x0400) + bytes(6))
+
+
+@pytest.mark.parametrize("cut", [stream(2026)[:-2], stream(2026)[:-4], stream(2026)[:3]])
+def test_fixed_dates_refuse_a_cut_stream(cut):
+    with pytest.raises(LayoutError):
+        layout.fixed_dates(cut)
+
+
+def test_fixed_dates_refuse_a_short_date():
+    with pytest.raises(LayoutError, match="date record"):
+        layout.fixed_dates(record(0x0102, bytes(12)) + record(0x0400))

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -62,6 +63,20 @@ def test_missing_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(models.ModelError, match="PDK_ROOT"):
         models.model_lines(CORNERS["tt"])
+
+
+def test_empty_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(models.ModelError, match="PDK_ROOT is not set"):
+        models.library_path()
+
+
+def test_relative_pdk_root_named_in_full(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", "kit")
+    assert models.kit_root() == tmp_path / "kit"
+    with pytest.raises(models.ModelError, match=re.escape(str(tmp_path / "kit" / models.LIBRARY))):
+        models.library_path()
 
 
 def test_missing_library(monkeypatch, tmp_path):

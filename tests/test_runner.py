@@ -1,10 +1,15 @@
 import json
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from pecdac import runner, spec
 
+REPO = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
 CORNERS = {corner.name: corner for corner in spec.read_corners(LIMITS)}
@@ -43,6 +48,14 @@ def test_corner_values_reach_deck(tmp_path):
     assert "parameters_cap_low.spice" in deck
 
 
+def test_corner_params_reach_deck(tmp_path):
+    import dataclasses
+    corner = dataclasses.replace(TT, params=(("vddio", 3.0), ("cextra", "4p")))
+    run_case(tmp_path, "divider.sp.j2", ["vmid"], params={"resistance": "1k"}, corner=corner)
+    deck = (tmp_path / "runs" / "divider" / "deck.sp").read_text().splitlines()
+    assert ".param vddio=3.0" in deck and ".param cextra=4p" in deck
+
+
 def test_run_folder_emptied(tmp_path):
     stale = tmp_path / "runs" / "divider" / "stale.txt"
     stale.parent.mkdir(parents=True)
@@ -51,12 +64,18 @@ def test_run_folder_emptied(tmp_path):
     assert not stale.exists()
 
 
-def test_user_spiceinit_not_read(tmp_path, monkeypatch):
+def test_run_folder_spiceinit_read_not_users(tmp_path, monkeypatch):
+    """ngspice reads ./.spiceinit and, only when there is none, $HOME/.spiceinit.
+
+    The run folder's own start-up file is what keeps a user's out, so this
+    fails if runner.run stops writing it, whatever HOME is.
+    """
     home = tmp_path / "home"
     home.mkdir()
-    (home / ".spiceinit").write_text("echo home_read = 1\n")
+    (home / ".spiceinit").write_text("set num_threads=7\necho home_read = 1\n")
     monkeypatch.setenv("HOME", str(home))
-    figures = run_case(tmp_path, "divider.sp.j2", ["vmid"], params={"resistance": "1k"})
+    figures = run_case(tmp_path, "spiceinit.sp.j2", ["threads"])
+    assert figures["threads"] == 1
     assert "home_read" not in figures
 
 
@@ -125,6 +144,88 @@ def test_reserved_parameter(tmp_path):
 def test_mismatch_needs_seed(tmp_path):
     with pytest.raises(ValueError, match="seed"):
         run_case(tmp_path, "divider.sp.j2", ["vmid"], params={"resistance": "1k"}, mismatch=True)
+
+
+def test_ngspice_not_on_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(runner.SimulationError, match="ngspice is not on PATH"):
+        run_case(tmp_path, "divider.sp.j2", ["vmid"], params={"resistance": "1k"})
+
+
+# WORKERS
+
+def cores():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+
+
+def test_jobs_without_variable(monkeypatch):
+    monkeypatch.delenv("PECDAC_JOBS", raising=False)
+    assert runner.jobs() == cores()
+
+
+def test_jobs_follow_affinity_not_machine(monkeypatch):
+    monkeypatch.delenv("PECDAC_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert runner.jobs() == 3
+
+
+def test_jobs_without_affinity(monkeypatch):
+    monkeypatch.delenv("PECDAC_JOBS", raising=False)
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 6)
+    assert runner.jobs() == 6
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert runner.jobs() == 1
+
+
+@pytest.mark.parametrize("value, expected", [("2", 2), ("1", 1), ("64", 3), ("3", 3)])
+def test_jobs_lowered_never_raised(monkeypatch, value, expected):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2}, raising=False)
+    monkeypatch.setenv("PECDAC_JOBS", value)
+    assert runner.jobs() == expected
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", "", " ", "1.5", "2 ", "+2"])
+def test_jobs_bad_variable(monkeypatch, value):
+    monkeypatch.setenv("PECDAC_JOBS", value)
+    with pytest.raises(ValueError, match="PECDAC_JOBS"):
+        runner.jobs()
+
+
+# MISSING TOOL OR KIT STOPS THE TEST SESSION
+
+def session(tmp_path, drop=(), **environment):
+    """pytest on one quick test file, in a subprocess with the environment changed; its status and output."""
+    env = {key: value for key, value in dict(os.environ, **environment).items() if key not in drop}
+    env.pop("PYTEST_ADDOPTS", None)
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "--basetemp", str(tmp_path / "base"), "tests/test_relations.py"],
+                          cwd=REPO, env=env, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    assert done.returncode == pytest.ExitCode.TESTS_FAILED, output
+    assert " passed" not in output and " failed" not in output, output
+    return output
+
+
+def test_session_stops_without_ngspice(tmp_path):
+    path = os.pathsep.join(p for p in os.environ["PATH"].split(os.pathsep) if p and not shutil.which("ngspice", path=p))
+    assert shutil.which("ngspice", path=path) is None
+    output = session(tmp_path, PATH=path)
+    assert output.count("ngspice is not on PATH") == 1, output
+
+
+def test_session_stops_without_kit(tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    output = session(tmp_path, PDK_ROOT=str(empty))
+    library = empty / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert output.count(f"{library}: no such model library") == 1, output
+
+
+def test_session_stops_without_pdk_root(tmp_path):
+    output = session(tmp_path, drop=("PDK_ROOT",))
+    assert output.count("PDK_ROOT is not set") == 1, output
 
 
 # OUTPUT PARSER

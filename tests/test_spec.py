@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from pecdac import spec
 
 LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
+SIGNOFF_KEYS = Path(__file__).parent / "cases" / "signoff_keys.limits.toml"
 
 
 def variant(tmp_path, old, new):
@@ -26,14 +28,44 @@ def test_corners_of_locked_limits():
     assert by_name["ff_hot"] == spec.Corner("ff_hot", "ff", 1.26, 125.0, "low", "low")
 
 
-def test_spec_rows_of_locked_limits():
-    rows = {row.name: row for row in spec.read_spec(LIMITS)}
-    assert len(rows) == 11
-    assert rows["dnl"] == spec.SpecRow("dnl", "linearity.dnl_lsb", None, 0.5, "LSB")
-    assert rows["dnl_mc"].samples == 40
-    assert rows["msb_settle"].max == 20.0 and rows["msb_settle"].unit == "ns"
-    assert rows["pd_leakage"].stretch and rows["pd_leakage"].corners == ("tt",)
-    assert not rows["noise"].stretch
+def test_no_spec_row_reader():
+    assert not hasattr(spec, "read_spec")
+    assert not hasattr(spec, "SpecRow")
+    assert not hasattr(spec, "SPEC_KEYS")
+
+
+# KEYS THAT SIGNOFF ACCEPTS
+
+def test_signoff_keys_read():
+    """Rows with at and statistic, corners with params, hbt and lib: valid for signoff validate."""
+    corners = {corner.name: corner for corner in spec.read_corners(SIGNOFF_KEYS)}
+    assert list(corners) == ["tt", "ss_hot", "ff_cold"]
+    assert corners["tt"] == spec.Corner("tt", "tt", 1.2, 27.0, "typ", "typ", (("vbias", "0.6"), ("vddio", 3.0)))
+    assert corners["ss_hot"].params == (("vddio", 2.97),)
+    assert corners["ff_cold"] == spec.Corner("ff_cold", "ff", 1.26, -40.0, "low", "low")
+
+
+def test_corner_keys_are_signoffs():
+    assert spec.CORNER_KEYS == {"name", "process", "vdd", "temp", "res", "cap", "hbt", "lib", "params"}
+
+
+def test_spec_rows_not_judged(tmp_path):
+    path = variant(tmp_path, 'figure = "noise.noise_lsb"', 'figure = "noise.noise_lsb"\nnot_a_key = {x = 1}')
+    assert len(spec.read_corners(path)) == 5
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("hbt = \"typ\"\n", "hbt = \"typ\"\nvoltage = 1.1\n", "unknown keys voltage"),
+    ("params = {vddio = 2.97}", "params = 2.97", "params 2.97 is not a table"),
+    ("params = {vddio = 2.97}", "params = {vddio = [2.97]}", "params.vddio .* is not a number or a string"),
+])
+def test_bad_corner_with_signoff_keys(tmp_path, old, new, message):
+    text = SIGNOFF_KEYS.read_text()
+    assert old in text
+    path = tmp_path / "variant.limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(spec.SpecError, match=message):
+        spec.read_corners(path)
 
 
 # BAD LIMITS
@@ -86,24 +118,9 @@ def test_bad_corner(tmp_path, old, new, message):
         spec.read_corners(path)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("max = 0.5\nunit = \"LSB\"\nabout", "unit = \"LSB\"\nabout", "neither min nor max"),
-    ("max = 20", 'max = "20"', "not a number"),
-    ("samples = 40", "samples = 0", "positive whole number"),
-    ('corners = ["tt"]', 'corners = ["typical"]', "unknown corners"),
-    ("stretch = true", 'stretch = "yes"', "true or false"),
-    ('figure = "noise.noise_lsb"', "", "figure is missing"),
-    ("max = 20", "max = 20\nmin = 30", "above max"),
-])
-def test_bad_spec_row(tmp_path, old, new, message):
-    path = variant(tmp_path, old, new)
-    with pytest.raises(spec.SpecError, match=message):
-        spec.read_spec(path)
-
-
 def test_garbled_toml(tmp_path):
     path = variant(tmp_path, "vdd = 1.14", "vdd = = 1.14")
-    with pytest.raises(spec.SpecError):
+    with pytest.raises(spec.SpecError, match=re.escape(f"{path}: ") + ".*line 17"):
         spec.read_corners(path)
 
 

@@ -29,6 +29,8 @@ def stress_terminals(cell):
 def write_stress(cell, folder):
     instances = [(name, [connections.get(port, port) for port in cell.ports]) for name, connections in STRESS_INSTANCES]
     devices = [device.name for device in cell.devices if not device.is_cap]
+    if not devices:
+        raise ValueError(f"{cell.name} has no MOS device for the stress bench")
     path = Path(folder) / f"{cell.name.split('_', 1)[1]}_stress.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(templates.render("bootsw_stress.sp.j2", cell=cell, instances=instances, devices=devices,

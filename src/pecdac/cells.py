@@ -40,20 +40,29 @@ class Cell:
     order: tuple = ()    # net order of the wiring channels, from the first track out
 
 
+class DesignError(ValueError):
+    """A design file that cannot be read or holds an unusable value."""
+
+
 def load_design(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"design file {path} is missing")
-    with path.open("rb") as handle:
-        return tomllib.load(handle)
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path}: {error}") from error
 
 
 def number(section, key, least):
-    value = section.get(key)
+    if key not in section:
+        raise DesignError(f"bootsw.{key} is missing from the design file")
+    value = section[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"bootsw.{key} must be a finite number, got {value!r}")
+        raise DesignError(f"bootsw.{key} must be a finite number, got {value!r}")
     if value < least:
-        raise ValueError(f"bootsw.{key} = {value} is under {least}")
+        raise DesignError(f"bootsw.{key} = {value} is under {least}")
     return float(value)
 
 
@@ -67,7 +76,7 @@ def bootsw(design):
     which lets P follow IN so that Q and G ride at IN + VDD.
     """
     if "bootsw" not in design:
-        raise ValueError("design file has no [bootsw] section")
+        raise DesignError("design file has no [bootsw] section")
     section = design["bootsw"]
     switch_w = number(section, "switch_w", 0.42)
     switch_l = number(section, "switch_l", 0.35)

@@ -2,9 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from pecdac import benches, bootsw_bench, cells, layout, netlist, report, spec
+from pecdac import benches, bootsw_bench, cells, layout, models, netlist, report, runner, spec
 
 DESIGN = "design/pecdac8.toml"
+
+# The errors that a user's files, settings, tools or kit cause. Each ends the command with its message on one
+# line and exit status 2. ValueError covers the project's own SpecError, DesignError and SettingError and the
+# value checks of cells and relations; FileNotFoundError names the missing file.
+USER_ERRORS = (ValueError, FileNotFoundError, models.ModelError, layout.LayoutError, runner.SimulationError,
+               bootsw_bench.BenchError, report.ReportError)
 
 
 def show_corners(arguments):
@@ -38,10 +44,15 @@ def check_bootsw(arguments):
     design = cells.load_design(arguments.design)
     limits = design.get("limits")
     if not limits:
-        raise SystemExit(f"{arguments.design} names no limits file")
-    result = bootsw_bench.check(arguments.design, limits, arguments.extracted, root=arguments.build,
+        raise cells.DesignError(f"{arguments.design} names no limits file")
+    cell = cells.bootsw(design)
+    layout_path = Path(arguments.build) / "layout" / f"{cell.name}.gds"
+    result = bootsw_bench.check(arguments.design, limits, arguments.extracted, layout_path, root=arguments.build,
                                 out=Path(arguments.build) / "bootsw" / "report.json")
-    text = report.bootsw_markdown(result, arguments.extracted)
+    judged = None
+    if arguments.signoff:
+        judged = report.signoff_rows(arguments.signoff, [layout_path] + sorted(Path("benches").glob("*.sp")))
+    text = report.bootsw_markdown(result, arguments.extracted, judged)
     if arguments.doc:
         Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.doc).write_text(text)
@@ -53,8 +64,20 @@ def check_bootsw(arguments):
     return 1 if result["failures"] else 0
 
 
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose errors are one line, like every other user error."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}; see {self.prog} --help\n")
+
+
+def fail(message):
+    print("pecdac: " + " ".join(str(message).split()), file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pecdac")
+    parser = Parser(prog="pecdac")
     commands = parser.add_subparsers(dest="command", required=True)
 
     # CORNERS
@@ -74,15 +97,22 @@ def main(argv=None):
         command.set_defaults(handler=handler)
 
     # BOOTSW BENCHES
-    check = commands.add_parser("check-bootsw", help="boost ratio, device voltages and Ron of the extracted cell")
+    check = commands.add_parser("check-bootsw", help="on-resistance of the extracted cell against the schematic's")
     check.add_argument("--design", default=DESIGN)
     check.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
     check.add_argument("--build", default="build")
     check.add_argument("--doc", help="write the markdown report here too")
+    check.add_argument("--signoff", help="a signoff run's folder whose figures of the cell's rows the report lists")
     check.set_defaults(handler=check_bootsw)
 
-    arguments = parser.parse_args(argv)
-    return arguments.handler(arguments)
+    try:
+        arguments = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        return arguments.handler(arguments)
+    except USER_ERRORS as error:
+        return fail(error)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,14 @@
 """Magic layout of the drawn cells: kit device generators placed in a row and
 wired through a met2 channel above and below the row."""
 
-import os
 import re
 import shutil
+import struct
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import templates
+from . import models, templates
 
 UNIT = 0.005  # um per Magic internal unit (magscale 1 2)
 
@@ -49,15 +49,20 @@ class Geometry:
 
 def magic_command(script, folder):
     """Runs Magic in batch on one Tcl script in its own folder; fails on any error line."""
-    rc = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rc = models.kit_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rc.is_file():
-        raise LayoutError(f"no Magic start-up file at {rc}; is PDK_ROOT set?")
+        raise LayoutError(f"no Magic start-up file at {rc}")
+    if shutil.which("magic") is None:
+        raise LayoutError("magic is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "run.tcl").write_text(script)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
-                            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1800)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+                                cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1800)
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"Magic did not finish within {error.timeout:g} s in {folder}") from error
     (folder / "magic.txt").write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()
            if re.match(r"\s*(Error|error while|can't|couldn't|invalid command)", line)]
@@ -279,6 +284,33 @@ def _shift(box, origin):
     return (box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1])
 
 
+# GDS records whose data are two dates: library and structure begins
+DATED = (0x0102, 0x0502)
+EPOCH = struct.pack(">6H", 70, 1, 1, 0, 0, 0) * 2
+
+
+def fixed_dates(data):
+    """The GDS stream with every creation and modification date set to 1 Jan 1970, so that a rebuild of an
+    unchanged layout gives the same bytes."""
+    out, index = bytearray(), 0
+    while index < len(data):
+        if index + 4 > len(data):
+            raise LayoutError(f"GDS stream cut off at byte {index}")
+        size, kind = struct.unpack(">HH", data[index:index + 4])
+        if size < 4 or index + size > len(data):
+            raise LayoutError(f"GDS record of {size} bytes at byte {index} does not fit the stream")
+        record = data[index:index + size]
+        if kind in DATED:
+            if size != 4 + len(EPOCH):
+                raise LayoutError(f"GDS date record of {size} bytes at byte {index}")
+            record = record[:4] + EPOCH
+        out += record
+        index += size
+        if kind == 0x0400:
+            return bytes(out) + data[index:]
+    raise LayoutError("GDS stream has no ENDLIB record")
+
+
 def draw(cell, folder, gds):
     """Probe, plan and draw one cell; writes its .mag and GDS."""
     folder = Path(folder)
@@ -296,4 +328,5 @@ def draw(cell, folder, gds):
     magic_command(script, folder / "draw")
     if not Path(gds).is_file():
         raise LayoutError(f"Magic wrote no {gds}")
+    Path(gds).write_bytes(fixed_dates(Path(gds).read_bytes()))
     return Path(gds)

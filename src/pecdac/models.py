@@ -16,11 +16,16 @@ class ModelError(RuntimeError):
     pass
 
 
-def library_path():
+def kit_root():
+    """The folder named by PDK_ROOT, as an absolute path; an unset or empty PDK_ROOT is an error."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise ModelError("PDK_ROOT is not set")
-    path = Path(root) / LIBRARY
+        raise ModelError("PDK_ROOT is not set; it must name the folder that holds the sky130A kit")
+    return Path(root).absolute()
+
+
+def library_path():
+    path = kit_root() / LIBRARY
     if not path.is_file():
         raise ModelError(f"{path}: no such model library")
     return path

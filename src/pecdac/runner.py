@@ -29,10 +29,28 @@ ERROR_LINE = re.compile(
 )
 
 
+class SettingError(ValueError):
+    """An environment variable of pecdac that holds an unusable value."""
+
+
 class SimulationError(RuntimeError):
     def __init__(self, message, folder=None):
         super().__init__(message if folder is None else f"{folder}: {message}")
         self.folder = folder
+
+
+def jobs():
+    """How many ngspice runs to start at once: the cores this process may use, lowered by PECDAC_JOBS."""
+    if hasattr(os, "sched_getaffinity"):
+        cores = len(os.sched_getaffinity(0))
+    else:
+        cores = os.cpu_count() or 1
+    text = os.environ.get("PECDAC_JOBS")
+    if text is None:
+        return cores
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise SettingError(f"PECDAC_JOBS={text!r} is not a positive whole number")
+    return min(cores, int(text))
 
 
 def build_root(root=None):
@@ -70,13 +88,14 @@ def run(template, params, corner, name, expect, mismatch=False, seed=None, root=
     deck.write_text(text)
 
     # Simulation
-    # HOME points at the run folder so that no user's ~/.spiceinit is read.
+    # ngspice 45 reads one start-up file besides its own spinit: ./.spiceinit, or only when there is none,
+    # $HOME/.spiceinit. The .spiceinit written above into the run folder, its working folder, is what keeps a
+    # user's ~/.spiceinit out; HOME needs no change.
     output = folder / "run.txt"
     try:
         completed = subprocess.run(
             ["ngspice", "-b", deck.name],
             cwd=folder,
-            env=dict(os.environ, HOME=str(folder.resolve())),
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
@@ -107,7 +126,7 @@ def render(template, params, corner, mismatch=False, seed=None):
     environment = templates.environment(path.parent.resolve())
     values = dict(params)
     values.update(
-        models="\n".join(model_lines(corner, mismatch)),
+        models="\n".join(model_lines(corner, mismatch) + [f".param {name}={value}" for name, value in corner.params]),
         temp=corner.temp,
         vdd=corner.vdd,
         corner=corner.name,

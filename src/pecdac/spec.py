@@ -7,8 +7,9 @@ KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("typ", "low", "high")
 
-CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
-SPEC_KEYS = {"name", "figure", "min", "max", "unit", "stretch", "samples", "corners", "about", "reason"}
+# Every key that signoff accepts in a corner of kind analog ('signoff help settings'). This module reads only the
+# [[corner]] tables; the [[spec]] rows and the rest of a limits file are signoff's to judge.
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt", "lib", "params"}
 
 
 class SpecError(ValueError):
@@ -23,18 +24,7 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
-
-
-@dataclass(frozen=True)
-class SpecRow:
-    name: str
-    figure: str
-    min: float | None
-    max: float | None
-    unit: str = ""
-    stretch: bool = False
-    samples: int | None = None
-    corners: tuple[str, ...] = ()
+    params: tuple[tuple[str, float | str], ...] = ()   # signoff's more .params, (name, value) by name
 
 
 def load(path):
@@ -53,28 +43,21 @@ def load(path):
     return data
 
 
-def _tables(path, data, key, label, read):
-    tables = data.get(key)
+def read_corners(path):
+    """The [[corner]] tables of a limits file, in file order."""
+    data = load(path)
+    tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
-        raise SpecError(f"{path}: no [[{key}]] {label}s")
+        raise SpecError(f"{path}: no [[corner]] corners")
 
     found = []
     for index, table in enumerate(tables):
-        where = f"{path}: {label} {index + 1}"
-        item = read(table, where)
-        if any(item.name == other.name for other in found):
-            raise SpecError(f"{where}: {label} name {item.name!r} repeats")
-        found.append(item)
+        where = f"{path}: corner {index + 1}"
+        corner = _corner(table, where)
+        if any(corner.name == other.name for other in found):
+            raise SpecError(f"{where}: corner name {corner.name!r} repeats")
+        found.append(corner)
     return found
-
-
-def read_corners(path):
-    return _tables(path, load(path), "corner", "corner", _corner)
-
-
-def read_spec(path):
-    names = {corner.name for corner in read_corners(path)}
-    return _tables(path, load(path), "spec", "spec row", lambda table, where: _spec_row(table, where, names))
 
 
 def _corner(table, where):
@@ -97,40 +80,15 @@ def _corner(table, where):
     # Resistor and capacitor levels move together in this project, although the kit also has mixed sections.
     if res != cap:
         raise SpecError(f"{where}: res {res!r} and cap {cap!r} must be the same level")
-    return Corner(name, process, float(vdd), float(temp), res, cap)
 
-
-def _spec_row(table, where, corner_names):
-    _known_keys(table, SPEC_KEYS, where)
-    name = _text(table, "name", where)
-    figure = _text(table, "figure", where)
-    low = _number(table, "min", where) if "min" in table else None
-    high = _number(table, "max", where) if "max" in table else None
-    if low is None and high is None:
-        raise SpecError(f"{where}: row {name!r} has neither min nor max")
-    if low is not None and high is not None and low > high:
-        raise SpecError(f"{where}: row {name!r} has min {low} above max {high}")
-    unit = _text(table, "unit", where) if "unit" in table else ""
-
-    stretch = table.get("stretch", False)
-    if not isinstance(stretch, bool):
-        raise SpecError(f"{where}: stretch {stretch!r} is not true or false")
-
-    samples = table.get("samples")
-    if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 1):
-        raise SpecError(f"{where}: samples {samples!r} is not a positive whole number")
-
-    corners = table.get("corners", [])
-    if not isinstance(corners, list) or not all(isinstance(corner, str) for corner in corners):
-        raise SpecError(f"{where}: corners {corners!r} is not a list of names")
-    unknown = [corner for corner in corners if corner not in corner_names]
-    if unknown:
-        raise SpecError(f"{where}: unknown corners {', '.join(unknown)}")
-
-    for key in ("about", "reason"):
-        if key in table:
-            _text(table, key, where)
-    return SpecRow(name, figure, low, high, unit, stretch, samples, tuple(corners))
+    # hbt and lib are accepted for signoff and not used here; params are kept for the benches.
+    params = table.get("params", {})
+    if not isinstance(params, dict):
+        raise SpecError(f"{where}: params {params!r} is not a table")
+    for key, value in params.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+            raise SpecError(f"{where}: params.{key} {value!r} is not a number or a string")
+    return Corner(name, process, float(vdd), float(temp), res, cap, tuple(sorted(params.items())))
 
 
 def _known_keys(table, allowed, where):

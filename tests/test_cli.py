@@ -1,0 +1,143 @@
+"""Every user error of the pecdac command ends in one line on stderr and exit status 2."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from pecdac import bootsw_bench, cli, runner, spec
+
+REPO = Path(__file__).parents[1]
+DESIGN = REPO / "design" / "pecdac8.toml"
+CASES = Path(__file__).parent / "cases"
+LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
+
+
+def user_error(capsys, argv):
+    """The one stderr line of a pecdac command that must fail with status 2."""
+    status = cli.main([str(word) for word in argv])
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert status == 2, captured
+    assert len(lines) == 1, captured.err
+    assert "Traceback" not in captured.err
+    return lines[0]
+
+
+def design_without(tmp_path, text):
+    original = DESIGN.read_text()
+    assert text in original
+    path = tmp_path / "design.toml"
+    path.write_text(original.replace(text, "", 1))
+    return path
+
+
+def layout(tmp_path, design=DESIGN):
+    return ["layout", "--design", design, "--build", tmp_path / "build"]
+
+
+# DESIGN FILE
+
+def test_garbled_design_names_file(tmp_path, capsys):
+    path = tmp_path / "garbled.toml"
+    path.write_text('block = = "pecdac8"\n')
+    line = user_error(capsys, layout(tmp_path, path))
+    assert str(path) in line and "line 1" in line
+
+
+def test_missing_design_names_file(tmp_path, capsys):
+    path = tmp_path / "absent.toml"
+    line = user_error(capsys, layout(tmp_path, path))
+    assert str(path) in line
+
+
+def test_missing_design_key_names_key(tmp_path, capsys):
+    path = design_without(tmp_path, "switch_w = 2.0\n")
+    line = user_error(capsys, layout(tmp_path, path))
+    assert "bootsw.switch_w" in line and "missing" in line
+    assert "None" not in line
+
+
+def test_design_without_bootsw_section(tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    path.write_text('block = "pecdac8"\n')
+    assert "[bootsw]" in user_error(capsys, layout(tmp_path, path))
+
+
+def test_design_without_limits(tmp_path, capsys):
+    path = design_without(tmp_path, 'limits = "signoff/pecdac8.limits.toml"\n')
+    line = user_error(capsys, ["check-bootsw", "--design", path, "--build", tmp_path / "build"])
+    assert "names no limits file" in line and str(path) in line
+
+
+# LIMITS FILE
+
+def test_garbled_limits_names_file(tmp_path, capsys):
+    path = tmp_path / "garbled.limits.toml"
+    path.write_text(LIMITS.read_text().replace("vdd = 1.14", "vdd = = 1.14", 1))
+    assert str(path) in user_error(capsys, ["corners", path])
+
+
+def test_missing_limits_names_file(tmp_path, capsys):
+    path = tmp_path / "absent.limits.toml"
+    assert str(path) in user_error(capsys, ["corners", path])
+
+
+# TOOLS AND KIT
+
+def test_magic_not_on_path(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    line = user_error(capsys, layout(tmp_path))
+    assert "magic" in line and "PATH" in line
+
+
+def test_pdk_root_unset(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    line = user_error(capsys, layout(tmp_path))
+    assert "PDK_ROOT is not set" in line
+    assert "sky130A/" not in line
+
+
+def test_pdk_root_empty(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert "PDK_ROOT is not set" in user_error(capsys, layout(tmp_path))
+
+
+def test_kit_without_magic_start_up_file(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    line = user_error(capsys, layout(tmp_path))
+    assert str(tmp_path / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc") in line
+
+
+def fake_check(monkeypatch, work):
+    """check-bootsw with its benches replaced by work, to reach the runner from the command."""
+    monkeypatch.setattr(bootsw_bench, "check", lambda *arguments, **options: work())
+
+
+def test_ngspice_not_on_path(tmp_path, capsys, monkeypatch):
+    tt = spec.read_corners(LIMITS)[0]
+    fake_check(monkeypatch, lambda: runner.run(CASES / "divider.sp.j2", {"resistance": "1k"}, tt, "divider",
+                                               ["vmid"], root=tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    line = user_error(capsys, ["check-bootsw", "--design", DESIGN, "--build", tmp_path / "build"])
+    assert "ngspice is not on PATH" in line
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", ""])
+def test_bad_pecdac_jobs(tmp_path, capsys, monkeypatch, value):
+    fake_check(monkeypatch, runner.jobs)
+    monkeypatch.setenv("PECDAC_JOBS", value)
+    line = user_error(capsys, ["check-bootsw", "--design", DESIGN, "--build", tmp_path / "build"])
+    assert "PECDAC_JOBS" in line and "positive whole number" in line
+
+
+# ARGUMENTS
+
+@pytest.mark.parametrize("argv", [["nothing"], ["corners"], ["layout", "--no-such-option"], []])
+def test_bad_arguments(capsys, argv):
+    user_error(capsys, argv)
+
+
+def test_help_is_no_error(capsys):
+    assert cli.main(["--help"]) == 0
+    assert "corners" in capsys.readouterr().out

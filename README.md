@@ -6,21 +6,25 @@ pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR conv
 
 The tool needs Python 3.11 with Jinja2 and NumPy, and pytest for the tests. ngspice, Magic, Netgen and KLayout must be on PATH, with the sky130A kit under `$PDK_ROOT`.
 
+Each ngspice run uses one thread, and the benches run them in a pool of as many workers as this process has cores; `PECDAC_JOBS=N` lowers the pool to N.
+
 ```
-make          # netlists and layouts of the default design file, design/pecdac8.toml
+make          # netlists, generated benches and layouts of design/pecdac8.toml, under build/
+make views    # the committed netlist/ and generated benches, after a change of the design
 make test     # the unit tests and the short ngspice tests
 ```
 
-Both install the package (`pip install -e '.[test]'`) on first use.
+Every target installs the package (`pip install -e '.[test]'`) on first use.
 
 | Target | Does |
 |---|---|
-| `make` | renders netlist/ and draws build/layout/*.gds |
+| `make` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
+| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
-| `make check-bootsw` | extracts pecdac8_bootsw and runs its boost, device-voltage and on-resistance benches; writes doc/bootsw.md |
+| `make check-bootsw` | extracts pecdac8_bootsw and holds its on-resistance against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
 
-`pecdac --help` lists the commands behind these targets.
+`pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2.
 
 ## Sign-off
 

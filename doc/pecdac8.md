@@ -22,14 +22,15 @@ A conversion takes 500 ns. RESET is high for 15 ns and brings both top plates to
 
 The code timing is part of the interface, because each boosted gate sits up to VDD above its input:
 
-- B must be at mid code no later than the rising edge of RESET and must stay there until SAMPLE has fallen. A code that returns to mid only with SAMPLE pushes a top plate to the far rail after the reset, and the sampling switch then sees 2.14 V between gate and drain at ff_hot (doc/bootsw.md, case "samples VDD, output from 0 V").
-- B must return to mid code before PD rises and stay there through the reset that follows PD falling. A code held through power-down steps a leaked top plate below ground at wake, and the reset switch then sees 2.00 V at ff_hot (doc/bootsw.md, case "input VCM, output from -VDD/2").
+- B must be at mid code no later than the rising edge of RESET and must stay there until SAMPLE has fallen. A code that returns to mid only with SAMPLE pushes a top plate to the far rail after the reset, under a sampling gate at VIN + k·VDD. At ff_hot that is 1.26 V + 0.922 × 1.26 V = 2.42 V over a plate at 0 V (k from the row bootsw_boost).
+- B must return to mid code before PD rises and stay there through the reset that follows PD falling. A code held through power-down steps a leaked top plate to about −VDD/2 at wake, and the reset gate at VCM + k·VDD then stands 2.42 V above it at ff_hot.
+- The first bottom-plate step after a sample may start no earlier than 2 ns after SAMPLE falls through VDD/2. That is the limit of the row bootsw_turnoff, which the extracted cell meets with 1.35 ns at worst (ss_hot, IN at 0). In the same bench a bit-6 step (0.8 pF of the 3.2 pF plate, stepped by VDD) that starts 2 ns after the edge leaves the held plate within 0.0002 LSB of the same step made 20 ns later, at every corner (figure step_error_lsb). The cell as first drawn left up to 20.5 LSB there at ss_cold.
 
 Control inputs are full-swing VDD logic with edges of at most 1 ns. SAMPLE and RESET are never high together.
 
 ## The boost switch
 
-pecdac8_bootsw is a gate-boosted nfet_01v8_lvt (2 um by 0.35 um) with its own 16 × 16 um MIM boost capacitor. Four of them serve the block: one sampling switch per side, with VINP or VINN as input, and one reset switch per side, with VCM as input.
+pecdac8_bootsw is a gate-boosted nfet_01v8_lvt (2 um by 0.35 um) with its own 20 × 20 um MIM boost capacitor. Four of them serve the block: one sampling switch per side, with VINP or VINN as input, and one reset switch per side, with VCM as input.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -39,4 +40,24 @@ pecdac8_bootsw is a gate-boosted nfet_01v8_lvt (2 um by 0.35 um) with its own 16
 | pd | input | PD; high forces the switch off and charges the boost capacitor |
 | vdd, vss | supply | |
 
-While EN is high and PD low, the gate follows IN + k·VDD. The extracted cell gives k from 0.915 (ff_hot) to 0.937 (ss_cold) and an on-resistance of 2.83 kOhm at ss_hot with IN at VDD (doc/bootsw.md, from `make check-bootsw`).
+The boost capacitor CB sits between Q (top plate) and P (bottom plate). While the switch is off, MCH charges Q to VDD, MB0 holds P at VSS and the gate G is pulled to VSS through the cascode MGR and MGD. While it is on, MXE ties the gate X of the transfer pfet MT to P, MT passes Q to G, and MBIN lets P follow IN, so that G rides at IN + k·VDD. MXG keeps X at P once G is up, and MGR's gate at VDD keeps the pulldown's own node Y, pulled to VDD by MGU, from seeing the boosted gate.
+
+Three control signals order these moves. ENN is the complement of EN, ENI = NOR(ENN, PD) and ENB = NAND(EN, ENI):
+
+- When EN falls, ENB rises one gate later and starts the pulldown of G and P together, so G follows P down through MT and CB before MGR has to hold it off. ENI falls one gate after that and lets MXP lift X, which turns MT off.
+- When EN rises, or PD falls with EN high, ENI rises first and ties X to P while MB0 still holds P at VSS. ENB falls one gate later and releases G. In the other order G climbs to VDD minus a threshold through MGR, P creeps up through MBIN before X is low, and MT stays nearly off. A schematic trial with that order took 16.5 ns to wake at ss_cold.
+
+| Device | Type | W/L (um) | Why this size and flavour |
+|---|---|---|---|
+| ms | nfet_01v8_lvt | 2 / 0.35 | main switch, 2.8 kOhm at ss_hot with IN at VDD |
+| mbin | nfet_01v8_lvt | 2 / 0.35 | drives P to IN; sets how fast P rises at wake |
+| mt | pfet_01v8 | 5 / 0.18 | transfer pfet; VDD across it in power-down, so standard threshold at 0.18 um |
+| mch | pfet_01v8 | 0.84 / 0.35 | recharges Q while G is low |
+| mgr | nfet_01v8 | 3 / 0.35 | cascode of the gate pulldown, gate at VDD |
+| mgd, mb0 | nfet_01v8 | 2 / 0.15, 4 / 0.15 | pull G (through MGR) and P to VSS; MB0 the stronger, so that G follows P down |
+| mgu | pfet_01v8 | 5 / 0.18 | lifts Y at turn-on and wake |
+| mxe, mxg | nfet_01v8_lvt | 1 / 0.15, 0.42 / 1 | tie X to P; MXG only holds, so it is long |
+| mxp | pfet_01v8 | 1 / 0.15 | lifts X to turn MT off |
+| NOR, NAND, inverter | pfet_01v8, pfet_01v8_lvt, nfet_01v8 | 0.5 to 6 wide | the logic above |
+
+A pfet that holds VDD across its channel in power-down is a standard pfet_01v8 at L = 0.18 um. At 0.15 um that device leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um, which made the first drawing of the cell draw 2.55 nA in power-down. The two lvt pfets in the NOR and NAND never hold VDD across them in power-down, so they keep their drive. doc/bootsw.md gives the rows that signoff judges on the extracted cell at every corner, and the on-resistance of the extracted cell against the schematic's.
