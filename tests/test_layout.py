@@ -184,3 +184,23 @@ def test_fixed_dates_refuse_a_cut_stream(cut):
 def test_fixed_dates_refuse_a_short_date():
     with pytest.raises(LayoutError, match="date record"):
         layout.fixed_dates(record(0x0102, bytes(12)) + record(0x0400))
+
+
+# COLUMNS
+
+def test_columns_sit_at_the_middle_of_their_drops():
+    assert layout._columns({"a": [0, 1000]}) == {"a": 500}
+
+
+def test_columns_keep_apart_and_off_their_own_drops():
+    drops = {"a": [0, 1000], "b": [200, 800], "c": [500]}
+    placed = layout._columns(drops)
+    xs = sorted(placed.values())
+    assert all(later - earlier >= layout.COLUMN_PITCH for earlier, later in zip(xs, xs[1:]))
+    for net, x in placed.items():
+        assert all(abs(x - drop) >= layout.COLUMN_PITCH // 2 + layout.VIA_PAD // 2 for drop in drops[net])
+
+
+def test_columns_do_not_follow_the_order_of_the_nets():
+    drops = {"a": [0, 1000], "b": [200, 800], "c": [400, 600]}
+    assert layout._columns(drops) == layout._columns(dict(reversed(list(drops.items()))))
