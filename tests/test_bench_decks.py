@@ -435,6 +435,15 @@ def test_acquire_read_time(tmp_path, kick, error):
     assert figures["error_lsb"] == approx(error, abs=2e-3)
 
 
+
+# The -FS plates are read 20 ns after SAMPLE falls at 281.5 ns; the kick lifts
+# VTOPN, whose cell samples VINN at VDD, so it lowers VTOPP - VTOPN.
+@pytest.mark.parametrize("kick, error", [(300.5 * NS, -1.0), (302.0 * NS, 0.0)])
+def test_acquire_read_time_of_the_second_sample(tmp_path, kick, error):
+    figures = run(tmp_path, ACQUIRE, acquire_stub(kick=kick), ["minus_fs_lsb", "error_lsb"])
+    assert figures["minus_fs_lsb"] == approx(error, abs=2e-3)
+    assert figures["error_lsb"] == approx(abs(error), abs=2e-3)
+
 # MISSING CELL
 
 @pytest.mark.parametrize("bench", [BOOST, PDLEAK, TURNOFF, WAKE, STRESS, ACQUIRE], ids=lambda path: path.stem)

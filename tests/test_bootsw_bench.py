@@ -215,10 +215,10 @@ def test_check_refuses_an_inverted_boost(built, tmp_path):
         run_check(built, runs, tmp_path)
 
 
-def test_check_refuses_a_stale_extraction(built, tmp_path):
-    design, layout, extracted = built
-    os.utime(layout, (300, 300))
-    with pytest.raises(BenchError, match="older than"):
+@pytest.mark.parametrize("source", [1, 0], ids=["layout", "design"])
+def test_check_refuses_a_stale_extraction(built, tmp_path, source):
+    os.utime(built[source], (300, 300))
+    with pytest.raises(BenchError, match=f"older than {built[source]}"):
         run_check(built, Runs(), tmp_path)
 
 
