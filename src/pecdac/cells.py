@@ -121,6 +121,6 @@ def bootsw(design):
     # The gate and the boost capacitor's top plate keep away from other nets,
     # because every femtofarad they share lowers the boost ratio. Names
     # starting with '-' hold an empty track.
-    order = ("enb", "eni", "enn", "y", "x", "mid", "nm", "en", "pd", "out", "in", "vss", "vdd", "p", "-q", "q",
+    order = ("enb", "eni", "enn", "y", "x", "mid", "nm", "en", "pd", "out", "vss", "in", "vdd", "p", "-q", "q",
              "-g", "g")
     return Cell("pecdac8_bootsw", ("in", "out", "en", "pd", "vdd", "vss"), devices, order)

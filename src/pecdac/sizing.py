@@ -1,0 +1,407 @@
+import math
+
+from . import cells, characterise, relations
+
+SETTINGS = {
+    "bits": (1, True),
+    "settle_window_ns": (0, False),
+    "sample_ns": (0, False),
+    "wake_ns": (0, False),
+    "hold_ns": (0, False),
+    "margin": (1.4, False),
+    "top_plate_extra_ff": (0, False),
+    "boost_ratio": (0, False),
+    "min_width": (0.42, False),
+    "width_step": (0.005, False),
+    "mismatch_3sigma_lsb": (0, False),
+    "noise_lsb": (0, False),
+    "droop_lsb": (0, False),
+}
+SETTLING = "time-interleaved SAR thesis, 3.2.1"
+MISMATCH = "pipeline optimisation thesis, 2-2-3"
+NOISE = "pipeline optimisation thesis, 2-2-1"
+SWITCHES = "time-interleaved SAR thesis, 4.2"
+SCALING = "time-interleaved SAR thesis, 5.1.2"
+OWN = "own relation"
+
+
+class SizingError(ValueError):
+    pass
+
+
+def settings(design):
+    section = design.get("sizing")
+    if not isinstance(section, dict):
+        raise cells.DesignError("design file has no [sizing] section")
+    values = {}
+    for key, (least, whole) in SETTINGS.items():
+        if key not in section:
+            raise cells.DesignError(f"sizing.{key} is missing from the design file")
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
+            raise cells.DesignError(f"sizing.{key} must be a {'whole ' if whole else ''}number, got {value!r}")
+        if not math.isfinite(value) or value < least or (least == 0 and value == 0):
+            raise cells.DesignError(f"sizing.{key} = {value} is {'under ' + str(least) if least else 'not positive'}")
+        values[key] = value
+    if values["boost_ratio"] >= 1:
+        raise cells.DesignError(f"sizing.boost_ratio = {values['boost_ratio']} must lie under 1")
+    known = set(SETTINGS) | {"unit_sides"}
+    unknown = sorted(set(section) - known)
+    if unknown:
+        raise cells.DesignError(f"sizing has unknown keys {', '.join(unknown)}")
+    return values
+
+
+def round_up(width, step):
+    """width rounded up to the next multiple of step, without float residue."""
+    count = math.ceil(width / step - 1e-9)
+    return round(count * step, 6)
+
+
+def lsb(vdd, bits):
+    """One LSB of VTOPP - VTOPN, 2·VDD/2^bits."""
+    return 2 * vdd / 2 ** bits
+
+
+def _corners(tables):
+    return tables["units"]["corners"]
+
+
+def unit_ff(tables, corner, side):
+    entry = _corners(tables)[corner]
+    sides = entry["side_um"]
+    if side not in sides:
+        raise SizingError(f"the characterisation has no {side} um unit at {corner}")
+    return entry["cap_ff"][sides.index(side)]
+
+
+def side_cap_ff(tables, corner, side, values):
+    """Capacitance of one top plate: every unit of the side plus the allowance for switches and wiring."""
+    return 2 ** values["bits"] * unit_ff(tables, corner, side) + values["top_plate_extra_ff"]
+
+
+def _worst(items):
+    """The (key, value) of the largest value; ties keep the first in the given order."""
+    best = None
+    for key, value in items:
+        if best is None or value > best[1]:
+            best = (key, value)
+    if best is None:
+        raise SizingError("nothing to pick a worst from")
+    return best
+
+
+def _vcm_index(vin, vdd):
+    for index, level in enumerate(vin):
+        if abs(level - vdd / 2) < 1e-6:
+            return index
+    raise SizingError(f"the characterisation has no input level at VCM = {vdd / 2} V")
+
+
+# BUDGETS OF THE UNIT CAPACITOR
+
+def mismatch_dnl_3sigma(tables, side, values):
+    """3 sigma of the mid-code step of one side's array, in its own LSB: sqrt(2^bits) units of sigma(dC/C)."""
+    a_c = tables["mismatch"]["a_c_pct_um"] / 100
+    sigma = relations.mismatch_sigma(a_c, side * side)
+    return 3 * math.sqrt(2 ** values["bits"]) * sigma
+
+
+def noise_lsb(tables, corner, side, values):
+    entry = _corners(tables)[corner]
+    capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+    return relations.ktc_noise_diff(capacitance, entry["temp"]) / lsb(entry["vdd"], values["bits"])
+
+
+def leakage(tables, corner):
+    """Worst off current into one top plate (A): the sampling cell over every input, plus the reset cell at VCM."""
+    off = tables["bootsw"]["off"][corner]
+    vdd = _corners(tables)[corner]["vdd"]
+    sampling = max(abs(current) for row in off["current_a"] for current in row)
+    reset = max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], vdd)])
+    return sampling + reset
+
+
+def droop_lsb(tables, corner, side, values):
+    """Leakage over the hold and feedthrough of a full-scale input move, both sides adding, in LSB."""
+    entry = _corners(tables)[corner]
+    capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+    held = relations.droop(leakage(tables, corner), values["hold_ns"] * 1e-9, capacitance)
+    fed = relations.feedthrough(entry["vdd"], tables["bootsw"]["off"][corner]["coff_ff"] * 1e-15, capacitance)
+    return 2 * (held + fed) / lsb(entry["vdd"], values["bits"]), held, fed
+
+
+def unit_budgets(tables, side, values):
+    """Each budget's worst figure for one unit side: (name, figure, budget, corner, relation, source)."""
+    corners = list(_corners(tables))
+    noise_corner, noise = _worst((name, noise_lsb(tables, name, side, values)) for name in corners)
+    droop_corner, droop = _worst((name, droop_lsb(tables, name, side, values)[0]) for name in corners)
+    return [
+        ("mismatch", mismatch_dnl_3sigma(tables, side, values), values["mismatch_3sigma_lsb"],
+         tables["mismatch"]["run"], "3·sqrt(2^n)·A_C/S", MISMATCH),
+        ("noise", noise, values["noise_lsb"], noise_corner, "sqrt(2kT/C)", NOISE),
+        ("droop", droop, values["droop_lsb"], droop_corner, "2·(I_off·t_hold + VDD·Coff)/C", OWN),
+    ]
+
+
+def choose_unit(tables, values, sides):
+    """The smallest side whose mismatch, noise and droop each stay within budget."""
+    for side in sorted(sides):
+        budgets = unit_budgets(tables, side, values)
+        if all(figure <= budget for _, figure, budget, *_ in budgets):
+            return side, budgets
+    raise SizingError(f"no unit side of {sorted(sides)} um meets the mismatch, noise and droop budgets")
+
+
+# BOTTOM-PLATE INVERTERS
+
+def inverter_widths(tables, side, values, tau_target):
+    """Each bit's pfet and nfet width for one tau at its worst corner, the small bits clamped at the least width."""
+    inverter = tables["inverter"]["corners"]
+    rows = []
+    for bit in range(values["bits"] - 1, -1, -1):
+        units = 2 ** bit
+        sized = {"bit": bit, "units": units}
+        for device, key in (("p", "reff_p_ohm_um"), ("n", "reff_n_ohm_um")):
+            corner, needed = _worst(
+                (name, inverter[name][key] * units * unit_ff(tables, name, side) * 1e-15 / tau_target)
+                for name in inverter)
+            width = max(round_up(needed, values["width_step"]), values["min_width"])
+            tau = inverter[corner][key] / width * units * unit_ff(tables, corner, side) * 1e-15
+            sized[device] = {"w": width, "needed": needed, "corner": corner, "tau_ns": tau * 1e9,
+                             "run": inverter[corner]["run"], "reff_ohm_um": inverter[corner][key],
+                             "clamped": width == values["min_width"] and needed < values["min_width"]}
+        rows.append(sized)
+    return rows
+
+
+# BOOST SWITCH
+
+def track_width(tables, side, values, tau_target):
+    """The least main-switch width that tracks to 2^-(n+1) with the margin, from the drawn cell's on-resistance."""
+    drawn = tables["bootsw"]["drawn"]["ms"]["w"]
+    candidates = []
+    for corner, on in tables["bootsw"]["on"].items():
+        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        for vin, ron in zip(on["vin"], on["ron_ohm"]):
+            candidates.append(((corner, vin, ron), ron * drawn * capacitance / tau_target))
+    (corner, vin, ron), needed = _worst(candidates)
+    return {"needed": needed, "drawn": drawn, "corner": corner, "vin": vin, "ron_ohm": ron,
+            "ron_ohm_um": ron * drawn, "run": tables["bootsw"]["on"][corner]["run"],
+            "tau_ns": ron * side_cap_ff(tables, corner, side, values) * 1e-6}
+
+
+def boost_capacitor(tables, values):
+    """The boost capacitor that k_min of the drawn cell asks for, at the worst corner and input."""
+    side = tables["bootsw"]["drawn"]["cb"]["w"]
+    candidates = []
+    for corner, on in tables["bootsw"]["on"].items():
+        drawn = unit_ff(tables, corner, side)
+        for vin, k in zip(on["vin"], on["k_min"]):
+            if not 0 < k < 1:
+                raise SizingError(f"{corner} vin {vin}: boost ratio {k} is not between 0 and 1")
+            parasitic = drawn * (1 - k) / k
+            needed = values["boost_ratio"] / (1 - values["boost_ratio"]) * parasitic
+            candidates.append(((corner, vin, k, drawn, parasitic), needed / drawn))
+    (corner, vin, k, drawn, parasitic), share = _worst(candidates)
+    return {"side": side, "drawn_ff": drawn, "needed_ff": drawn * share, "parasitic_ff": parasitic, "k_min": k,
+            "corner": corner, "vin": vin, "run": tables["bootsw"]["on"][corner]["run"],
+            "side_needed": side * math.sqrt(share)}
+
+
+def wake_time(startup_ns, tau_ns, vdd, bits):
+    """Start-up plus the time a top plate takes from a rail to within 0.5 LSB of VCM."""
+    return startup_ns + tau_ns * math.log((vdd / 2) / (lsb(vdd, bits) / 2))
+
+
+def reset_study(tables, side, values):
+    """The boosted lvt cell against an unboosted nfet_03v3_nvt as the top-plate reset switch."""
+    drawn = tables["bootsw"]["drawn"]["ms"]["w"]
+    window = values["wake_ns"] / values["margin"]
+    options = {"bootsw": {}, "nvt": {}}
+    needs = {"bootsw": [], "nvt": []}
+    for corner, on in tables["bootsw"]["on"].items():
+        vdd = _corners(tables)[corner]["vdd"]
+        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        spread = math.log((vdd / 2) / (lsb(vdd, values["bits"]) / 2))
+        middle = _vcm_index(on["vin"], vdd)
+        startup = on["startup_ns"][middle]
+        if startup >= window:
+            raise SizingError(f"{corner}: boost start-up {startup:.2f} ns leaves no time to reset")
+        needs["bootsw"].append(((corner,), on["ron_ohm"][middle] * drawn * capacitance / ((window - startup) * 1e-9
+                                                                                          / spread)))
+        nvt = tables["nvt"]["corners"][corner]
+        needs["nvt"].append(((corner,), nvt["ron_ohm_um"][_vcm_index(nvt["vin"], vdd)] * capacitance
+                             / (window * 1e-9 / spread)))
+
+    widths = {"bootsw": drawn, "nvt": round_up(_worst(needs["nvt"])[1], values["width_step"])}
+    for corner, on in tables["bootsw"]["on"].items():
+        vdd = _corners(tables)[corner]["vdd"]
+        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        middle = _vcm_index(on["vin"], vdd)
+        tau = on["ron_ohm"][middle] * capacitance * 1e9
+        off = tables["bootsw"]["off"][corner]
+        reset_leak = max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], vdd)])
+        options["bootsw"][corner] = {
+            "wake_ns": wake_time(on["startup_ns"][middle], tau, vdd, values["bits"]),
+            "droop_lsb": 2 * relations.droop(reset_leak, values["hold_ns"] * 1e-9, capacitance)
+            / lsb(vdd, values["bits"]),
+            "leak_a": reset_leak}
+        nvt = tables["nvt"]["corners"][corner]
+        ron = nvt["ron_ohm_um"][_vcm_index(nvt["vin"], vdd)] / widths["nvt"]
+        far = nvt["off"]["far"]
+        per_um = max(abs(current) for current in nvt["off"]["current_a_per_um"][_vcm_index(far, vdd)])
+        options["nvt"][corner] = {
+            "wake_ns": wake_time(0.0, ron * capacitance * 1e9, vdd, values["bits"]),
+            "droop_lsb": 2 * relations.droop(per_um * widths["nvt"], values["hold_ns"] * 1e-9, capacitance)
+            / lsb(vdd, values["bits"]),
+            "leak_a": per_um * widths["nvt"]}
+    worst_nvt = _worst((corner, figures["droop_lsb"]) for corner, figures in options["nvt"].items())
+    keep_nvt = worst_nvt[1] <= values["droop_lsb"]
+    needed = _worst(needs["bootsw"])
+    return {"widths": widths, "options": options, "needed_bootsw": needed[1], "needed_corner": needed[0][0],
+            "nvt_worst_droop": {"corner": worst_nvt[0], "lsb": worst_nvt[1]},
+            "choice": "nvt" if keep_nvt else "bootsw",
+            "runs": {"bootsw": [on["run"] for on in tables["bootsw"]["on"].values()]
+                     + [off["run"] for off in tables["bootsw"]["off"].values()],
+                     "nvt": [entry["run"] for entry in tables["nvt"]["corners"].values()]}}
+
+
+def tg_study(tables, side, values, tau_target):
+    """The lvt transmission gate as the sampling switch: its width for tracking and the droop at that width."""
+    candidates = []
+    for corner, entry in tables["tg"]["corners"].items():
+        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        for vin, ron in zip(entry["vin"], entry["ron_ohm_um"]):
+            candidates.append(((corner, vin, ron), ron * capacitance / tau_target))
+    (corner, vin, ron), needed = _worst(candidates)
+    width = round_up(needed, values["width_step"])
+    droops = []
+    for name, entry in tables["tg"]["corners"].items():
+        capacitance = side_cap_ff(tables, name, side, values) * 1e-15
+        vdd = _corners(tables)[name]["vdd"]
+        per_um = max(abs(current) for row in entry["off"]["current_a_per_um"] for current in row)
+        droops.append(((name, per_um), 2 * relations.droop(per_um * width, values["hold_ns"] * 1e-9, capacitance)
+                       / lsb(vdd, values["bits"])))
+    (droop_corner, per_um), droop = _worst(droops)
+    return {"width": width, "corner": corner, "vin": vin, "ron_ohm_um": ron, "droop_lsb": droop,
+            "droop_corner": droop_corner, "leak_a_per_um": per_um,
+            "runs": [entry["run"] for entry in tables["tg"]["corners"].values()]}
+
+
+# THE SIZING
+
+def size(design, tables):
+    """Applies the relations to the characterisation tables and returns every chosen value with its trace."""
+    values = settings(design)
+    if tables["inverter"]["bits"] != values["bits"]:
+        raise SizingError(f"the inverter was characterised for {tables['inverter']['bits']} bits, "
+                          f"the design has {values['bits']}")
+    sides = [side for side in design["sizing"]["unit_sides"]]
+    settle_max = relations.settle_tau_max(values["settle_window_ns"] * 1e-9, values["bits"])
+    track_max = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"])
+    settle_target = settle_max / values["margin"]
+    track_target = track_max / values["margin"]
+
+    side, budgets = choose_unit(tables, values, sides)
+    inverters = inverter_widths(tables, side, values, settle_target)
+    track = track_width(tables, side, values, track_target)
+    if track["drawn"] < track["needed"]:
+        raise SizingError(f"the drawn switch is {track['drawn']} um and tracking needs {track['needed']:.3f} um at "
+                          f"{track['corner']}; redraw pecdac8_bootsw with a wider switch and a larger boost capacitor")
+    boost = boost_capacitor(tables, values)
+    if boost["drawn_ff"] < boost["needed_ff"]:
+        raise SizingError(f"the drawn boost capacitor is {boost['drawn_ff']:.0f} fF and k = {values['boost_ratio']} "
+                          f"needs {boost['needed_ff']:.0f} fF at {boost['corner']}")
+    reset = reset_study(tables, side, values)
+    if reset["widths"]["bootsw"] < reset["needed_bootsw"]:
+        raise SizingError(f"the drawn switch is {reset['widths']['bootsw']} um and the wake needs "
+                          f"{reset['needed_bootsw']:.3f} um at {reset['needed_corner']}")
+    tg = tg_study(tables, side, values, track_target)
+
+    return {
+        "settings": values,
+        "bounds": {"settle_tau_max_ns": settle_max * 1e9, "settle_tau_target_ns": settle_target * 1e9,
+                   "track_tau_max_ns": track_max * 1e9, "track_tau_target_ns": track_target * 1e9,
+                   "settle_f3db_min_mhz": relations.settle_f3db_min(values["settle_window_ns"] * 1e-9,
+                                                                   values["bits"]) / 1e6},
+        "unit": {"side": side, "cap_ff": {name: unit_ff(tables, name, side) for name in _corners(tables)},
+                 "budgets": [{"name": name, "figure": figure, "budget": budget, "corner": corner,
+                              "relation": relation, "source": source, "margin": budget / figure}
+                             for name, figure, budget, corner, relation, source in budgets],
+                 "smaller_sides": [{"side": other, "budgets": [
+                     {"name": name, "figure": figure, "budget": budget}
+                     for name, figure, budget, *_ in unit_budgets(tables, other, values)]}
+                     for other in sorted(sides) if other < side]},
+        "inverters": inverters,
+        "track": track,
+        "boost": boost,
+        "reset": reset,
+        "tg": tg,
+        "droop": {name: dict(zip(("lsb", "leak_v", "feedthrough_v"), droop_lsb(tables, name, side, values)),
+                             leak_a=leakage(tables, name), coff_ff=tables["bootsw"]["off"][name]["coff_ff"])
+                  for name in _corners(tables)},
+        "rows": rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables),
+    }
+
+
+def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables):
+    """One row a chosen value: the value, the relation, its inputs, the binding corner, the run and the margin."""
+    least = min(budgets, key=lambda item: item[2] / item[1])
+    found = [{
+        "name": "unit side", "value": side, "unit": "um", "how": "smallest candidate within every budget",
+        "relation": f"{least[0]}: {least[4]} <= {least[2]} LSB", "source": least[5],
+        "inputs": f"A_C {tables['mismatch']['a_c_pct_um']:.3f} %·um", "corner": least[3],
+        "run": tables["mismatch"]["run"] if least[0] == "mismatch" else f"char_units_{least[3]}",
+        "margin": least[2] / least[1]}]
+
+    for row in inverters:
+        for device, model in (("p", "pfet_01v8"), ("n", "nfet_01v8")):
+            sized = row[device]
+            found.append({
+                "name": f"bit {row['bit']} {model} width", "value": sized["w"], "unit": "um",
+                "how": "least width, clamped" if sized["clamped"] else "relation",
+                "relation": "W = R_eff·W · 2^b·C_u · margin / tau_max", "source": SETTLING,
+                "inputs": f"R_eff·W {sized['reff_ohm_um'] / 1e3:.2f} kOhm·um, {row['units']} units",
+                "corner": sized["corner"], "run": sized["run"], "margin": settle_max * 1e9 / sized["tau_ns"]})
+    found.append({
+        "name": "bottom-plate length", "value": tables["inverter"]["l"], "unit": "um", "how": "shortest standard length",
+        "relation": "R_eff·W measured at this length", "source": SCALING, "inputs": "", "corner": "",
+        "run": "char_inverter_*", "margin": None})
+    found.append({
+        "name": "sampling switch width", "value": track["drawn"], "unit": "um", "how": "drawn, checked",
+        "relation": "W >= Ron·W · C_side · margin / tau_max(85 ns)", "source": SETTLING,
+        "inputs": f"Ron {track['ron_ohm']:.0f} Ohm at {track['drawn']} um, VIN {track['vin']} V",
+        "corner": track["corner"], "run": track["run"], "margin": track_max * 1e9 / track["tau_ns"]})
+    found.append({
+        "name": "sampling switch length", "value": tables["bootsw"]["drawn"]["ms"]["l"], "unit": "um",
+        "how": "drawn, checked", "relation": "off current within the droop budget", "source": OWN,
+        "inputs": "", "corner": least[3] if least[0] == "droop" else "", "run": "char_bootsw_off_*",
+        "margin": next(item[2] / item[1] for item in budgets if item[0] == "droop")})
+    found.append({
+        "name": "boost capacitor", "value": boost["drawn_ff"], "unit": "fF", "how": "drawn, checked",
+        "relation": f"Cb >= k/(1-k)·Cp, k = {values['boost_ratio']}", "source": OWN,
+        "inputs": f"k_min {boost['k_min']:.3f}, Cp {boost['parasitic_ff']:.1f} fF", "corner": boost["corner"],
+        "run": boost["run"], "margin": boost["drawn_ff"] / boost["needed_ff"]})
+    corner = reset["needed_corner"]
+    found.append({
+        "name": "reset switch width", "value": reset["widths"]["bootsw"], "unit": "um", "how": "drawn, checked",
+        "relation": "t_start + Ron·C·ln(VDD/2 / 0.5 LSB) <= wake window / margin", "source": OWN,
+        "inputs": "Ron at VCM", "corner": corner, "run": f"char_bootsw_on_{corner}",
+        "margin": reset["widths"]["bootsw"] / reset["needed_bootsw"]})
+    found.append({
+        "name": "sampling switch flavour", "value": "nfet_01v8_lvt, boosted", "unit": "", "how": "study",
+        "relation": "TG width for tracking, then its droop", "source": SWITCHES,
+        "inputs": f"TG {tg['width']:.0f} um a device droops {tg['droop_lsb']:.3g} LSB", "corner": tg["droop_corner"],
+        "run": f"char_tg_{tg['droop_corner']}", "margin": None})
+    worst = reset["nvt_worst_droop"]
+    found.append({
+        "name": "reset switch flavour", "value": "nfet_01v8_lvt, boosted" if reset["choice"] == "bootsw"
+        else "nfet_03v3_nvt", "unit": "", "how": "study", "relation": "nvt kept only if its droop holds",
+        "source": OWN, "inputs": f"nvt {reset['widths']['nvt']:.2f} um droops {worst['lsb']:.3g} LSB",
+        "corner": worst["corner"], "run": f"char_nvt_{worst['corner']}", "margin": None})
+    found.append({
+        "name": "bottom-plate flavour", "value": "nfet_01v8, pfet_01v8", "unit": "", "how": "plan",
+        "relation": "standard threshold for power-down leakage", "source": SCALING,
+        "inputs": "", "corner": "tt", "run": "char_inverter_tt", "margin": None})
+    return found
