@@ -4,28 +4,35 @@ SIGNOFF ?= signoff/pecdac8.toml
 PECDAC = PYTHONPATH=src $(PYTHON) -m pecdac.cli
 INSTALLED = build/.installed
 
-all: build
+all: build views
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install -q -e '.[test]'
 	mkdir -p build && touch $@
 
-build: $(INSTALLED)
+# Netlists and layouts of the drawn cells, under build/
+cells: $(INSTALLED)
 	$(PECDAC) build --design $(DESIGN) --out build/netlist --benches build/benches
 
-# The committed netlists and generated benches; signoff's rebuilt check holds them to build/.
-views: $(INSTALLED)
+extract: cells
+	signoff extract $(SIGNOFF) pecdac8_bootsw
+
+# Characterisation of every candidate at every corner, then the sizing, all under build/
+build: extract
+	$(PECDAC) characterise --design $(DESIGN)
+	$(PECDAC) size --design $(DESIGN) --out build/sizing.json --doc build/doc/sizing.md
+
+# The committed netlists, generated benches and sizing report; signoff's rebuilt check holds them to build/.
+views: build
 	$(PECDAC) netlist --design $(DESIGN)
+	cp build/doc/sizing.md doc/sizing.md
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-extract: build
-	signoff extract $(SIGNOFF) pecdac8_bootsw
-
 # The report lists the cell's signoff figures when a signoff run of this layout is at hand.
 RUN = build/signoff/pecdac8
-check-bootsw: extract
+check-bootsw: build
 	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
 
 signoff: build
@@ -34,4 +41,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all build views test extract check-bootsw signoff clean
+.PHONY: all cells extract build views test check-bootsw signoff clean

@@ -70,6 +70,51 @@ def test_design_without_limits(tmp_path, capsys):
     assert "names no limits file" in line and str(path) in line
 
 
+# CHARACTERISATION AND SIZING
+
+def empty_tables(tmp_path):
+    folder = tmp_path / "char"
+    folder.mkdir()
+    for kind in ("units", "mismatch", "tg", "nvt", "inverter", "bootsw"):
+        (folder / f"{kind}.json").write_text("{}\n")
+    return folder
+
+
+def size(design, folder, tmp_path):
+    return ["size", "--design", design, "--char", folder, "--out", tmp_path / "s.json", "--doc", tmp_path / "s.md"]
+
+
+def test_size_without_characterisation(tmp_path, capsys):
+    line = user_error(capsys, size(DESIGN, tmp_path / "char", tmp_path))
+    assert str(tmp_path / "char" / "units.json") in line and "pecdac characterise" in line
+
+
+def test_size_with_garbled_table(tmp_path, capsys):
+    folder = empty_tables(tmp_path)
+    (folder / "tg.json").write_text('{"corners": \n')
+    line = user_error(capsys, size(DESIGN, folder, tmp_path))
+    assert str(folder / "tg.json") in line
+
+
+def test_size_with_table_lacking_keys(tmp_path, capsys):
+    folder = empty_tables(tmp_path)
+    line = user_error(capsys, size(DESIGN, folder, tmp_path))
+    assert str(folder) in line and "not as characterise writes it" in line
+
+
+def test_design_without_sizing_key(tmp_path, capsys):
+    path = design_without(tmp_path, "margin = 1.4")
+    folder = empty_tables(tmp_path)
+    line = user_error(capsys, size(path, folder, tmp_path))
+    assert "sizing.margin" in line and "missing" in line
+
+
+def test_characterise_without_extraction(tmp_path, capsys):
+    line = user_error(capsys, ["characterise", "--design", DESIGN, "--extracted", tmp_path / "absent.spice",
+                               "--build", tmp_path / "build", "--out", tmp_path / "char"])
+    assert str(tmp_path / "absent.spice") in line and "signoff extract" in line
+
+
 # LIMITS FILE
 
 def test_garbled_limits_names_file(tmp_path, capsys):

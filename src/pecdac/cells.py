@@ -66,6 +66,27 @@ def number(section, key, least):
     return float(value)
 
 
+def section_numbers(design, name, limits, others=()):
+    """The numbers of one design-file section, each (least, whole) in limits; a least of 0 means positive."""
+    section = design.get(name)
+    if not isinstance(section, dict):
+        raise DesignError(f"design file has no [{name}] section")
+    values = {}
+    for key, (least, whole) in limits.items():
+        if key not in section:
+            raise DesignError(f"{name}.{key} is missing from the design file")
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
+            raise DesignError(f"{name}.{key} must be a {'whole ' if whole else ''}number, got {value!r}")
+        if not math.isfinite(value) or value < least or (least == 0 and value == 0):
+            raise DesignError(f"{name}.{key} = {value} is {'under ' + str(least) if least else 'not positive'}")
+        values[key] = value
+    unknown = sorted(set(section) - set(limits) - set(others))
+    if unknown:
+        raise DesignError(f"{name} has unknown keys {', '.join(unknown)}")
+    return values
+
+
 def bootsw(design):
     """The gate-boosted sampling and reset switch, pecdac8_bootsw.
 

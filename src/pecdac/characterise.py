@@ -15,17 +15,16 @@ UNIT_FF = {"low": 7.52, "typ": 9.24, "high": 11.24}
 UNIT_TOLERANCE = 0.01
 
 SETTINGS = {
-    "levels": 2,
-    "gate_l": 0.15,
-    "nvt_l": 0.5,
-    "inverter_l": 0.15,
-    "inverter_wp": 0.42,
-    "inverter_wn": 0.42,
-    "inverter_units": 1,
-    "mismatch_samples": 2,
-    "mismatch_seed": 1,
+    "levels": (2, True),
+    "gate_l": (0.15, False),
+    "nvt_l": (0.5, False),
+    "inverter_l": (0.15, False),
+    "inverter_wp": (0.42, False),
+    "inverter_wn": (0.42, False),
+    "inverter_units": (1, True),
+    "mismatch_samples": (2, True),
+    "mismatch_seed": (1, True),
 }
-LEVEL_NAMES = ("far", "top")
 
 
 class CharacteriseError(RuntimeError):
@@ -34,24 +33,7 @@ class CharacteriseError(RuntimeError):
 
 def settings(design):
     """The [characterise] section: reference devices and sweep sizes, each checked against its least value."""
-    section = design.get("characterise")
-    if not isinstance(section, dict):
-        raise cells.DesignError("design file has no [characterise] section")
-    values = {}
-    for key, least in SETTINGS.items():
-        if key not in section:
-            raise cells.DesignError(f"characterise.{key} is missing from the design file")
-        value = section[key]
-        whole = key in ("levels", "inverter_units", "mismatch_samples", "mismatch_seed")
-        if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
-            raise cells.DesignError(f"characterise.{key} must be a {'whole ' if whole else ''}number, got {value!r}")
-        if not math.isfinite(value) or value < least:
-            raise cells.DesignError(f"characterise.{key} = {value} is under {least}")
-        values[key] = value
-    unknown = sorted(set(section) - set(SETTINGS))
-    if unknown:
-        raise cells.DesignError(f"characterise has unknown keys {', '.join(unknown)}")
-    return values
+    return cells.section_numbers(design, "characterise", SETTINGS)
 
 
 def levels(vdd, count):
@@ -151,8 +133,11 @@ def run_mismatch(corner, values, root):
     params = {"samples": count, "side": UNIT_SIDE}
     figures = runner.run("cap_mismatch.sp.j2", params, corner, name, ["cap0"], mismatch=True,
                          seed=values["mismatch_seed"], root=root)
-    return mismatch_figures(_series(figures, "cap", count, name), UNIT_SIDE, name, _deck(root, name),
-                            values["mismatch_seed"])
+    found = mismatch_figures(_series(figures, "cap", count, name), UNIT_SIDE, name, _deck(root, name),
+                             values["mismatch_seed"])
+    found["corner"] = corner.name
+    found["section"] = f"{corner.process}_mm"
+    return found
 
 
 def mismatch_figures(samples, side, name="", deck="", seed=None):

@@ -1,8 +1,10 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from pecdac import benches, bootsw_bench, cells, layout, models, netlist, report, runner, spec
+from pecdac import (benches, bootsw_bench, cells, characterise, layout, models, netlist, report, runner, sizing,
+                    sizing_report, spec)
 
 DESIGN = "design/pecdac8.toml"
 
@@ -10,7 +12,7 @@ DESIGN = "design/pecdac8.toml"
 # line and exit status 2. ValueError covers the project's own SpecError, DesignError and SettingError and the
 # value checks of cells and relations; FileNotFoundError names the missing file.
 USER_ERRORS = (ValueError, FileNotFoundError, models.ModelError, layout.LayoutError, runner.SimulationError,
-               bootsw_bench.BenchError, report.ReportError)
+               bootsw_bench.BenchError, report.ReportError, characterise.CharacteriseError)
 
 
 def show_corners(arguments):
@@ -40,11 +42,44 @@ def build(arguments):
     return draw_layouts(arguments)
 
 
-def check_bootsw(arguments):
-    design = cells.load_design(arguments.design)
+def limits_of(design, path):
     limits = design.get("limits")
     if not limits:
-        raise cells.DesignError(f"{arguments.design} names no limits file")
+        raise cells.DesignError(f"{path} names no limits file")
+    return limits
+
+
+def run_characterise(arguments):
+    design = cells.load_design(arguments.design)
+    for path in characterise.characterise(arguments.design, limits_of(design, arguments.design), arguments.extracted,
+                                          arguments.layout, out=arguments.out, root=arguments.build):
+        print(f"wrote {path}")
+    return 0
+
+
+def run_size(arguments):
+    design = cells.load_design(arguments.design)
+    tables = characterise.load(arguments.char)
+    try:
+        result = sizing.size(design, tables)
+    except (KeyError, IndexError, TypeError) as error:
+        raise sizing.SizingError(f"{arguments.char}: a characterisation table is not as characterise writes it "
+                                 f"({type(error).__name__} {error})") from error
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
+    print(f"wrote {out}")
+    doc = Path(arguments.doc)
+    doc.parent.mkdir(parents=True, exist_ok=True)
+    doc.write_text(sizing_report.markdown(result, tables, Path(arguments.design).as_posix(),
+                                          Path(arguments.char).as_posix()))
+    print(f"wrote {doc}")
+    return 0
+
+
+def check_bootsw(arguments):
+    design = cells.load_design(arguments.design)
+    limits = limits_of(design, arguments.design)
     cell = cells.bootsw(design)
     layout_path = Path(arguments.build) / "layout" / f"{cell.name}.gds"
     result = bootsw_bench.check(arguments.design, limits, arguments.extracted, layout_path, root=arguments.build,
@@ -95,6 +130,22 @@ def main(argv=None):
         command.add_argument("--benches", default="benches", help="folder of the generated benches")
         command.add_argument("--build", default="build")
         command.set_defaults(handler=handler)
+
+    # CHARACTERISATION AND SIZING
+    command = commands.add_parser("characterise", help="sweep every candidate device at every corner")
+    command.add_argument("--design", default=DESIGN)
+    command.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
+    command.add_argument("--layout", default="build/layout/pecdac8_bootsw.gds")
+    command.add_argument("--out", default="build/char")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=run_characterise)
+
+    command = commands.add_parser("size", help="apply the relations to the characterisation")
+    command.add_argument("--design", default=DESIGN)
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--out", default="build/sizing.json")
+    command.add_argument("--doc", default="build/doc/sizing.md")
+    command.set_defaults(handler=run_size)
 
     # BOOTSW BENCHES
     check = commands.add_parser("check-bootsw", help="on-resistance of the extracted cell against the schematic's")

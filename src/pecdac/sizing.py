@@ -1,6 +1,6 @@
 import math
 
-from . import cells, characterise, relations
+from . import cells, relations
 
 SETTINGS = {
     "bits": (1, True),
@@ -30,25 +30,9 @@ class SizingError(ValueError):
 
 
 def settings(design):
-    section = design.get("sizing")
-    if not isinstance(section, dict):
-        raise cells.DesignError("design file has no [sizing] section")
-    values = {}
-    for key, (least, whole) in SETTINGS.items():
-        if key not in section:
-            raise cells.DesignError(f"sizing.{key} is missing from the design file")
-        value = section[key]
-        if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
-            raise cells.DesignError(f"sizing.{key} must be a {'whole ' if whole else ''}number, got {value!r}")
-        if not math.isfinite(value) or value < least or (least == 0 and value == 0):
-            raise cells.DesignError(f"sizing.{key} = {value} is {'under ' + str(least) if least else 'not positive'}")
-        values[key] = value
+    values = cells.section_numbers(design, "sizing", SETTINGS, others=("unit_sides",))
     if values["boost_ratio"] >= 1:
         raise cells.DesignError(f"sizing.boost_ratio = {values['boost_ratio']} must lie under 1")
-    known = set(SETTINGS) | {"unit_sides"}
-    unknown = sorted(set(section) - known)
-    if unknown:
-        raise cells.DesignError(f"sizing has unknown keys {', '.join(unknown)}")
     return values
 
 
@@ -138,7 +122,7 @@ def unit_budgets(tables, side, values):
     droop_corner, droop = _worst((name, droop_lsb(tables, name, side, values)[0]) for name in corners)
     return [
         ("mismatch", mismatch_dnl_3sigma(tables, side, values), values["mismatch_3sigma_lsb"],
-         tables["mismatch"]["run"], "3·sqrt(2^n)·A_C/S", MISMATCH),
+         tables["mismatch"]["corner"], "3·sqrt(2^n)·A_C/S", MISMATCH),
         ("noise", noise, values["noise_lsb"], noise_corner, "sqrt(2kT/C)", NOISE),
         ("droop", droop, values["droop_lsb"], droop_corner, "2·(I_off·t_hold + VDD·Coff)/C", OWN),
     ]
@@ -325,7 +309,7 @@ def size(design, tables):
                    "track_tau_max_ns": track_max * 1e9, "track_tau_target_ns": track_target * 1e9,
                    "settle_f3db_min_mhz": relations.settle_f3db_min(values["settle_window_ns"] * 1e-9,
                                                                    values["bits"]) / 1e6},
-        "unit": {"side": side, "cap_ff": {name: unit_ff(tables, name, side) for name in _corners(tables)},
+        "unit": {"side": side, "candidates": sorted(sides), "cap_ff": {name: unit_ff(tables, name, side) for name in _corners(tables)},
                  "budgets": [{"name": name, "figure": figure, "budget": budget, "corner": corner,
                               "relation": relation, "source": source, "margin": budget / figure}
                              for name, figure, budget, corner, relation, source in budgets],
@@ -348,11 +332,13 @@ def size(design, tables):
 def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables):
     """One row a chosen value: the value, the relation, its inputs, the binding corner, the run and the margin."""
     least = min(budgets, key=lambda item: item[2] / item[1])
+    droop = next(item for item in budgets if item[0] == "droop")
     found = [{
         "name": "unit side", "value": side, "unit": "um", "how": "smallest candidate within every budget",
         "relation": f"{least[0]}: {least[4]} <= {least[2]} LSB", "source": least[5],
         "inputs": f"A_C {tables['mismatch']['a_c_pct_um']:.3f} %·um", "corner": least[3],
-        "run": tables["mismatch"]["run"] if least[0] == "mismatch" else f"char_units_{least[3]}",
+        "run": {"mismatch": tables["mismatch"]["run"], "noise": f"char_units_{least[3]}",
+                "droop": f"char_bootsw_off_{least[3]}"}[least[0]],
         "margin": least[2] / least[1]}]
 
     for row in inverters:
@@ -376,8 +362,7 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
     found.append({
         "name": "sampling switch length", "value": tables["bootsw"]["drawn"]["ms"]["l"], "unit": "um",
         "how": "drawn, checked", "relation": "off current within the droop budget", "source": OWN,
-        "inputs": "", "corner": least[3] if least[0] == "droop" else "", "run": "char_bootsw_off_*",
-        "margin": next(item[2] / item[1] for item in budgets if item[0] == "droop")})
+        "inputs": "", "corner": droop[3], "run": f"char_bootsw_off_{droop[3]}", "margin": droop[2] / droop[1]})
     found.append({
         "name": "boost capacitor", "value": boost["drawn_ff"], "unit": "fF", "how": "drawn, checked",
         "relation": f"Cb >= k/(1-k)·Cp, k = {values['boost_ratio']}", "source": OWN,

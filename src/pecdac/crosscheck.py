@@ -1,0 +1,316 @@
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bootsw_bench, cells, relations, runner, spec
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+MSB_CORNER = "ss_cold"
+MSB_TOLERANCE = 0.20
+RON_TOLERANCE = 0.25
+NOISE_TOLERANCE = 0.20
+OP_LIMIT = 1e-3
+
+# A figure exactly at its tolerance passes; this much relative slack keeps float rounding from failing it.
+SLACK = 1e-9
+
+START_NS = 5
+WINDOW_NS = 40
+NOISE_POINTS = 20
+EDGES = (("rise", "p", "reff_p_ohm_um", "pfet"), ("fall", "n", "reff_n_ohm_um", "nfet"))
+
+
+class CrosscheckError(RuntimeError):
+    """An input or a run that leaves a cross-check undecided."""
+
+
+# INPUTS
+
+def _field(table, path, what):
+    value = table
+    for key in path:
+        if not isinstance(value, dict) or key not in value:
+            raise CrosscheckError(f"{what} has no {'.'.join(path)}")
+        value = value[key]
+    return value
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CrosscheckError(f"{what} = {value!r} is not a positive number")
+    return float(value)
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CrosscheckError(f"{what} = {value!r} is not a number")
+    return float(value)
+
+
+def _series(table, key, what):
+    values = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(values, list) or not values:
+        raise CrosscheckError(f"{what} has no list {key}")
+    return [_number(value, f"{what} {key}[{index}]") for index, value in enumerate(values)]
+
+
+def _bits(sizing):
+    bits = _field(sizing, ("settings", "bits"), "sizing")
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise CrosscheckError(f"sizing settings.bits = {bits!r} is not a positive whole number")
+    return bits
+
+
+def _unit(sizing, corner):
+    side = _positive(_field(sizing, ("unit", "side"), "sizing"), "sizing unit.side")
+    cap = _positive(_field(sizing, ("unit", "cap_ff", corner), "sizing"), f"sizing unit.cap_ff.{corner}")
+    return side, cap
+
+
+def _figure(figures, key, what):
+    if key not in figures:
+        raise CrosscheckError(f"{what}: the run gave no {key}")
+    return _number(figures[key], f"{what} {key}")
+
+
+def load_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{what} {path} is missing")
+    try:
+        table = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CrosscheckError(f"{what} {path}: {error}") from error
+    if not isinstance(table, dict):
+        raise CrosscheckError(f"{what} {path} does not hold a table")
+    return table
+
+
+# JUDGING
+
+def deviation(measured, predicted):
+    return measured / predicted - 1
+
+
+def outside(value, tolerance):
+    return abs(value) > tolerance * (1 + SLACK)
+
+
+def worst(rows):
+    """The row of largest |deviation|; a row without a figure counts as worst, and ties keep the first."""
+    found = None
+    for row in rows:
+        size = math.inf if row["deviation"] is None else abs(row["deviation"])
+        if found is None or size > found[1]:
+            found = (row, size)
+    if found is None:
+        raise CrosscheckError("no rows to pick a worst from")
+    return found[0]
+
+
+def _judged(row, tolerance, label, unit, scale):
+    row["deviation"] = deviation(row["measured"], row["predicted"])
+    row["failures"] = []
+    if outside(row["deviation"], tolerance):
+        row["failures"].append(f"{label}: measured {row['measured'] * scale:.4g} {unit} is {row['deviation']:+.1%} "
+                               f"from the predicted {row['predicted'] * scale:.4g} {unit}, "
+                               f"outside {tolerance:.0%}")
+    return row
+
+
+# MSB BOTTOM-PLATE PATH
+
+def msb(sizing, inverter, corner, root=None, simulate=runner.run):
+    """tau of the sized MSB path from the inverter table against a transient of one side's array."""
+    bits = _bits(sizing)
+    msb_bit = bits - 1
+    side, unit_ff = _unit(sizing, corner.name)
+    length = _positive(_field(inverter, ("l",), "inverter table"), "inverter table l")
+    table = _field(inverter, ("corners", corner.name), "inverter table")
+
+    rows = _field(sizing, ("inverters",), "sizing")
+    if not isinstance(rows, list):
+        raise CrosscheckError("sizing inverters is not a list")
+    widths = {}
+    for row in rows:
+        bit = _field(row, ("bit",), "sizing inverter row")
+        if isinstance(bit, bool) or not isinstance(bit, int) or bit in widths:
+            raise CrosscheckError(f"sizing inverter row bit {bit!r} is not a new whole number")
+        widths[bit] = {device: _positive(_field(row, (device, "w"), f"sizing inverter bit {bit}"),
+                                         f"sizing inverter bit {bit} {device}.w") for device in ("p", "n")}
+    if sorted(widths) != list(range(bits)):
+        raise CrosscheckError(f"sizing inverters hold bits {sorted(widths)}, not 0 to {msb_bit}")
+
+    # PREDICTED
+    load = 2 ** msb_bit * unit_ff * 1e-15
+    edges = {}
+    for edge, device, key, model in EDGES:
+        reff = _positive(_field(table, (key,), f"inverter table {corner.name}"), f"inverter {corner.name} {key}")
+        edges[edge] = {"device": model, "w": widths[msb_bit][device], "reff_ohm_um": reff,
+                       "predicted": reff / widths[msb_bit][device] * load}
+
+    # TRANSIENT
+    params = {"inverters": [{"bit": bit, "wp": widths[bit]["p"], "wn": widths[bit]["n"]}
+                            for bit in range(msb_bit, -1, -1)],
+              "l": length, "unit_side": side, "msb": msb_bit, "bits": bits, "start": START_NS, "window": WINDOW_NS}
+    name = f"xcheck_msb_{corner.name}"
+    figures = simulate("xcheck_msb.sp.j2", params, corner, name,
+                       ["rise_ns", "rise_step", "fall_ns", "fall_step"], root=root)
+
+    # MEASURED
+    band = corner.vdd / 2 ** (bits + 1)
+    for edge, row in edges.items():
+        settle = _figure(figures, f"{edge}_ns", name) * 1e-9
+        step = _figure(figures, f"{edge}_step", name)
+        row.update(settle_ns=settle * 1e9, step_v=step)
+        if step <= band or settle <= 0:
+            row.update(measured=None, deviation=None, failures=[
+                f"{edge}: the top plate moved {step * 1e3:.3f} mV in {settle * 1e9:.3f} ns against a band of "
+                f"{band * 1e3:.3f} mV, which gives no tau"])
+            continue
+
+        # The final value is read at the end of the window, so a plate still moving in its second half has none.
+        if settle > WINDOW_NS / 2 * 1e-9:
+            row.update(measured=None, deviation=None, failures=[
+                f"{edge}: the top plate left the band {settle * 1e9:.3f} ns after the edge, in the second half of "
+                f"the {WINDOW_NS} ns window, so its final value is not known"])
+            continue
+        row["measured"] = settle / math.log(step / band)
+        _judged(row, MSB_TOLERANCE, edge, "ns", 1e9)
+
+    worst_edge = worst([dict(row, edge=edge) for edge, row in edges.items()])["edge"]
+    return {"corner": corner.name, "run": name, "bit": msb_bit, "units": 2 ** msb_bit, "unit_ff": unit_ff,
+            "band_v": band, "inverter_run": table.get("run"), "tolerance": MSB_TOLERANCE, "edges": edges,
+            "worst": worst_edge, "failures": [failure for row in edges.values() for failure in row["failures"]]}
+
+
+# SAMPLING SWITCH ON-RESISTANCE
+
+def ron(sizing, bootsw, corner, netlist, root=None, simulate=runner.run):
+    """Ron of the sized switch at each characterised level against DC operating points of the drawn cell."""
+    drawn = _positive(_field(bootsw, ("drawn", "ms", "w"), "bootsw table"), "bootsw drawn.ms.w")
+    sized = _positive(_field(sizing, ("track", "drawn"), "sizing"), "sizing track.drawn")
+    table = _field(bootsw, ("on", corner.name), "bootsw table")
+    what = f"bootsw on.{corner.name}"
+    vin = _series(table, "vin", what)
+    k_end = _series(table, "k_end", what)
+    ron_ohm = _series(table, "ron_ohm", what)
+    if not len(vin) == len(k_end) == len(ron_ohm):
+        raise CrosscheckError(f"{what}: {len(vin)} levels, {len(k_end)} k_end and {len(ron_ohm)} ron_ohm")
+    for index, (k, value) in enumerate(zip(k_end, ron_ohm)):
+        if not 0 < k < 1:
+            raise CrosscheckError(f"{what} k_end[{index}] = {k} is not between 0 and 1")
+        _positive(value, f"{what} ron_ohm[{index}]")
+
+    # DC SWEEP
+    points = [{"vin": level, "k": k, "delta": bootsw_bench.held_output(level, corner.vdd) - level}
+              for level, k in zip(vin, k_end)]
+    name = f"xcheck_ron_{corner.name}"
+    figures = simulate("xcheck_ron.sp.j2", {"netlist": Path(netlist).resolve(), "points": points}, corner, name,
+                       [f"ron{index}" for index in range(len(points))], root=root)
+
+    levels = []
+    for index, (level, k, value) in enumerate(zip(vin, k_end, ron_ohm)):
+        row = {"vin": level, "k_end": k, "table_ohm": value, "predicted": value * drawn / sized,
+               "measured": _positive(_figure(figures, f"ron{index}", name), f"{name} ron{index}")}
+        levels.append(_judged(row, RON_TOLERANCE, f"vin {level:.4g} V", "Ohm", 1))
+    worst_level = worst(levels)
+    return {"corner": corner.name, "run": name, "table_run": table.get("run"), "drawn_um": drawn, "sized_um": sized,
+            "tolerance": RON_TOLERANCE, "levels": levels, "worst_vin": worst_level["vin"],
+            "failures": [failure for row in levels for failure in row["failures"]]}
+
+
+# SAMPLED NOISE
+
+def noise(sizing, corner, netlist, root=None, simulate=runner.run):
+    """kT/C of both top plates against integrated .noise of the tracking pair at mid-scale."""
+    bits = _bits(sizing)
+    side, unit_ff = _unit(sizing, corner.name)
+    units = 2 ** bits
+    capacitance = units * unit_ff * 1e-15
+    predicted = relations.ktc_noise_diff(capacitance, corner.temp)
+
+    name = f"xcheck_noise_{corner.name}"
+    params = {"netlist": Path(netlist).resolve(), "units": units, "unit_side": side, "points": NOISE_POINTS}
+    figures = simulate("xcheck_noise.sp.j2", params, corner, name, ["topp_error", "topn_error", "noise_v"],
+                       root=root)
+
+    # OPERATING POINT
+    # A top plate away from its input means the gate net was not held where the
+    # switch is on, and the noise figure means nothing, so it is not taken.
+    errors = {plate: _figure(figures, f"{plate}_error", name) for plate in ("topp", "topn")}
+    result = {"corner": corner.name, "run": name, "units": units, "unit_ff": unit_ff, "capacitance_f": capacitance,
+              "temp": corner.temp, "tolerance": NOISE_TOLERANCE, "op_error_v": errors, "predicted": predicted}
+    failures = [f"operating point: {plate} is {error * 1e3:+.3f} mV from its input, beyond {OP_LIMIT * 1e3:g} mV"
+                for plate, error in errors.items() if outside(error / OP_LIMIT, 1)]
+    if failures:
+        result.update(measured=None, deviation=None, failures=failures)
+        return result
+
+    result["measured"] = _positive(_figure(figures, "noise_v", name), f"{name} noise_v")
+    return _judged(result, NOISE_TOLERANCE, "noise", "uV", 1e6)
+
+
+# ALL THREE
+
+def check(design_path, limits_path, extracted, sizing_path, char_folder, root, out, simulate=runner.run):
+    """The MSB check at ss_cold and the Ron and noise checks at every corner; writes the report to out."""
+    design_path = Path(design_path)
+    if not design_path.is_file():
+        raise CrosscheckError(f"design file {design_path} is missing")
+    design = cells.load_design(design_path)
+    extracted = Path(extracted)
+    if not extracted.is_file():
+        raise CrosscheckError(f"extracted netlist {extracted} is missing")
+    corners = {corner.name: corner for corner in spec.read_corners(limits_path)}
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise CrosscheckError(f"{limits_path} has no corner {', '.join(missing)}")
+    sizing = load_json(sizing_path, "sizing")
+    inverter = load_json(Path(char_folder) / "inverter.json", "inverter table")
+    bootsw = load_json(Path(char_folder) / "bootsw.json", "bootsw table")
+
+    # STALE INPUTS
+    # Tables of another design are refused rather than judged.
+    bits = design.get("sizing", {}).get("bits")
+    if bits != _bits(sizing):
+        raise CrosscheckError(f"{design_path} has {bits!r} bits and the sizing {_bits(sizing)}")
+    switch = next(device for device in cells.bootsw(design).devices if device.name == "ms")
+    table = _field(bootsw, ("drawn", "ms"), "bootsw table")
+    if (table.get("w"), table.get("l")) != (switch.w, switch.l):
+        raise CrosscheckError(f"the bootsw table has a {table.get('w')}/{table.get('l')} um switch and "
+                              f"{design_path} draws {switch.w}/{switch.l} um")
+
+    with ThreadPoolExecutor(runner.jobs()) as pool:
+        msb_job = pool.submit(msb, sizing, inverter, corners[MSB_CORNER], root, simulate)
+        ron_jobs = {name: pool.submit(ron, sizing, bootsw, corners[name], extracted, root, simulate)
+                    for name in CORNERS}
+        noise_jobs = {name: pool.submit(noise, sizing, corners[name], extracted, root, simulate) for name in CORNERS}
+        report = {"inputs": {"design": str(design_path), "limits": str(limits_path), "extracted": str(extracted),
+                             "characterised_netlist": bootsw.get("netlist"), "sizing": str(sizing_path),
+                             "char": str(char_folder)},
+                  "msb": msb_job.result(),
+                  "ron": {name: job.result() for name, job in ron_jobs.items()},
+                  "noise": {name: job.result() for name, job in noise_jobs.items()}}
+
+    # WORST AND FAILURES
+    ron_rows = [dict(row, corner=name) for name, result in report["ron"].items() for row in result["levels"]]
+    ron_worst = worst(ron_rows)
+    noise_worst = worst(list(report["noise"].values()))
+    report["worst"] = {"msb": {"edge": report["msb"]["worst"],
+                               "deviation": report["msb"]["edges"][report["msb"]["worst"]]["deviation"]},
+                       "ron": {"corner": ron_worst["corner"], "vin": ron_worst["vin"],
+                               "deviation": ron_worst["deviation"]},
+                       "noise": {"corner": noise_worst["corner"], "deviation": noise_worst["deviation"]}}
+    failures = [f"msb {MSB_CORNER} {failure}" for failure in report["msb"]["failures"]]
+    for name in CORNERS:
+        failures += [f"ron {name} {failure}" for failure in report["ron"][name]["failures"]]
+    for name in CORNERS:
+        failures += [f"noise {name} {failure}" for failure in report["noise"][name]["failures"]]
+    report["failures"] = failures
+
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=2) + "\n")
+    return report

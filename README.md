@@ -1,6 +1,6 @@
 # pecdac-sizer
 
-pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its first drawn cell is pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset.
+pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its first drawn cell is pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it.
 
 ## Set-up
 
@@ -9,8 +9,7 @@ The tool needs Python 3.11 with Jinja2 and NumPy, and pytest for the tests. ngsp
 Each ngspice run uses one thread, and the benches run them in a pool of as many workers as this process has cores; `PECDAC_JOBS=N` lowers the pool to N.
 
 ```
-make          # netlists, generated benches and layouts of design/pecdac8.toml, under build/
-make views    # the committed netlist/ and generated benches, after a change of the design
+make          # sizes pecdac8 from design/pecdac8.toml and renders netlist/ and doc/sizing.md
 make test     # the unit tests and the short ngspice tests
 ```
 
@@ -18,8 +17,10 @@ Every target installs the package (`pip install -e '.[test]'`) on first use.
 
 | Target | Does |
 |---|---|
-| `make` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
-| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp, which signoff holds equal to build/ |
+| `make` | `make build`, then `make views` |
+| `make cells` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
+| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and sizes pecdac8 (build/sizing.json, build/doc/sizing.md) |
+| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
 | `make check-bootsw` | extracts pecdac8_bootsw and holds its on-resistance against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
