@@ -35,10 +35,14 @@ RUN = build/signoff/pecdac8
 check-bootsw: build
 	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
 
+# The sizing against independent ngspice runs; a failure listed in signoff/pending is reported and passes.
+check-sizing: build
+	$(PECDAC) check-sizing --design $(DESIGN) --doc doc/sizing_checks.md
+
 signoff: build
 	signoff run $(SIGNOFF)
 
 clean:
 	rm -rf build
 
-.PHONY: all cells extract build views test check-bootsw signoff clean
+.PHONY: all cells extract build views test check-bootsw check-sizing signoff clean

@@ -37,9 +37,12 @@ First review
      - serious
      - The noise bench holds each boosted gate at VIN + VDD with a bench
        source and fails unless each top plate is within 1 mV of its input.
-     - Not built yet. The noise bench and the kT/C cross-check come with the
-       sizing cross-checks and the benches stage (The sizing tool,
-       Relations; Verification, Benches).
+     - ``make check-sizing`` holds sqrt(2kT/C) against .noise of the
+       extracted pair with each gate net held at VIN + VDD, and stops the
+       figure unless each top plate is within 1 mV of its input and each
+       gate VDD above it: -5.7 to -7.9 % over the five corners, limit 20 %
+       (doc/sizing_checks.md). The noise bench of the block is not built yet
+       (Verification, Benches).
    * - 3
      - Returning the code to mid puts each top plate back at its previous
        sample, so sampling VDD after 0 V puts 2.52 V between the boosted
@@ -84,18 +87,25 @@ First review
      - moderate
      - Corners are built from the process, res and cap keys of the limits
        file.
-     - tests/test_cap_corners.py reads a 2 x 2 um cap_mim_m3_1 at 7.52, 9.24
-       and 11.24 fF within 1 %. The zero-spread Monte Carlo test comes with
-       the characterisation stage (The sizing tool).
+     - ``pecdac characterise`` stops unless the 2 x 2 um unit reads 7.52,
+       9.24 or 11.24 fF within 1 % at each corner's cap level, as
+       tests/test_cap_corners.py also holds. The Monte Carlo of 200 units in
+       the tt_mm section gives sigma(dC/C) = 0.225 % and A_C = 0.450 %·um;
+       a spread of zero or from one sample is an error
+       (tests/test_characterise.py).
    * - 7
      - A full-scale MSB step slews and settles in about 6 tau, so sizing at
        the 3.21 ns bound fails the 20 ns row once the driver delay is added.
      - moderate
      - Large-signal effective resistance at ss_cold, design margin of at
        least 1.4, and a size is accepted only when the MSB transient agrees.
-     - Not built yet. The tau-against-transient cross-check and the settle
-       bench come with the sizing and benches stages (The sizing tool;
-       Verification, Benches).
+     - The inverter table is a full VREF step at every corner, and sizing
+       binds at ss_cold for the pfets. ``make check-sizing`` holds the MSB
+       path's tau against a transient of one side's sized array at
+       ss_cold: the rising edge, which binds, settles in 13.0 ns with tau
+       +12 % from the prediction. The falling edge is 33 % faster than
+       predicted and stands as a listed miss in signoff/pending. The settle
+       bench is not built yet (Verification, Benches).
    * - 8
      - A 3.5 um pitch of generator MIM units fails Magic's full rules, and
        met3 bit wires between units need about 5 um.
@@ -110,7 +120,10 @@ First review
      - None: the bound tightens to 2.22 ns and the switches grow in either
        form.
      - tests/test_relations.py holds the hand values 3.21 ns and 49.6 MHz.
-       The planted fault settle_ln2_dropped comes with the sizing stage.
+       The fault settle_ln2_dropped runs the sizing test against the hand
+       value (test_hand_settle_bound in tests/test_sizing.py). Without ln2
+       every bottom-plate device above the least width grows 1.44 times, the
+       MSB pfet from 17.11 to 24.68 um.
 
 Second review
 -------------
@@ -222,3 +235,34 @@ extracted cells.
        MT before MGR holds the difference.
      - Row bootsw_stress, at most 1.95 V over wake, reset, sample and
        turn-off of four cells: 1.78 V at ff_cold (MGR, drain to source).
+
+Sizing from the characterisation
+--------------------------------
+
+The first run of the sizing stage on the extracted pecdac8_bootsw gave one
+more case. The figures come from ``pecdac size`` on the tables of
+``pecdac characterise`` (doc/sizing.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The IN and OUT tracks of the cell's wiring channel ran side by side,
+       and the extracted off capacitance from IN to OUT was 4.9 fF. A
+       full-scale input move over the 500 ns hold then fed 2.8 mV onto each
+       held plate at ff_hot, and the droop estimate of both sides came to
+       0.60 LSB with the 2 um unit, over the 0.5 LSB droop row. The sizing
+       answered with a 4 um unit (0.17 LSB), on which tracking needs a
+       6.1 um switch, and stopped because the drawn switch is 2 um.
+     - serious
+     - The VSS track runs between IN and OUT. The coupling fell to 0.7 fF
+       and the droop estimate to 0.11 LSB at ff_hot, so the 2 um unit stands.
+     - The droop budget of the sizing (0.25 LSB for leakage and
+       feedthrough) on every build. The block's droop row is not built yet
+       (Verification, Benches).

@@ -4,7 +4,7 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bootsw_bench, cells, runner, spec
+from . import bootsw_bench, cells, runner, sizing, spec
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 
@@ -15,8 +15,8 @@ UNIT_FF = {"low": 7.52, "typ": 9.24, "high": 11.24}
 UNIT_TOLERANCE = 0.01
 
 SETTINGS = {
-    "levels": (2, True),
-    "gate_l": (0.15, False),
+    "levels": (3, True),
+    "gate_l": (0.35, False),
     "nvt_l": (0.5, False),
     "inverter_l": (0.15, False),
     "inverter_wp": (0.42, False),
@@ -33,7 +33,10 @@ class CharacteriseError(RuntimeError):
 
 def settings(design):
     """The [characterise] section: reference devices and sweep sizes, each checked against its least value."""
-    return cells.section_numbers(design, "characterise", SETTINGS)
+    values = cells.section_numbers(design, "characterise", SETTINGS)
+    if values["levels"] % 2 == 0:
+        raise cells.DesignError(f"characterise.levels = {values['levels']} is even, so no level lies at VCM")
+    return values
 
 
 def levels(vdd, count):
@@ -122,7 +125,7 @@ def run_units(corner, sides, root):
 def unit_failures(corner, measured):
     """Why a corner's 2 um unit is not the value of its cap level; empty when it is."""
     expected = UNIT_FF[corner.cap]
-    if abs(measured - expected) > UNIT_TOLERANCE * expected:
+    if abs(measured - expected) > UNIT_TOLERANCE * expected * (1 + 1e-9):
         return [f"{corner.name}: the {UNIT_SIDE:g} um unit is {measured:.3f} fF, not {expected} fF of cap {corner.cap}"]
     return []
 
@@ -248,14 +251,8 @@ def characterise(design_path, limits_path, extracted, layout, out="build/char", 
 
 def unit_sides(design, cell):
     """The unit sides the sizing may choose from, the 2 um reference and the boost capacitor's side."""
-    candidates = design.get("sizing", {}).get("unit_sides")
-    if not isinstance(candidates, list) or not candidates:
-        raise cells.DesignError("sizing.unit_sides must be a list of unit sides in um")
-    for side in candidates:
-        if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) or side < UNIT_SIDE:
-            raise cells.DesignError(f"sizing.unit_sides holds {side!r}, which is not a side of {UNIT_SIDE} um or more")
     boost = next(device.w for device in cell.devices if device.name == "cb")
-    return sorted({float(side) for side in candidates} | {UNIT_SIDE, boost})
+    return sorted(set(sizing.candidate_sides(design)) | {UNIT_SIDE, boost})
 
 
 def _bits(design):
@@ -263,6 +260,10 @@ def _bits(design):
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise cells.DesignError(f"sizing.bits must be a positive whole number, got {bits!r}")
     return bits
+
+
+def _not_a_number(word):
+    raise ValueError(f"{word} is not a number")
 
 
 def load(folder):
@@ -274,7 +275,7 @@ def load(folder):
         if not path.is_file():
             raise CharacteriseError(f"{path} is missing; run pecdac characterise first")
         try:
-            tables[kind] = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
+            tables[kind] = json.loads(path.read_text(), parse_constant=_not_a_number)
+        except ValueError as error:
             raise CharacteriseError(f"{path}: {error}") from error
     return tables

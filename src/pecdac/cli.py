@@ -3,8 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-from pecdac import (benches, bootsw_bench, cells, characterise, layout, models, netlist, report, runner, sizing,
-                    sizing_report, spec)
+from pecdac import (benches, bootsw_bench, cells, characterise, crosscheck, layout, models, netlist, report, runner,
+                    sizing, sizing_report, spec)
 
 DESIGN = "design/pecdac8.toml"
 
@@ -12,7 +12,8 @@ DESIGN = "design/pecdac8.toml"
 # line and exit status 2. ValueError covers the project's own SpecError, DesignError and SettingError and the
 # value checks of cells and relations; FileNotFoundError names the missing file.
 USER_ERRORS = (ValueError, FileNotFoundError, models.ModelError, layout.LayoutError, runner.SimulationError,
-               bootsw_bench.BenchError, report.ReportError, characterise.CharacteriseError)
+               bootsw_bench.BenchError, report.ReportError, characterise.CharacteriseError,
+               crosscheck.CrosscheckError)
 
 
 def show_corners(arguments):
@@ -75,6 +76,29 @@ def run_size(arguments):
                                           Path(arguments.char).as_posix()))
     print(f"wrote {doc}")
     return 0
+
+
+def check_sizing(arguments):
+    design = cells.load_design(arguments.design)
+    result = crosscheck.check(arguments.design, limits_of(design, arguments.design), arguments.extracted,
+                              arguments.sizing, arguments.char, arguments.build,
+                              Path(arguments.build) / "crosscheck" / "report.json")
+    verdict = crosscheck.judge(result, crosscheck.listed_misses(arguments.pending))
+    text = sizing_report.checks_markdown(result, verdict)
+    if arguments.doc:
+        Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.doc).write_text(text)
+        print(f"wrote {arguments.doc}")
+    print(text)
+    for key, failures in verdict["listed"].items():
+        print(f"MISS {key} (listed in {arguments.pending}): {'; '.join(failures)}")
+    for key, failures in verdict["unlisted"].items():
+        print(f"FAIL {key}: {'; '.join(failures)}")
+    for key in verdict["stale"]:
+        print(f"FAIL {crosscheck.PENDING_PREFIX}{key} is listed in {arguments.pending} but passes; remove the row")
+    failed = bool(verdict["unlisted"] or verdict["stale"])
+    print("sizing cross-checks " + ("FAIL" if failed else "PASS" + (" with listed misses" if verdict["listed"] else "")))
+    return 1 if failed else 0
 
 
 def check_bootsw(arguments):
@@ -146,6 +170,16 @@ def main(argv=None):
     command.add_argument("--out", default="build/sizing.json")
     command.add_argument("--doc", default="build/doc/sizing.md")
     command.set_defaults(handler=run_size)
+
+    command = commands.add_parser("check-sizing", help="the sizing against independent ngspice runs")
+    command.add_argument("--design", default=DESIGN)
+    command.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
+    command.add_argument("--sizing", default="build/sizing.json")
+    command.add_argument("--char", default="build/char")
+    command.add_argument("--build", default="build")
+    command.add_argument("--pending", default="signoff/pending", help="the list whose crosscheck: rows are misses")
+    command.add_argument("--doc", help="write the markdown report here too")
+    command.set_defaults(handler=check_sizing)
 
     # BOOTSW BENCHES
     check = commands.add_parser("check-bootsw", help="on-resistance of the extracted cell against the schematic's")

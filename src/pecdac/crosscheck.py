@@ -15,6 +15,9 @@ OP_LIMIT = 1e-3
 # A figure exactly at its tolerance passes; this much relative slack keeps float rounding from failing it.
 SLACK = 1e-9
 
+CELL = "pecdac8_bootsw"
+GATE_NET = "g"
+
 START_NS = 5
 WINDOW_NS = 40
 NOISE_POINTS = 20
@@ -87,6 +90,33 @@ def load_json(path, what):
     return table
 
 
+def gate_net(netlist):
+    """Refuses a netlist whose pecdac8_bootsw has no net g, where a bench source on the gate net would drive a
+    node of its own and leave the switch at whatever level the operating point gives it."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CrosscheckError(f"netlist {path} is missing")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    inside = False
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == CELL
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and GATE_NET in [word for word in words[1:] if "=" not in word]:
+            return
+    raise CrosscheckError(f"{path} has no {CELL} with a net {GATE_NET} for the bench source to hold")
+
+
 # JUDGING
 
 def deviation(measured, predicted):
@@ -143,7 +173,11 @@ def msb(sizing, inverter, corner, root=None, simulate=runner.run):
         raise CrosscheckError(f"sizing inverters hold bits {sorted(widths)}, not 0 to {msb_bit}")
 
     # PREDICTED
-    load = 2 ** msb_bit * unit_ff * 1e-15
+    # The MSB's units in series with the rest of the side, which the deck holds at VREFN with no top-plate
+    # allowance.
+    own = 2 ** msb_bit * unit_ff
+    rest = (2 ** bits - 2 ** msb_bit) * unit_ff
+    load = own * rest / (own + rest) * 1e-15
     edges = {}
     for edge, device, key, model in EDGES:
         reff = _positive(_field(table, (key,), f"inverter table {corner.name}"), f"inverter {corner.name} {key}")
@@ -204,6 +238,7 @@ def ron(sizing, bootsw, corner, netlist, root=None, simulate=runner.run):
         _positive(value, f"{what} ron_ohm[{index}]")
 
     # DC SWEEP
+    gate_net(netlist)
     points = [{"vin": level, "k": k, "delta": bootsw_bench.held_output(level, corner.vdd) - level}
               for level, k in zip(vin, k_end)]
     name = f"xcheck_ron_{corner.name}"
@@ -231,10 +266,11 @@ def noise(sizing, corner, netlist, root=None, simulate=runner.run):
     capacitance = units * unit_ff * 1e-15
     predicted = relations.ktc_noise_diff(capacitance, corner.temp)
 
+    gate_net(netlist)
     name = f"xcheck_noise_{corner.name}"
     params = {"netlist": Path(netlist).resolve(), "units": units, "unit_side": side, "points": NOISE_POINTS}
-    figures = simulate("xcheck_noise.sp.j2", params, corner, name, ["topp_error", "topn_error", "noise_v"],
-                       root=root)
+    figures = simulate("xcheck_noise.sp.j2", params, corner, name,
+                       ["topp_error", "topn_error", "gatep_boost", "gaten_boost", "noise_v"], root=root)
 
     # OPERATING POINT
     # A top plate away from its input means the gate net was not held where the
@@ -244,6 +280,13 @@ def noise(sizing, corner, netlist, root=None, simulate=runner.run):
               "temp": corner.temp, "tolerance": NOISE_TOLERANCE, "op_error_v": errors, "predicted": predicted}
     failures = [f"operating point: {plate} is {error * 1e3:+.3f} mV from its input, beyond {OP_LIMIT * 1e3:g} mV"
                 for plate, error in errors.items() if outside(error / OP_LIMIT, 1)]
+
+    # A top plate also follows its input through a gate that merely conducts, so the gate nets are read too.
+    boosts = {plate: _figure(figures, f"gate{plate[-1]}_boost", name) for plate in ("topp", "topn")}
+    result["gate_boost_v"] = boosts
+    failures += [f"operating point: the gate over {plate} is {boost:.4f} V above its input, not VDD "
+                 f"{corner.vdd:g} V within {OP_LIMIT * 1e3:g} mV" for plate, boost in boosts.items()
+                 if outside((boost - corner.vdd) / OP_LIMIT, 1)]
     if failures:
         result.update(measured=None, deviation=None, failures=failures)
         return result
@@ -273,7 +316,8 @@ def check(design_path, limits_path, extracted, sizing_path, char_folder, root, o
 
     # STALE INPUTS
     # Tables of another design are refused rather than judged.
-    bits = design.get("sizing", {}).get("bits")
+    section = design.get("sizing")
+    bits = section.get("bits") if isinstance(section, dict) else None
     if bits != _bits(sizing):
         raise CrosscheckError(f"{design_path} has {bits!r} bits and the sizing {_bits(sizing)}")
     switch = next(device for device in cells.bootsw(design).devices if device.name == "ms")
@@ -314,3 +358,45 @@ def check(design_path, limits_path, extracted, sizing_path, char_folder, root, o
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=2) + "\n")
     return report
+
+
+# LISTED MISSES
+
+PENDING_PREFIX = "crosscheck:"
+
+
+def failure_keys(report):
+    """{key: [failures]} of a report: msb:rise, msb:fall, ron:CORNER and noise:CORNER."""
+    found = {}
+    for edge, row in report["msb"]["edges"].items():
+        if row["failures"]:
+            found[f"msb:{edge}"] = row["failures"]
+    for kind in ("ron", "noise"):
+        for name, result in report[kind].items():
+            if result["failures"]:
+                found[f"{kind}:{name}"] = result["failures"]
+    return found
+
+
+def listed_misses(pending):
+    """{key: reason} of the rows of a pending list that start with crosscheck:."""
+    path = Path(pending)
+    if not path.is_file():
+        raise CrosscheckError(f"pending list {path} is missing")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split(None, 1)
+        if not words or words[0].startswith("#") or not words[0].startswith(PENDING_PREFIX):
+            continue
+        if len(words) < 2:
+            raise CrosscheckError(f"{path}:{number}: row {words[0]} gives no reason")
+        rows[words[0][len(PENDING_PREFIX):]] = words[1].strip()
+    return rows
+
+
+def judge(report, listed):
+    """Failures split into listed misses and unlisted ones, and listed rows under which nothing fails."""
+    failing = failure_keys(report)
+    return {"listed": {key: failing[key] for key in failing if key in listed},
+            "unlisted": {key: failing[key] for key in failing if key not in listed},
+            "stale": sorted(key for key in listed if key not in failing)}

@@ -10,7 +10,7 @@ SETTINGS = {
     "hold_ns": (0, False),
     "margin": (1.4, False),
     "top_plate_extra_ff": (0, False),
-    "boost_ratio": (0, False),
+    "boost_ratio": (0.9, False),
     "min_width": (0.42, False),
     "width_step": (0.005, False),
     "mismatch_3sigma_lsb": (0, False),
@@ -68,6 +68,8 @@ def _worst(items):
     """The (key, value) of the largest value; ties keep the first in the given order."""
     best = None
     for key, value in items:
+        if not math.isfinite(value):
+            raise SizingError(f"{key}: the figure {value} is not a finite number")
         if best is None or value > best[1]:
             best = (key, value)
     if best is None:
@@ -80,6 +82,31 @@ def _vcm_index(vin, vdd):
         if abs(level - vdd / 2) < 1e-6:
             return index
     raise SizingError(f"the characterisation has no input level at VCM = {vdd / 2} V")
+
+
+def candidate_sides(design):
+    """The unit sides the sizing may choose from, each a number of 2 um or more."""
+    candidates = design.get("sizing", {}).get("unit_sides")
+    if not isinstance(candidates, list) or not candidates:
+        raise cells.DesignError(f"sizing.unit_sides must be a list of unit sides in um, got {candidates!r}")
+    for side in candidates:
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) or side < 2:
+            raise cells.DesignError(f"sizing.unit_sides holds {side!r}, which is not a side of 2 um or more")
+    return [float(side) for side in candidates]
+
+
+def same_corners(tables):
+    """Every table must hold the corners of the unit table, no more and no fewer."""
+    expected = set(_corners(tables))
+    held = {"inverter": tables["inverter"]["corners"], "tg": tables["tg"]["corners"],
+            "nvt": tables["nvt"]["corners"], "bootsw on": tables["bootsw"]["on"],
+            "bootsw off": tables["bootsw"]["off"]}
+    for kind, corners in held.items():
+        if set(corners) != expected:
+            missing = sorted(expected - set(corners))
+            extra = sorted(set(corners) - expected)
+            raise SizingError(f"the {kind} table lacks corners {', '.join(missing) or 'none'} and has more "
+                              f"{', '.join(extra) or 'none'} than the unit table")
 
 
 # BUDGETS OF THE UNIT CAPACITOR
@@ -139,6 +166,16 @@ def choose_unit(tables, values, sides):
 
 # BOTTOM-PLATE INVERTERS
 
+def bit_load_ff(tables, corner, side, values, units, extra_ff=None):
+    """What a bit's inverter drives: its own units in series with the rest of the side and the top plate's
+    allowance, which the other inverters and VCM hold."""
+    unit = unit_ff(tables, corner, side)
+    extra = values["top_plate_extra_ff"] if extra_ff is None else extra_ff
+    own = units * unit
+    rest = (2 ** values["bits"] - units) * unit + extra
+    return own * rest / (own + rest)
+
+
 def inverter_widths(tables, side, values, tau_target):
     """Each bit's pfet and nfet width for one tau at its worst corner, the small bits clamped at the least width."""
     inverter = tables["inverter"]["corners"]
@@ -148,11 +185,12 @@ def inverter_widths(tables, side, values, tau_target):
         sized = {"bit": bit, "units": units}
         for device, key in (("p", "reff_p_ohm_um"), ("n", "reff_n_ohm_um")):
             corner, needed = _worst(
-                (name, inverter[name][key] * units * unit_ff(tables, name, side) * 1e-15 / tau_target)
+                (name, inverter[name][key] * bit_load_ff(tables, name, side, values, units) * 1e-15 / tau_target)
                 for name in inverter)
             width = max(round_up(needed, values["width_step"]), values["min_width"])
-            tau = inverter[corner][key] / width * units * unit_ff(tables, corner, side) * 1e-15
-            sized[device] = {"w": width, "needed": needed, "corner": corner, "tau_ns": tau * 1e9,
+            load = bit_load_ff(tables, corner, side, values, units)
+            sized[device] = {"w": width, "needed": needed, "corner": corner, "load_ff": load,
+                             "tau_ns": inverter[corner][key] / width * load * 1e-6,
                              "run": inverter[corner]["run"], "reff_ohm_um": inverter[corner][key],
                              "clamped": width == values["min_width"] and needed < values["min_width"]}
         rows.append(sized)
@@ -218,28 +256,31 @@ def reset_study(tables, side, values):
         needs["nvt"].append(((corner,), nvt["ron_ohm_um"][_vcm_index(nvt["vin"], vdd)] * capacitance
                              / (window * 1e-9 / spread)))
 
-    widths = {"bootsw": drawn, "nvt": round_up(_worst(needs["nvt"])[1], values["width_step"])}
+    widths = {"bootsw": drawn, "nvt": max(round_up(_worst(needs["nvt"])[1], values["width_step"]),
+                                          values["min_width"])}
     for corner, on in tables["bootsw"]["on"].items():
         vdd = _corners(tables)[corner]["vdd"]
         capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
         middle = _vcm_index(on["vin"], vdd)
         tau = on["ron_ohm"][middle] * capacitance * 1e9
         off = tables["bootsw"]["off"][corner]
+        sampling_leak = max(abs(current) for row in off["current_a"] for current in row)
         reset_leak = max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], vdd)])
-        options["bootsw"][corner] = {
-            "wake_ns": wake_time(on["startup_ns"][middle], tau, vdd, values["bits"]),
-            "droop_lsb": 2 * relations.droop(reset_leak, values["hold_ns"] * 1e-9, capacitance)
-            / lsb(vdd, values["bits"]),
-            "leak_a": reset_leak}
+        fed = relations.feedthrough(vdd, off["coff_ff"] * 1e-15, capacitance)
+
+        # Each option's droop holds the sampling cell's leakage and the feedthrough as well as its own leakage.
+        def droop(leak):
+            held = relations.droop(sampling_leak + leak, values["hold_ns"] * 1e-9, capacitance)
+            return 2 * (held + fed) / lsb(vdd, values["bits"])
+
+        options["bootsw"][corner] = {"wake_ns": wake_time(on["startup_ns"][middle], tau, vdd, values["bits"]),
+                                     "droop_lsb": droop(reset_leak), "leak_a": reset_leak}
         nvt = tables["nvt"]["corners"][corner]
         ron = nvt["ron_ohm_um"][_vcm_index(nvt["vin"], vdd)] / widths["nvt"]
         far = nvt["off"]["far"]
         per_um = max(abs(current) for current in nvt["off"]["current_a_per_um"][_vcm_index(far, vdd)])
-        options["nvt"][corner] = {
-            "wake_ns": wake_time(0.0, ron * capacitance * 1e9, vdd, values["bits"]),
-            "droop_lsb": 2 * relations.droop(per_um * widths["nvt"], values["hold_ns"] * 1e-9, capacitance)
-            / lsb(vdd, values["bits"]),
-            "leak_a": per_um * widths["nvt"]}
+        options["nvt"][corner] = {"wake_ns": wake_time(0.0, ron * capacitance * 1e9, vdd, values["bits"]),
+                                  "droop_lsb": droop(per_um * widths["nvt"]), "leak_a": per_um * widths["nvt"]}
     worst_nvt = _worst((corner, figures["droop_lsb"]) for corner, figures in options["nvt"].items())
     keep_nvt = worst_nvt[1] <= values["droop_lsb"]
     needed = _worst(needs["bootsw"])
@@ -259,7 +300,7 @@ def tg_study(tables, side, values, tau_target):
         for vin, ron in zip(entry["vin"], entry["ron_ohm_um"]):
             candidates.append(((corner, vin, ron), ron * capacitance / tau_target))
     (corner, vin, ron), needed = _worst(candidates)
-    width = round_up(needed, values["width_step"])
+    width = max(round_up(needed, values["width_step"]), values["min_width"])
     droops = []
     for name, entry in tables["tg"]["corners"].items():
         capacitance = side_cap_ff(tables, name, side, values) * 1e-15
@@ -281,7 +322,8 @@ def size(design, tables):
     if tables["inverter"]["bits"] != values["bits"]:
         raise SizingError(f"the inverter was characterised for {tables['inverter']['bits']} bits, "
                           f"the design has {values['bits']}")
-    sides = [side for side in design["sizing"]["unit_sides"]]
+    sides = candidate_sides(design)
+    same_corners(tables)
     settle_max = relations.settle_tau_max(values["settle_window_ns"] * 1e-9, values["bits"])
     track_max = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"])
     settle_target = settle_max / values["margin"]
@@ -347,8 +389,9 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
             found.append({
                 "name": f"bit {row['bit']} {model} width", "value": sized["w"], "unit": "um",
                 "how": "least width, clamped" if sized["clamped"] else "relation",
-                "relation": "W = R_eff·W · 2^b·C_u · margin / tau_max", "source": SETTLING,
-                "inputs": f"R_eff·W {sized['reff_ohm_um'] / 1e3:.2f} kOhm·um, {row['units']} units",
+                "relation": "W = R_eff·W · C_load · margin / tau_max", "source": SETTLING,
+                "inputs": f"R_eff·W {sized['reff_ohm_um'] / 1e3:.2f} kOhm·um, {row['units']} units, "
+                          f"C_load {sized['load_ff']:.0f} fF",
                 "corner": sized["corner"], "run": sized["run"], "margin": settle_max * 1e9 / sized["tau_ns"]})
     found.append({
         "name": "bottom-plate length", "value": tables["inverter"]["l"], "unit": "um", "how": "shortest standard length",

@@ -13,13 +13,15 @@ vcm vcm 0 {vdd/2}
 * Bit {{ msb }} is high at mid code, so its gate starts low. The gate rises at
 * {{ start }} ns, which takes the bottom plate down through the nfet, and falls at
 * {{ start + window }} ns, which takes it back up through the pfet. Edges take 100 ps.
-vmsb gate{{ msb }} 0 pwl(0 0 {{ start }}n 0 {{ start + 0.1 }}n {vdd} {{ start + window }}n {vdd} {{ start + window + 0.1 }}n 0)
+vmsb gate{{ msb }} 0 pwl(0 0 {{ start }}n 0 {{ start + 0.1 }}n {vdd}
++ {{ start + window }}n {vdd} {{ start + window + 0.1 }}n 0)
 vlow low 0 {vdd}
 
 * ARRAY
 {% for row in inverters %}
-xp{{ row.bit }} bottom{{ row.bit }} {{ 'gate%d' % row.bit if row.bit == msb else 'low' }} vrefp vdd sky130_fd_pr__pfet_01v8 w={{ row.wp }} l={{ l }}
-xn{{ row.bit }} bottom{{ row.bit }} {{ 'gate%d' % row.bit if row.bit == msb else 'low' }} vrefn 0 sky130_fd_pr__nfet_01v8 w={{ row.wn }} l={{ l }}
+{% set gate = 'gate%d' % row.bit if row.bit == msb else 'low' %}
+xp{{ row.bit }} bottom{{ row.bit }} {{ gate }} vrefp vdd sky130_fd_pr__pfet_01v8 w={{ row.wp }} l={{ l }}
+xn{{ row.bit }} bottom{{ row.bit }} {{ gate }} vrefn 0 sky130_fd_pr__nfet_01v8 w={{ row.wn }} l={{ l }}
 {% for unit in range(2 ** row.bit) %}
 xu{{ row.bit }}_{{ unit }} top bottom{{ row.bit }} sky130_fd_pr__cap_mim_m3_1 w={{ unit_side }} l={{ unit_side }}
 {% endfor %}

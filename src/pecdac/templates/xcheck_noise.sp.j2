@@ -38,6 +38,10 @@ let topp_error = v(topp) - v(inp)
 let topn_error = v(topn) - v(inn)
 print topp_error
 print topn_error
+let gatep_boost = v(xsp.g) - v(inp)
+let gaten_boost = v(xsn.g) - v(inn)
+print gatep_boost
+print gaten_boost
 
 * MEASURE
 noise v(topp,topn) vinp dec {{ points }} 1k 100g

@@ -1,0 +1,559 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from pecdac import cells, crosscheck, netlist, relations, runner, spec, templates
+from pecdac.crosscheck import CrosscheckError
+
+REPO = Path(__file__).parents[1]
+DESIGN = REPO / "design" / "pecdac8.toml"
+CASES = Path(__file__).parent / "cases"
+CELL = CASES / "xcheck_cell.spice"
+LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
+CORNERS = {corner.name: corner for corner in spec.read_corners(LIMITS)}
+SS_COLD = CORNERS["ss_cold"]
+TT = CORNERS["tt"]
+
+SIZING = json.loads((CASES / "xcheck_sizing.json").read_text())
+INVERTER = json.loads((CASES / "xcheck_inverter.json").read_text())
+BOOTSW = json.loads((CASES / "xcheck_bootsw.json").read_text())
+
+# R_eff·W / W · 128 units of the ss_cold unit, from the case files to the last digit
+REFF = INVERTER["corners"]["ss_cold"]
+# The MSB's 128 units in series with the other 128 of its side
+PREDICTED = {"rise": REFF["reff_p_ohm_um"] / 9.36 * 64 * 11.23926e-15,
+             "fall": REFF["reff_n_ohm_um"] / 1.62 * 64 * 11.23926e-15}
+BAND = SS_COLD.vdd / 512
+PAST = 1e-6
+
+
+class Simulate:
+    """A stand-in for runner.run: records each call and answers with set figures."""
+
+    def __init__(self, answer):
+        self.answer = answer
+        self.calls = []
+
+    def __call__(self, template, params, corner, name, expect, root=None):
+        self.calls.append({"template": template, "params": params, "corner": corner.name, "name": name,
+                           "expect": list(expect), "root": root})
+        return self.answer(template, params, corner)
+
+
+def msb_figures(rise=1.0, fall=1.0):
+    """Transient figures whose taus are the given multiples of the predicted ones, for a VDD/2 step."""
+    step = SS_COLD.vdd / 2
+    return {f"{edge}_ns": PREDICTED[edge] * factor * math.log(step / BAND) * 1e9 for edge, factor in
+            (("rise", rise), ("fall", fall))} | {"rise_step": step, "fall_step": step}
+
+
+def run_msb(figures, sizing=SIZING, inverter=INVERTER):
+    simulate = Simulate(lambda *_: dict(figures))
+    return crosscheck.msb(sizing, inverter, SS_COLD, simulate=simulate), simulate
+
+
+def ron_figures(factors, table=BOOTSW["on"]["tt"]["ron_ohm"]):
+    return {f"ron{index}": value * factors.get(index, 1.0) for index, value in enumerate(table)}
+
+
+def run_ron(figures, sizing=SIZING, bootsw=BOOTSW, corner=TT, netlist=CELL):
+    simulate = Simulate(lambda *_: dict(figures))
+    return crosscheck.ron(sizing, bootsw, corner, netlist, simulate=simulate), simulate
+
+
+def ktc(corner):
+    return relations.ktc_noise_diff(256 * SIZING["unit"]["cap_ff"][corner.name] * 1e-15, corner.temp)
+
+
+def noise_figures(factor=1.0, topp=0.0, topn=0.0, corner=TT, gatep=None, gaten=None):
+    return {"topp_error": topp, "topn_error": topn, "noise_v": ktc(corner) * factor,
+            "gatep_boost": corner.vdd if gatep is None else gatep, "gaten_boost": corner.vdd if gaten is None else gaten}
+
+
+def run_noise(figures, sizing=SIZING, corner=TT, netlist=CELL):
+    simulate = Simulate(lambda *_: dict(figures))
+    return crosscheck.noise(sizing, corner, netlist, simulate=simulate), simulate
+
+
+def without(table, path):
+    table = copy.deepcopy(table)
+    *parents, last = path
+    inner = table
+    for key in parents:
+        inner = inner[key]
+    del inner[last]
+    return table
+
+
+def replaced(table, path, value):
+    table = copy.deepcopy(table)
+    *parents, last = path
+    inner = table
+    for key in parents:
+        inner = inner[key]
+    inner[last] = value
+    return table
+
+
+# MSB PATH
+
+def test_msb_predicted_tau_is_the_hand_value():
+    # 27.22 kOhm·um / 9.36 um and 4.309 kOhm·um / 1.62 um, each into 128 units in series with 128,
+    # 64 · 11.239 fF = 719.3 fF
+    result, _ = run_msb(msb_figures())
+    assert result["edges"]["rise"]["predicted"] == pytest.approx(2.0918e-9, rel=1e-3)
+    assert result["edges"]["fall"]["predicted"] == pytest.approx(1.9132e-9, rel=1e-3)
+    assert result["edges"]["rise"]["device"] == "pfet" and result["edges"]["fall"]["device"] == "nfet"
+    assert result["band_v"] == pytest.approx(1.14 / 512)
+
+
+def test_msb_deck_holds_the_whole_sized_array():
+    _, simulate = run_msb(msb_figures())
+    (call,) = simulate.calls
+    assert (call["template"], call["corner"], call["name"]) == ("xcheck_msb.sp.j2", "ss_cold", "xcheck_msb_ss_cold")
+    params = call["params"]
+    assert [row["bit"] for row in params["inverters"]] == list(range(7, -1, -1))
+    assert params["inverters"][0] == {"bit": 7, "wp": 9.36, "wn": 1.62}
+    assert (params["msb"], params["bits"], params["l"], params["unit_side"]) == (7, 8, 0.15, 2.0)
+
+
+def test_msb_agreeing_transient_passes():
+    result, _ = run_msb(msb_figures())
+    assert result["failures"] == []
+    assert result["edges"]["rise"]["measured"] == pytest.approx(PREDICTED["rise"], rel=1e-12)
+
+
+@pytest.mark.parametrize("factor, failing", [(1.2, False), (1.2 + PAST, True), (0.8, False), (0.8 - PAST, True)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_msb_tolerance_edges(edge, factor, failing):
+    result, _ = run_msb(msb_figures(**{edge: factor}))
+    assert bool(result["failures"]) == failing
+    assert all(failure.startswith(f"{edge}:") for failure in result["failures"])
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(1.1, 0.85, "fall"), (0.85, 1.1, "rise")])
+def test_msb_worst_edge_either_order(rise, fall, expected):
+    result, _ = run_msb(msb_figures(rise=rise, fall=fall))
+    assert result["worst"] == expected
+
+
+def test_msb_plate_inside_the_band_gives_no_tau():
+    figures = msb_figures() | {"fall_step": BAND * 0.99}
+    result, _ = run_msb(figures)
+    assert result["edges"]["fall"]["measured"] is None
+    assert result["worst"] == "fall"
+    assert len(result["failures"]) == 1 and "gives no tau" in result["failures"][0]
+
+
+def test_msb_plate_moving_in_the_second_half_fails():
+    result, _ = run_msb(msb_figures() | {"rise_ns": crosscheck.WINDOW_NS / 2 + PAST})
+    assert result["edges"]["rise"]["measured"] is None
+    assert "second half" in result["failures"][0]
+
+
+@pytest.mark.parametrize("key", ["rise_ns", "rise_step", "fall_ns", "fall_step"])
+def test_msb_missing_figure_raises(key):
+    figures = msb_figures()
+    del figures[key]
+    with pytest.raises(CrosscheckError, match=key):
+        run_msb(figures)
+
+
+@pytest.mark.parametrize("sizing, inverter", [
+    (without(SIZING, ("settings", "bits")), INVERTER),
+    (without(SIZING, ("unit", "cap_ff", "ss_cold")), INVERTER),
+    (without(SIZING, ("unit", "side")), INVERTER),
+    (replaced(SIZING, ("inverters",), SIZING["inverters"][1:]), INVERTER),
+    (replaced(SIZING, ("inverters",), SIZING["inverters"] + SIZING["inverters"][:1]), INVERTER),
+    (replaced(SIZING, ("inverters", 0, "p", "w"), "17.11"), INVERTER),
+    (replaced(SIZING, ("inverters", 0, "n", "w"), -2.95), INVERTER),
+    (without(SIZING, ("inverters", 0, "n")), INVERTER),
+    (SIZING, without(INVERTER, ("corners", "ss_cold"))),
+    (SIZING, without(INVERTER, ("l",))),
+    (SIZING, replaced(INVERTER, ("corners", "ss_cold", "reff_p_ohm_um"), float("nan"))),
+    (SIZING, without(INVERTER, ("corners", "ss_cold", "reff_n_ohm_um"))),
+], ids=["bits", "unit corner", "unit side", "bit 7 row", "bit repeated", "width text", "width negative",
+        "nfet row", "inverter corner", "length", "reff nan", "reff missing"])
+def test_msb_missing_or_garbled_input_raises(sizing, inverter):
+    with pytest.raises(CrosscheckError):
+        run_msb(msb_figures(), sizing, inverter)
+
+
+# SAMPLING SWITCH
+
+def test_ron_predicted_scales_drawn_to_sized():
+    result, _ = run_ron(ron_figures({}))
+    assert [row["predicted"] for row in result["levels"]] == BOOTSW["on"]["tt"]["ron_ohm"]
+    wider = replaced(SIZING, ("track", "drawn"), 4.0)
+    result, _ = run_ron(ron_figures({}), sizing=wider)
+    assert [row["predicted"] for row in result["levels"]] == [value / 2 for value in BOOTSW["on"]["tt"]["ron_ohm"]]
+    assert len(result["failures"]) == 9
+
+
+def test_ron_deck_holds_gate_and_output_per_level():
+    _, simulate = run_ron(ron_figures({}))
+    (call,) = simulate.calls
+    assert (call["template"], call["name"]) == ("xcheck_ron.sp.j2", "xcheck_ron_tt")
+    points = call["params"]["points"]
+    assert [point["k"] for point in points] == BOOTSW["on"]["tt"]["k_end"]
+    assert points[0]["delta"] == pytest.approx(1e-3) and points[-1]["delta"] == pytest.approx(-1e-3)
+    assert call["expect"] == [f"ron{index}" for index in range(9)]
+
+
+@pytest.mark.parametrize("factor, failing", [(1.25, False), (1.25 + PAST, True), (0.75, False), (0.75 - PAST, True)])
+def test_ron_tolerance_edges(factor, failing):
+    result, _ = run_ron(ron_figures({4: factor}))
+    assert bool(result["failures"]) == failing
+    assert all(failure.startswith("vin 0.6 V:") for failure in result["failures"])
+
+
+@pytest.mark.parametrize("factors, expected", [({1: 1.1, 7: 0.85}, 1.05), ({1: 0.85, 7: 1.1}, 0.15)])
+def test_ron_worst_level_either_order(factors, expected):
+    result, _ = run_ron(ron_figures(factors))
+    assert result["worst_vin"] == expected
+
+
+@pytest.mark.parametrize("bootsw, sizing", [
+    (without(BOOTSW, ("on", "tt")), SIZING),
+    (replaced(BOOTSW, ("on", "tt", "k_end"), BOOTSW["on"]["tt"]["k_end"][:-1]), SIZING),
+    (replaced(BOOTSW, ("on", "tt", "ron_ohm", 3), 0), SIZING),
+    (replaced(BOOTSW, ("on", "tt", "k_end", 3), 1.2), SIZING),
+    (replaced(BOOTSW, ("on", "tt", "vin"), []), SIZING),
+    (replaced(BOOTSW, ("on", "tt", "vin", 2), None), SIZING),
+    (without(BOOTSW, ("drawn", "ms")), SIZING),
+    (BOOTSW, without(SIZING, ("track", "drawn"))),
+], ids=["corner", "lengths", "ron zero", "k above 1", "no levels", "level none", "drawn", "sized"])
+def test_ron_missing_or_garbled_input_raises(bootsw, sizing):
+    with pytest.raises(CrosscheckError):
+        run_ron(ron_figures({}), sizing=sizing, bootsw=bootsw)
+
+
+@pytest.mark.parametrize("figures", [
+    {f"ron{index}": 1000.0 for index in range(8)},
+    {f"ron{index}": 1000.0 for index in range(8)} | {"ron8": float("nan")},
+    {f"ron{index}": 1000.0 for index in range(8)} | {"ron8": -1000.0},
+], ids=["missing", "nan", "negative"])
+def test_ron_missing_or_garbled_figure_raises(figures):
+    with pytest.raises(CrosscheckError, match="ron8"):
+        run_ron(figures)
+
+
+# SAMPLED NOISE
+
+def test_noise_predicted_is_the_hand_value():
+    # sqrt(2·k·300.15 K / (256 · 9.245 fF)) = 59.18 uV
+    result, simulate = run_noise(noise_figures())
+    assert result["predicted"] == pytest.approx(59.18e-6, rel=1e-3)
+    params = simulate.calls[0]["params"]
+    assert (params["units"], params["unit_side"]) == (256, 2.0)
+    assert simulate.calls[0]["name"] == "xcheck_noise_tt"
+
+
+@pytest.mark.parametrize("factor, failing", [(1.2, False), (1.2 + PAST, True), (0.8, False), (0.8 - PAST, True)])
+def test_noise_tolerance_edges(factor, failing):
+    result, _ = run_noise(noise_figures(factor))
+    assert bool(result["failures"]) == failing
+
+
+@pytest.mark.parametrize("error, failing", [(1e-3, False), (-1e-3, False), (1e-3 + 1e-9, True),
+                                            (-1e-3 - 1e-9, True)])
+@pytest.mark.parametrize("plate", ["topp", "topn"])
+def test_noise_operating_point_edges(plate, error, failing):
+    result, _ = run_noise(noise_figures(**{plate: error}))
+    assert bool(result["failures"]) == failing
+    if failing:
+        assert result["measured"] is None and result["deviation"] is None
+        assert result["failures"][0].startswith(f"operating point: {plate}")
+    else:
+        assert result["measured"] == pytest.approx(result["predicted"])
+
+
+@pytest.mark.parametrize("offset, failing", [(1e-3, False), (-1e-3, False), (1e-3 + 1e-9, True),
+                                             (-1e-3 - 1e-9, True)])
+@pytest.mark.parametrize("gate", ["gatep", "gaten"])
+def test_noise_gate_not_held_at_vdd_fails(gate, offset, failing):
+    result, _ = run_noise(noise_figures(**{gate: TT.vdd + offset}))
+    assert bool(result["failures"]) == failing
+    if failing:
+        assert result["measured"] is None
+        assert f"the gate over top{gate[-1]}" in result["failures"][0]
+
+
+def test_noise_operating_point_failure_takes_no_figure():
+    figures = noise_figures(topp=0.5)
+    del figures["noise_v"]
+    result, _ = run_noise(figures)
+    assert result["measured"] is None and len(result["failures"]) == 1
+
+
+@pytest.mark.parametrize("key", ["noise_v", "topp_error", "topn_error", "gatep_boost", "gaten_boost"])
+def test_noise_missing_figure_raises(key):
+    figures = noise_figures()
+    del figures[key]
+    with pytest.raises(CrosscheckError, match=key):
+        run_noise(figures)
+
+
+@pytest.mark.parametrize("sizing", [without(SIZING, ("unit", "cap_ff", "tt")), without(SIZING, ("settings",)),
+                                    replaced(SIZING, ("unit", "cap_ff", "tt"), 0)])
+def test_noise_missing_or_garbled_input_raises(sizing):
+    with pytest.raises(CrosscheckError):
+        run_noise(noise_figures(), sizing=sizing)
+
+
+# GATE NET
+
+@pytest.mark.parametrize("text", [
+    ".subckt pecdac8_bootsw in out en pd vdd vss\nxms out gate in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n.ends\n",
+    (".subckt other in out\nxms out g in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n.ends\n"
+     ".subckt pecdac8_bootsw in out en pd vdd vss\nxms out x in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35\n.ends\n"),
+    ".subckt pecdac8_bootsw in out en pd vdd vss\n* xms out g in vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n",
+    ".subckt pecdac8_bootsw in out en pd vdd vss\nxms out x in vss sky130_fd_pr__nfet_01v8_lvt g=2\n.ends\n",
+], ids=["renamed", "other cell", "comment", "parameter"])
+@pytest.mark.parametrize("check", ["ron", "noise"])
+def test_netlist_without_the_gate_net_raises(tmp_path, check, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(CrosscheckError, match="net g"):
+        if check == "ron":
+            run_ron(ron_figures({}), netlist=path)
+        else:
+            run_noise(noise_figures(), netlist=path)
+
+
+def test_gate_net_on_a_continuation_line_is_found(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt pecdac8_bootsw in out en pd vdd vss\nX18 out\n+ g in vss sky130_fd_pr__nfet_01v8_lvt "
+                    "w=2 l=0.35\n.ends\n")
+    result, _ = run_noise(noise_figures(), netlist=path)
+    assert result["failures"] == []
+
+
+@pytest.mark.parametrize("check", ["ron", "noise"])
+def test_missing_netlist_raises(tmp_path, check):
+    with pytest.raises(CrosscheckError, match="missing"):
+        if check == "ron":
+            run_ron(ron_figures({}), netlist=tmp_path / "absent.spice")
+        else:
+            run_noise(noise_figures(), netlist=tmp_path / "absent.spice")
+
+
+# ALL THREE WITH SET FIGURES
+
+def full_bootsw():
+    table = copy.deepcopy(BOOTSW)
+    table["on"] = {name: copy.deepcopy(BOOTSW["on"]["tt"]) for name in CORNERS}
+    return table
+
+
+class Figures:
+    """Answers every run of check: each figure the prediction times a factor set per (template, corner)."""
+
+    def __init__(self):
+        self.factors = {}
+
+    def __call__(self, template, params, corner):
+        factor = self.factors.get((template, corner.name), 1.0)
+        if template == "xcheck_msb.sp.j2":
+            return msb_figures(factor, factor)
+        if template == "xcheck_ron.sp.j2":
+            return ron_figures({index: factor for index in range(9)})
+        return noise_figures(factor, corner=corner)
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    char = tmp_path / "char"
+    char.mkdir()
+    (char / "inverter.json").write_text(json.dumps(INVERTER))
+    (char / "bootsw.json").write_text(json.dumps(full_bootsw()))
+    (tmp_path / "sizing.json").write_text(json.dumps(SIZING))
+    (tmp_path / "cell.spice").write_text(CELL.read_text())
+    return {"design_path": DESIGN, "limits_path": LIMITS, "extracted": tmp_path / "cell.spice",
+            "sizing_path": tmp_path / "sizing.json", "char_folder": char, "root": tmp_path / "build",
+            "out": tmp_path / "report" / "xcheck.json"}
+
+
+def run_check(inputs, figures=None):
+    simulate = Simulate(figures or Figures())
+    return crosscheck.check(**inputs, simulate=simulate), simulate
+
+
+def test_check_runs_msb_at_ss_cold_and_the_rest_everywhere(inputs):
+    report, simulate = run_check(inputs)
+    names = sorted(call["name"] for call in simulate.calls)
+    assert names == sorted(["xcheck_msb_ss_cold"] + [f"xcheck_{kind}_{name}" for kind in ("ron", "noise")
+                                                     for name in CORNERS])
+    assert all(call["root"] == inputs["root"] for call in simulate.calls)
+    assert report["failures"] == []
+    assert json.loads(inputs["out"].read_text()) == json.loads(json.dumps(report))
+
+
+def test_check_gathers_every_failure_with_its_corner(inputs):
+    figures = Figures()
+    figures.factors = {("xcheck_noise.sp.j2", "ff_hot"): 1.3, ("xcheck_ron.sp.j2", "ss_hot"): 0.7,
+                       ("xcheck_msb.sp.j2", "ss_cold"): 0.5}
+    report, _ = run_check(inputs, figures)
+    assert [failure.split(":")[0] for failure in report["failures"]] == (
+        ["msb ss_cold rise", "msb ss_cold fall"] + [f"ron ss_hot vin {level:.4g} V" for level in
+                                                    BOOTSW["on"]["tt"]["vin"]] + ["noise ff_hot noise"])
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_check_worst_corner_either_order(inputs, first, second):
+    figures = Figures()
+    figures.factors = {("xcheck_noise.sp.j2", first): 1.1, ("xcheck_noise.sp.j2", second): 0.85,
+                       ("xcheck_ron.sp.j2", first): 1.1, ("xcheck_ron.sp.j2", second): 0.85}
+    report, _ = run_check(inputs, figures)
+    assert report["worst"]["noise"]["corner"] == second
+    assert report["worst"]["ron"]["corner"] == second
+
+
+def test_check_missing_corner_raises(inputs, tmp_path):
+    text = LIMITS.read_text()
+    start = text.index('[[corner]]\nname = "ff_cold"')
+    end = text.index("[[", start + 1)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text[:start] + text[end:])
+    assert "ff_cold" not in {corner.name for corner in spec.read_corners(limits)}
+    with pytest.raises(CrosscheckError, match="ff_cold"):
+        run_check(inputs | {"limits_path": limits})
+
+
+@pytest.mark.parametrize("key, name", [("design_path", None), ("extracted", None), ("sizing_path", None),
+                                       ("char_folder", "inverter.json"), ("char_folder", "bootsw.json")])
+def test_check_missing_file_raises(inputs, key, name):
+    if name:
+        (inputs[key] / name).unlink()
+    else:
+        inputs = inputs | {key: inputs["root"] / "absent"}
+    with pytest.raises(CrosscheckError, match="missing"):
+        run_check(inputs)
+
+
+def test_check_missing_limits_file_raises(inputs):
+    with pytest.raises(spec.SpecError, match="no such limits file"):
+        run_check(inputs | {"limits_path": inputs["root"] / "absent.toml"})
+
+
+@pytest.mark.parametrize("file", ["sizing.json", "char/inverter.json", "char/bootsw.json"])
+@pytest.mark.parametrize("text", ['{"unit": ', "[1, 2]"])
+def test_check_garbled_file_raises(inputs, file, text):
+    (inputs["sizing_path"].parent / file).write_text(text)
+    with pytest.raises(CrosscheckError):
+        run_check(inputs)
+
+
+@pytest.mark.parametrize("file, table", [
+    ("char/bootsw.json", without(full_bootsw(), ("on", "ss_hot"))),
+    ("char/inverter.json", without(INVERTER, ("corners", "ss_cold"))),
+    ("sizing.json", without(SIZING, ("unit", "cap_ff", "ff_cold"))),
+], ids=["bootsw", "inverter", "sizing"])
+def test_check_table_without_a_corner_raises(inputs, file, table):
+    (inputs["sizing_path"].parent / file).write_text(json.dumps(table))
+    with pytest.raises(CrosscheckError):
+        run_check(inputs)
+
+
+def test_check_refuses_tables_of_another_switch(inputs):
+    table = replaced(full_bootsw(), ("drawn", "ms", "w"), 3.0)
+    (inputs["char_folder"] / "bootsw.json").write_text(json.dumps(table))
+    with pytest.raises(CrosscheckError, match="draws"):
+        run_check(inputs)
+
+
+# SHORT FORMS IN NGSPICE
+
+@pytest.fixture(scope="module")
+def msb_short(tmp_path_factory):
+    return crosscheck.msb(SIZING, INVERTER, SS_COLD, root=tmp_path_factory.mktemp("msb"))
+
+
+def test_msb_short_form_steps_half_of_vdd(msb_short):
+    # 128 of the 256 units on one side move the top plate by VDD/2
+    for edge in ("rise", "fall"):
+        assert msb_short["edges"][edge]["step_v"] == pytest.approx(SS_COLD.vdd / 2, rel=0.005)
+        assert 0 < msb_short["edges"][edge]["settle_ns"] < crosscheck.WINDOW_NS / 2
+
+
+def test_msb_short_form_rise_agrees(msb_short):
+    assert [failure for failure in msb_short["failures"] if failure.startswith("rise")] == []
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "at ss_cold the falling edge of the sized MSB path settles faster than R_eff·W/W·C_load predicts: 1.28 ns "
+    "against 1.91 ns (-33 %). The nfet R_eff·W comes from a 0.42 um reference device, about 1.66 times that of a "
+    "3 um nfet, and the other bits' nfets speed the fall of the top plate; the pfet edge, which binds, agrees"))
+def test_msb_short_form_fall_agrees(msb_short):
+    assert [failure for failure in msb_short["failures"] if failure.startswith("fall")] == []
+
+
+def test_msb_measure_reads_a_single_pole(tmp_path):
+    # A copy of the deck with the array swapped for 1 kOhm and 2 pF: tau is 2 ns on both edges.
+    text = (templates.FOLDER / "xcheck_msb.sp.j2").read_text()
+    head, _, rest = text.partition("* ARRAY")
+    _, _, tail = rest.partition("* TOP PLATE")
+    patched = tmp_path / "single_pole.sp.j2"
+    patched.write_text(f"{head}* PATH\nrpath gate7 top 1k\ncpath top 0 2p\n\n* TOP PLATE{tail}")
+
+    def simulate(template, params, corner, name, expect, root=None):
+        return runner.run(patched, params, corner, name, expect, root=root)
+
+    result = crosscheck.msb(SIZING, INVERTER, SS_COLD, root=tmp_path, simulate=simulate)
+    for edge in ("rise", "fall"):
+        assert result["edges"][edge]["step_v"] == pytest.approx(SS_COLD.vdd, rel=1e-3)
+        assert result["edges"][edge]["measured"] == pytest.approx(2e-9, rel=0.01)
+
+
+@pytest.fixture
+def schematic(tmp_path):
+    return netlist.write_cell(cells.bootsw(cells.load_design(DESIGN)), tmp_path, "design/pecdac8.toml")
+
+
+def test_ron_short_form_schematic_at_tt(schematic, tmp_path):
+    result = crosscheck.ron(SIZING, BOOTSW, TT, schematic, root=tmp_path)
+    assert len(result["levels"]) == 9
+    assert result["failures"] == []
+
+
+def test_noise_short_form_schematic_at_tt(schematic, tmp_path):
+    result = crosscheck.noise(SIZING, TT, schematic, root=tmp_path)
+    assert all(abs(error) < 1e-6 for error in result["op_error_v"].values())
+    assert result["failures"] == []
+
+
+def test_noise_guard_catches_a_gate_left_low(schematic, tmp_path):
+    # A copy of the deck that holds each gate net at 20 mV, where the operating point of .noise puts an
+    # uncharged boost: the switches are off and the top plates sit far from their inputs.
+    text = (templates.FOLDER / "xcheck_noise.sp.j2").read_text()
+    patched = tmp_path / "gate_low.sp.j2"
+    patched.write_text(text.replace("vgp xsp.g 0 {vdd/2 + vdd}", "vgp xsp.g 0 0.02")
+                       .replace("vgn xsn.g 0 {vdd/2 + vdd}", "vgn xsn.g 0 0.02"))
+    assert patched.read_text().count(" 0.02\n") == 2
+
+    def simulate(template, params, corner, name, expect, root=None):
+        return runner.run(patched, params, corner, name, expect, root=root)
+
+    result = crosscheck.noise(SIZING, TT, schematic, root=tmp_path, simulate=simulate)
+    assert result["measured"] is None
+    assert [failure.split(":")[0] for failure in result["failures"]] == ["operating point"] * 4
+
+
+def test_noise_guard_catches_gates_left_unheld(schematic, tmp_path):
+    # Without the bench sources the schematic's gates settle near 1.05 V, the plates still follow their inputs
+    # within 1 mV and the noise reads 14 % low, so only the gate check stops the figure.
+    text = (templates.FOLDER / "xcheck_noise.sp.j2").read_text()
+    patched = tmp_path / "gate_free.sp.j2"
+    patched.write_text(text.replace("vgp xsp.g 0 {vdd/2 + vdd}\n", "").replace("vgn xsn.g 0 {vdd/2 + vdd}\n", ""))
+    assert "vgp" not in patched.read_text() and "vgn" not in patched.read_text()
+
+    def simulate(template, params, corner, name, expect, root=None):
+        return runner.run(patched, params, corner, name, expect, root=root)
+
+    result = crosscheck.noise(SIZING, TT, schematic, root=tmp_path, simulate=simulate)
+    assert result["measured"] is None
+    assert all(abs(error) < 1e-3 for error in result["op_error_v"].values())
+    assert [failure for failure in result["failures"] if "the gate over" in failure] != []

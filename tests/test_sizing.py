@@ -1,0 +1,538 @@
+import copy
+from pathlib import Path
+
+import pytest
+
+from pecdac import cells, characterise, relations, sizing
+
+CASES = Path(__file__).parent / "cases"
+TABLES = CASES / "char"
+DESIGN = CASES / "sizing_design.toml"
+
+
+@pytest.fixture
+def tables():
+    return characterise.load(TABLES)
+
+
+@pytest.fixture
+def design():
+    return cells.load_design(DESIGN)
+
+
+def with_sizing(design, **changes):
+    design = copy.deepcopy(design)
+    design["sizing"].update(changes)
+    return design
+
+
+def exactly(figure, target, low, high):
+    """The input between low and high at which the rising figure equals target to the last bit."""
+    assert figure(low) < target < figure(high)
+    while True:
+        middle = (low + high) / 2
+        if middle in (low, high):
+            raise AssertionError(f"no input gives exactly {target}: {low} and {high} straddle it")
+        found = figure(middle)
+        if found == target:
+            return middle
+        low, high = (middle, high) if found < target else (low, middle)
+
+
+# HAND VALUES OF THE CASE TABLES
+# One top plate with 2 um units: tt 256 x 10 fF + 928 fF = 3.488 pF, ss_hot 256 x 12 fF + 928 fF = 4.000 pF
+# LSB: tt 2 x 1.2 V / 256 = 9.375 mV, ss_hot 2 x 1.14 V / 256 = 8.906 mV
+# Settling: tau_max = 20 ns / (ln2 x 9) = 20 / 6.238325 = 3.2060 ns, target at margin 2 is 1.6030 ns
+# Tracking: tau_max = 85 ns / 6.238325 = 13.6255 ns, target 6.8127 ns
+
+# BOUNDS
+
+def test_hand_settle_bound(design, tables):
+    # MSB pfet at ss_hot: bit 7's 1536 fF in series with the other 2464 fF of the 4.0 pF plate is 946.2 fF;
+    # 12 kOhm·um x 946.2 fF = 11.354 ns·um, / 1.6030 ns = 7.083 um, up to 7.09 um
+    result = sizing.size(design, tables)
+    assert result["bounds"]["settle_tau_max_ns"] == pytest.approx(3.21, rel=2e-3)
+    assert result["inverters"][0]["bit"] == 7
+    assert result["inverters"][0]["p"]["w"] == pytest.approx(7.09, abs=1e-9)
+
+
+def test_hand_track_bound(design, tables):
+    bounds = sizing.size(design, tables)["bounds"]
+    assert bounds["track_tau_max_ns"] == pytest.approx(13.6255, rel=1e-4)
+    assert bounds["track_tau_target_ns"] == pytest.approx(6.8127, rel=1e-4)
+    assert bounds["settle_tau_target_ns"] == pytest.approx(1.6030, rel=1e-4)
+
+
+# UNIT SIDE
+# mismatch: 3 x sqrt(256) x 0.5 %·um / 2 um = 48 x 0.0025 = 0.120 LSB; at 3 um 0.080 LSB
+# noise at ss_hot: sqrt(2 x 1.380649e-23 x 398.15 K / 4.0 pF) = 52.43 uV = 0.00589 LSB (tt 48.75 uV, 0.00520 LSB)
+# droop at ss_hot: 200 pA sampling + 100 pA reset at VCM = 300 pA, x 500 ns / 4.0 pF = 37.5 uV;
+#   feedthrough 1.14 V x 0.8 fF / 4.0 pF = 228 uV; 2 x 265.5 uV / 8.906 mV = 0.0596 LSB
+# droop at tt: 15 pA x 500 ns / 3.488 pF = 2.15 uV, 1.2 V x 0.7 fF / 3.488 pF = 240.8 uV; 0.0518 LSB
+
+def test_hand_unit_side(design, tables):
+    unit = sizing.size(design, tables)["unit"]
+    figures = {row["name"]: (row["figure"], row["corner"]) for row in unit["budgets"]}
+    assert unit["side"] == 2.0
+    assert unit["cap_ff"] == {"tt": 10.0, "ss_hot": 12.0}
+    assert figures["mismatch"][0] == pytest.approx(0.120, rel=1e-9)
+    assert figures["noise"] == (pytest.approx(0.005886, rel=1e-3), "ss_hot")
+    assert figures["droop"] == (pytest.approx(0.05962, rel=1e-3), "ss_hot")
+
+
+def test_hand_droop_per_corner(design, tables):
+    droop = sizing.size(design, tables)["droop"]
+    assert droop["ss_hot"]["leak_a"] == pytest.approx(300e-12, rel=1e-9)
+    assert droop["ss_hot"]["leak_v"] == pytest.approx(37.5e-6, rel=1e-9)
+    assert droop["ss_hot"]["feedthrough_v"] == pytest.approx(228e-6, rel=1e-9)
+    assert droop["tt"]["lsb"] == pytest.approx(0.05183, rel=1e-3)
+
+
+def test_hand_next_side(design, tables):
+    unit = sizing.size(with_sizing(design, mismatch_3sigma_lsb=0.1), tables)["unit"]
+    assert unit["side"] == 3.0
+    assert unit["budgets"][0]["figure"] == pytest.approx(0.080, rel=1e-9)
+    assert unit["smaller_sides"][0]["side"] == 2.0
+
+
+BUDGETS = {"mismatch": "mismatch_3sigma_lsb", "noise": "noise_lsb", "droop": "droop_lsb"}
+
+
+def two_micron_figure(design, tables, name):
+    values = sizing.settings(design)
+    return next(figure for budget, figure, *_ in sizing.unit_budgets(tables, 2.0, values) if budget == name)
+
+
+@pytest.mark.parametrize("name", sorted(BUDGETS))
+def test_unit_budget_at_limit_keeps_side(design, tables, name):
+    figure = two_micron_figure(design, tables, name)
+    assert sizing.size(with_sizing(design, **{BUDGETS[name]: figure}), tables)["unit"]["side"] == 2.0
+
+
+@pytest.mark.parametrize("name", sorted(BUDGETS))
+def test_unit_budget_just_past_takes_next_side(design, tables, name):
+    figure = two_micron_figure(design, tables, name)
+    result = sizing.size(with_sizing(design, **{BUDGETS[name]: figure * (1 - 1e-9)}), tables)
+    assert result["unit"]["side"] == 3.0
+
+
+def test_no_side_within_budget(design, tables):
+    with pytest.raises(sizing.SizingError, match="no unit side"):
+        sizing.size(with_sizing(design, mismatch_3sigma_lsb=0.079), tables)
+
+
+# BOTTOM-PLATE INVERTERS
+# A bit drives its 2^b units in series with the rest of the plate: 2^b·Cu x (C_side - 2^b·Cu) / C_side.
+# ss_hot, 4.0 pF: bits 7 to 0 see 946.2, 620.5, 347.1, 182.8, 93.70, 47.42, 23.86, 11.96 fF
+# tt, 3.488 pF: bits 7 to 0 see 810.3, 522.6, 290.6, 152.7, 78.17, 39.54, 19.89, 9.971 fF
+# pfet, ss_hot binds: 12 kOhm·um x load / 1.6030 ns = 7.083, 4.645, 2.599, 1.368, 0.701 um for bits 7 to 3;
+#   bits 2 to 0 need 0.355, 0.179, 0.090 um and clamp (tt at 10 kOhm·um: 5.055 um for bit 7)
+# nfet, tt binds: 5 kOhm·um x load / 1.6030 ns = 2.527, 1.630, 0.907, 0.476 um for bits 7 to 4;
+#   bits 3 to 0 need 0.244 um or less and clamp (ss_hot at 4 kOhm·um: 2.361 um for bit 7)
+
+INVERTERS = {7: (7.09, 2.53, 7.0831, 2.5274), 6: (4.65, 1.63, 4.6454, 1.6300), 5: (2.60, 0.91, 2.5987, 0.90656),
+             4: (1.37, 0.48, 1.3683, 0.47617), 3: (0.71, 0.42, 0.70141, 0.24381), 2: (0.42, 0.42, 0.35502, 0.12334),
+             1: (0.42, 0.42, 0.17859, 0.062030), 0: (0.42, 0.42, 0.089562, 0.031102)}
+
+
+@pytest.mark.parametrize("bit", sorted(INVERTERS, reverse=True))
+def test_hand_inverter_widths(design, tables, bit):
+    row = next(row for row in sizing.size(design, tables)["inverters"] if row["bit"] == bit)
+    pfet, nfet, pfet_needed, nfet_needed = INVERTERS[bit]
+    assert row["units"] == 2 ** bit
+    assert (row["p"]["w"], row["p"]["corner"], row["p"]["clamped"]) == (pytest.approx(pfet, abs=1e-9), "ss_hot",
+                                                                         bit <= 2)
+    assert (row["n"]["w"], row["n"]["corner"], row["n"]["clamped"]) == (pytest.approx(nfet, abs=1e-9), "tt",
+                                                                         bit <= 3)
+    assert (row["p"]["needed"], row["n"]["needed"]) == (pytest.approx(pfet_needed, rel=1e-4),
+                                                        pytest.approx(nfet_needed, rel=1e-4))
+
+
+def bit0_pfet(design, tables, tau):
+    return sizing.inverter_widths(tables, 2.0, sizing.settings(design), tau)[-1]["p"]
+
+
+# The bit 0 pfet needs 12 kOhm·um x 11.964 fF / tau, 0.42 um at tau = 0.34183 ns.
+@pytest.mark.parametrize("factor, width, clamped", [(1 - 1e-6, 0.42, True), (1 + 1e-6, 0.43, False)])
+def test_inverter_clamp_edges(design, tables, factor, width, clamped):
+    sized = bit0_pfet(design, tables, 12000 * 11.964e-15 / (0.42 * factor))
+    assert sized["needed"] == pytest.approx(0.42 * factor, rel=1e-9)
+    assert (sized["w"], sized["clamped"]) == (pytest.approx(width, abs=1e-9), clamped)
+
+
+def test_inverter_need_at_least_width_is_not_clamped(design, tables):
+    tau = exactly(lambda tau: -bit0_pfet(design, tables, tau)["needed"], -0.42, 3e-10, 4e-10)
+    sized = bit0_pfet(design, tables, tau)
+    assert (sized["w"], sized["clamped"]) == (0.42, False)
+
+
+# SAMPLING SWITCH
+# ss_hot, VIN = VDD: 800 Ohm x 2 um x 4.0 pF = 6.4 ns·um, / 6.8127 ns = 0.9394 um
+# tt, VIN = VDD: 600 Ohm x 2 um x 3.488 pF = 4.186 ns·um, 0.614 um
+
+def test_hand_track_width(design, tables):
+    track = sizing.size(design, tables)["track"]
+    assert track["needed"] == pytest.approx(0.9394, rel=1e-4)
+    assert (track["corner"], track["vin"], track["ron_ohm_um"]) == ("ss_hot", 1.14, 1600.0)
+    assert track["tau_ns"] == pytest.approx(3.2, rel=1e-9)
+
+
+def track_need(design, tables, ron):
+    tables = copy.deepcopy(tables)
+    tables["bootsw"]["on"]["ss_hot"]["ron_ohm"][2] = ron
+    values = sizing.settings(design)
+    target = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"]) / values["margin"]
+    return sizing.track_width(tables, 2.0, values, target)["needed"]
+
+
+def with_on(tables, corner, key, index, value):
+    tables = copy.deepcopy(tables)
+    tables["bootsw"]["on"][corner][key][index] = value
+    return tables
+
+
+def test_track_need_at_drawn_width_passes(design, tables):
+    ron = exactly(lambda ron: track_need(design, tables, ron), 2.0, 1000, 3000)
+    assert sizing.size(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron))["track"]["needed"] == 2.0
+
+
+def test_track_need_just_past_drawn_width_fails(design, tables):
+    ron = exactly(lambda ron: track_need(design, tables, ron), 2.0, 1000, 3000)
+    with pytest.raises(sizing.SizingError, match="tracking needs 2.000 um at ss_hot"):
+        sizing.size(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron * (1 + 1e-6)))
+
+
+# BOOST CAPACITOR
+# ss_hot, VIN = VDD, k_min 0.9375: Cp = 1200 fF x 0.0625 / 0.9375 = 80 fF; k = 0.9 needs 0.9 / 0.1 x 80 = 720 fF
+# Side for 720 of 1200 fF: 20 um x sqrt(0.6) = 15.49 um
+
+def test_hand_boost_capacitor(design, tables):
+    boost = sizing.size(design, tables)["boost"]
+    assert boost["parasitic_ff"] == pytest.approx(80.0, rel=1e-9)
+    assert boost["needed_ff"] == pytest.approx(720.0, rel=1e-9)
+    assert boost["side_needed"] == pytest.approx(15.49, rel=1e-3)
+    assert (boost["corner"], boost["vin"], boost["k_min"], boost["drawn_ff"]) == ("ss_hot", 1.14, 0.9375, 1200.0)
+
+
+def test_boost_at_ratio_passes(design, tables):
+    boost = sizing.size(design, with_on(tables, "ss_hot", "k_min", 2, 0.9))["boost"]
+    assert boost["needed_ff"] == pytest.approx(1200.0, rel=1e-12)
+
+
+def test_boost_just_under_ratio_fails(design, tables):
+    with pytest.raises(sizing.SizingError, match="boost capacitor is 1200 fF"):
+        sizing.size(design, with_on(tables, "ss_hot", "k_min", 2, 0.9 - 1e-6))
+
+
+@pytest.mark.parametrize("k", [0.0, 1.0, -0.5, 1.2])
+def test_boost_ratio_outside_zero_and_one_fails(design, tables, k):
+    with pytest.raises(sizing.SizingError, match="not between 0 and 1"):
+        sizing.size(design, with_on(tables, "tt", "k_min", 1, k))
+
+
+# RESET SWITCH
+# Spread from a rail to 0.5 LSB of VCM: ln((VDD/2) / (VDD/256)) = ln 128 = 4.8520
+# Boosted cell at ss_hot: 700 Ohm x 2 um x 4.0 pF = 5.6 ns·um; (100 ns / 2 - 3 ns) / 4.8520 = 9.6867 ns; 0.5781 um
+#   wake 3 ns + 700 Ohm x 4.0 pF x 4.8520 = 16.59 ns
+# nvt at ss_hot: 5 kOhm·um x 4.0 pF = 20 ns·um; 50 ns / 4.8520 = 10.305 ns; 1.941 um, up to 1.95 um
+#   (tt 3 kOhm·um x 3.488 pF = 10.46 ns·um, 1.015 um)
+# nvt droop at ss_hot: 1 uA/um in the VCM row x 1.95 um x 500 ns / 4.0 pF = 0.24375 V, with the sampling cell's
+#   200 pA (25 uV) and the feedthrough 1.14 V x 0.8 fF / 4.0 pF = 228 uV, x 2 / 8.906 mV = 54.794 LSB
+#   (tt 0.2 uA/um: 0.39 uA x 500 ns / 3.488 pF = 55.9 mV, with 1.4 uV and 240.8 uV, x 2 / 9.375 mV = 11.979 LSB)
+
+def test_hand_reset_study(design, tables):
+    reset = sizing.size(design, tables)["reset"]
+    assert (reset["needed_bootsw"], reset["needed_corner"]) == (pytest.approx(0.5781, rel=1e-4), "ss_hot")
+    assert reset["options"]["bootsw"]["ss_hot"]["wake_ns"] == pytest.approx(16.586, rel=1e-4)
+    assert reset["widths"] == {"bootsw": 2.0, "nvt": pytest.approx(1.95, abs=1e-9)}
+    assert reset["options"]["nvt"]["ss_hot"]["leak_a"] == pytest.approx(1.95e-6, rel=1e-9)
+    assert reset["nvt_worst_droop"] == {"corner": "ss_hot", "lsb": pytest.approx(54.794, rel=1e-4)}
+    assert reset["options"]["nvt"]["tt"]["droop_lsb"] == pytest.approx(11.979, rel=1e-4)
+    assert reset["choice"] == "bootsw"
+
+
+def wake_need(design, tables, ron):
+    return sizing.reset_study(with_on(tables, "ss_hot", "ron_ohm", 1, ron), 2.0, sizing.settings(design))[
+        "needed_bootsw"]
+
+
+# With 36 ns of start-up, 14 ns of the 50 ns window are left: 2 um is just enough at
+# 14 ns / 4.8520 / (2 um x 4.0 pF) = 721.3 Ohm at VCM, still under the 800 Ohm that tracking sees.
+@pytest.fixture
+def late_boost(tables):
+    return with_on(tables, "ss_hot", "startup_ns", 1, 36.0)
+
+
+def test_wake_need_at_drawn_width_passes(design, late_boost):
+    ron = exactly(lambda ron: wake_need(design, late_boost, ron), 2.0, 500.0, 799.0)
+    assert ron == pytest.approx(721.35, rel=1e-5)
+    result = sizing.size(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron))
+    assert result["reset"]["needed_bootsw"] == 2.0
+
+
+def test_wake_need_just_past_drawn_width_fails(design, late_boost):
+    ron = exactly(lambda ron: wake_need(design, late_boost, ron), 2.0, 500.0, 799.0)
+    with pytest.raises(sizing.SizingError, match="wake needs 2.000 um at ss_hot"):
+        sizing.size(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron * (1 + 1e-6)))
+
+
+def test_startup_at_wake_window_fails(design, tables):
+    with pytest.raises(sizing.SizingError, match="ss_hot: boost start-up 50.00 ns leaves no time"):
+        sizing.size(design, with_on(tables, "ss_hot", "startup_ns", 1, 50.0))
+
+
+def test_startup_just_under_wake_window_reaches_width_check(design, tables):
+    with pytest.raises(sizing.SizingError, match="wake needs"):
+        sizing.size(design, with_on(tables, "ss_hot", "startup_ns", 1, 49.99))
+
+
+def with_nvt_leak(tables, scale):
+    tables = copy.deepcopy(tables)
+    for entry in tables["nvt"]["corners"].values():
+        off = entry["off"]
+        off["current_a_per_um"] = [[current * scale for current in row] for row in off["current_a_per_um"]]
+    return tables
+
+
+def nvt_droop(design, tables, scale):
+    return sizing.size(design, with_nvt_leak(tables, scale))["reset"]["nvt_worst_droop"]["lsb"]
+
+
+# The nvt leakage scaled until the whole droop, sampling cell and feedthrough included, is exactly 0.25 LSB.
+@pytest.mark.parametrize("factor, choice", [(1 - 1e-6, "nvt"), (1.0, "nvt"), (1 + 1e-6, "bootsw")])
+def test_nvt_droop_flips_reset_choice(design, tables, factor, choice):
+    scale = exactly(lambda scale: nvt_droop(design, tables, scale), 0.25, 1e-6, 0.005)
+    result = sizing.size(design, with_nvt_leak(tables, scale * factor))
+    droop = result["reset"]["nvt_worst_droop"]["lsb"]
+    assert droop < 0.25 if factor < 1 else droop > 0.25 if factor > 1 else droop == pytest.approx(0.25, rel=1e-9)
+    assert result["reset"]["choice"] == choice
+
+
+# The nvt alone droops 0.24 LSB, under the 0.25 LSB budget, but the sampling cell's 200 pA at ss_hot and its
+# feedthrough add 2 x (25 uV + 228 uV) / 8.906 mV = 0.057 LSB, so the reset leaves 0.297 LSB of droop.
+def test_nvt_kept_only_if_whole_droop_holds(design, tables):
+    result = sizing.size(design, with_nvt_leak(tables, 0.24 / 54.7368))
+    assert result["reset"]["choice"] == "bootsw"
+
+
+def test_nvt_width_not_under_least_width(design, tables):
+    tables = copy.deepcopy(tables)
+    for entry in tables["nvt"]["corners"].values():
+        entry["ron_ohm_um"] = [400.0, 500.0, 600.0]
+    assert sizing.size(design, tables)["reset"]["widths"]["nvt"] == pytest.approx(0.42, abs=1e-9)
+
+
+# TRANSMISSION GATE STUDY
+# ss_hot, VIN = VCM: 40 kOhm·um x 4.0 pF = 160 ns·um, / 6.8127 ns = 23.485 um, up to 23.49 um
+#   (tt 35 kOhm·um x 3.488 pF = 122.1 ns·um, 17.92 um)
+# droop at ss_hot: 200 nA/um x 23.49 um x 500 ns / 4.0 pF = 0.587 V, x 2 / 8.906 mV = 131.87 LSB
+
+def test_hand_tg_study(design, tables):
+    tg = sizing.size(design, tables)["tg"]
+    assert tg["width"] == pytest.approx(23.49, abs=1e-9)
+    assert (tg["corner"], tg["vin"], tg["ron_ohm_um"]) == ("ss_hot", 0.57, 40000.0)
+    assert (tg["droop_lsb"], tg["droop_corner"]) == (pytest.approx(131.87, rel=1e-4), "ss_hot")
+    assert tg["leak_a_per_um"] == 2e-7
+
+
+def test_tg_width_not_under_least_width(design, tables):
+    tables = copy.deepcopy(tables)
+    for entry in tables["tg"]["corners"].values():
+        entry["ron_ohm_um"] = [300.0, 500.0, 400.0]
+    assert sizing.size(design, tables)["tg"]["width"] == pytest.approx(0.42, abs=1e-9)
+
+
+# WORST PICKS IN EITHER ORDER
+
+def corners_reversed(tables):
+    tables = copy.deepcopy(tables)
+    for holder, key in ((tables["units"], "corners"), (tables["inverter"], "corners"), (tables["tg"], "corners"),
+                        (tables["nvt"], "corners"), (tables["bootsw"], "on"), (tables["bootsw"], "off")):
+        holder[key] = dict(reversed(list(holder[key].items())))
+    return tables
+
+
+def levels_permuted(tables, order):
+    tables = copy.deepcopy(tables)
+
+    def pick(values):
+        return [values[index] for index in order]
+
+    for on in tables["bootsw"]["on"].values():
+        for key in ("vin", "k_min", "k_end", "ron_ohm", "startup_ns"):
+            on[key] = pick(on[key])
+    for off in tables["bootsw"]["off"].values():
+        off["vin"], off["vout"] = pick(off["vin"]), pick(off["vout"])
+        off["current_a"] = [pick(row) for row in pick(off["current_a"])]
+    for kind in ("tg", "nvt"):
+        for entry in tables[kind]["corners"].values():
+            entry["vin"], entry["ron_ohm_um"] = pick(entry["vin"]), pick(entry["ron_ohm_um"])
+            off = entry["off"]
+            off["far"], off["top"] = pick(off["far"]), pick(off["top"])
+            off["current_a_per_um"] = [pick(row) for row in pick(off["current_a_per_um"])]
+    return tables
+
+
+def budget(result, name):
+    return next((row["figure"], row["corner"]) for row in result["unit"]["budgets"] if row["name"] == name)
+
+
+PICKS = {
+    "noise": lambda result: budget(result, "noise"),
+    "droop": lambda result: budget(result, "droop"),
+    "leakage": lambda result: {name: entry["leak_a"] for name, entry in result["droop"].items()},
+    "inverter pfet": lambda result: [(row["p"]["w"], row["p"]["corner"]) for row in result["inverters"]],
+    "inverter nfet": lambda result: [(row["n"]["w"], row["n"]["corner"]) for row in result["inverters"]],
+    "track": lambda result: (result["track"]["needed"], result["track"]["corner"], result["track"]["vin"]),
+    "boost": lambda result: (result["boost"]["needed_ff"], result["boost"]["corner"], result["boost"]["vin"]),
+    "reset cell": lambda result: (result["reset"]["needed_bootsw"], result["reset"]["needed_corner"]),
+    "reset options": lambda result: result["reset"]["options"],
+    "nvt": lambda result: (result["reset"]["widths"]["nvt"], result["reset"]["nvt_worst_droop"]),
+    "tg width": lambda result: (result["tg"]["width"], result["tg"]["corner"], result["tg"]["vin"]),
+    "tg droop": lambda result: (result["tg"]["droop_lsb"], result["tg"]["droop_corner"]),
+}
+ORDERS = {"corners reversed": corners_reversed, "levels reversed": lambda tables: levels_permuted(tables, (2, 1, 0)),
+          "levels rotated": lambda tables: levels_permuted(tables, (1, 2, 0))}
+
+
+@pytest.mark.parametrize("order", sorted(ORDERS))
+@pytest.mark.parametrize("pick", sorted(PICKS))
+def test_worst_in_either_order(design, tables, order, pick):
+    assert PICKS[pick](sizing.size(design, ORDERS[order](tables))) == PICKS[pick](sizing.size(design, tables))
+
+
+def test_orders_do_move_the_levels(tables):
+    assert levels_permuted(tables, (1, 2, 0))["bootsw"]["on"]["ss_hot"]["vin"] == [0.57, 1.14, 0.0]
+    assert list(corners_reversed(tables)["bootsw"]["off"]) == ["ss_hot", "tt"]
+
+
+# DESIGN FILE
+
+def test_settings_of_case_file(design):
+    values = sizing.settings(design)
+    assert values["bits"] == 8 and values["margin"] == 2.0 and values["top_plate_extra_ff"] == 928
+
+
+@pytest.mark.parametrize("key", sorted(sizing.SETTINGS))
+def test_missing_setting_fails(design, key):
+    del design["sizing"][key]
+    with pytest.raises(cells.DesignError, match=f"sizing.{key} is missing"):
+        sizing.settings(design)
+
+
+@pytest.mark.parametrize("bad", [True, "1", None, float("nan")], ids=["bool", "string", "none", "nan"])
+@pytest.mark.parametrize("key", sorted(sizing.SETTINGS))
+def test_garbled_setting_fails(design, key, bad):
+    with pytest.raises(cells.DesignError, match=f"sizing.{key}"):
+        sizing.settings(with_sizing(design, **{key: bad}))
+
+
+@pytest.mark.parametrize("key, at, under", [("margin", 1.4, 1.39), ("min_width", 0.42, 0.41),
+                                            ("width_step", 0.005, 0.004), ("bits", 1, 0)])
+def test_setting_at_and_under_least(design, key, at, under):
+    assert sizing.settings(with_sizing(design, **{key: at}))[key] == at
+    with pytest.raises(cells.DesignError, match=f"sizing.{key} = {under} is under"):
+        sizing.settings(with_sizing(design, **{key: under}))
+
+
+@pytest.mark.parametrize("key", ["settle_window_ns", "hold_ns", "droop_lsb", "top_plate_extra_ff"])
+def test_zero_setting_fails(design, key):
+    with pytest.raises(cells.DesignError, match="not positive"):
+        sizing.settings(with_sizing(design, **{key: 0}))
+
+
+def test_boost_ratio_of_one_fails(design):
+    with pytest.raises(cells.DesignError, match="must lie under 1"):
+        sizing.settings(with_sizing(design, boost_ratio=1.0))
+
+
+# The boost capacitor is sized for k of 0.9 or more, as the margin is held at 1.4 or more.
+def test_boost_ratio_under_plan_fails(design):
+    with pytest.raises(cells.DesignError, match="boost_ratio"):
+        sizing.settings(with_sizing(design, boost_ratio=0.89))
+
+
+def test_unknown_setting_fails(design):
+    with pytest.raises(cells.DesignError, match="unknown keys settle_ns"):
+        sizing.settings(with_sizing(design, settle_ns=20))
+
+
+def test_no_sizing_section_fails(design):
+    del design["sizing"]
+    with pytest.raises(cells.DesignError, match=r"no \[sizing\] section"):
+        sizing.settings(design)
+
+
+@pytest.mark.parametrize("sides", [None, [2.0, "3.0"]], ids=["missing", "string"])
+def test_garbled_unit_sides_fail(design, tables, sides):
+    if sides is None:
+        del design["sizing"]["unit_sides"]
+    else:
+        design["sizing"]["unit_sides"] = sides
+    with pytest.raises(cells.DesignError, match="unit_sides"):
+        sizing.size(design, tables)
+
+
+def test_bool_unit_side_fails(design, tables):
+    with pytest.raises((cells.DesignError, sizing.SizingError), match="True"):
+        sizing.size(with_sizing(design, unit_sides=[True]), tables)
+
+
+def test_side_without_characterisation_fails(design, tables):
+    with pytest.raises(sizing.SizingError, match="no 2.5 um unit at tt"):
+        sizing.size(with_sizing(design, unit_sides=[2.5, 3.0]), tables)
+
+
+# TABLES
+
+def test_bits_unlike_inverter_table_fail(design, tables):
+    tables["inverter"]["bits"] = 7
+    with pytest.raises(sizing.SizingError, match="characterised for 7 bits, the design has 8"):
+        sizing.size(design, tables)
+
+
+def vcm_moved(tables, where):
+    tables = copy.deepcopy(tables)
+    if where == "bootsw on":
+        tables["bootsw"]["on"]["ss_hot"]["vin"][1] = 0.58
+    elif where == "bootsw off":
+        tables["bootsw"]["off"]["ss_hot"]["vin"][1] = 0.58
+    elif where == "nvt on":
+        tables["nvt"]["corners"]["ss_hot"]["vin"][1] = 0.58
+    else:
+        tables["nvt"]["corners"]["ss_hot"]["off"]["far"][1] = 0.58
+    return tables
+
+
+@pytest.mark.parametrize("where", ["bootsw on", "bootsw off", "nvt on", "nvt off"])
+def test_table_without_vcm_level_fails(design, tables, where):
+    with pytest.raises(sizing.SizingError, match="no input level at VCM = 0.57 V"):
+        sizing.size(design, vcm_moved(tables, where))
+
+
+HOLDERS = {
+    "units": lambda tables: tables["units"]["corners"],
+    "inverter": lambda tables: tables["inverter"]["corners"],
+    "tg": lambda tables: tables["tg"]["corners"],
+    "nvt": lambda tables: tables["nvt"]["corners"],
+    "bootsw on": lambda tables: tables["bootsw"]["on"],
+    "bootsw off": lambda tables: tables["bootsw"]["off"],
+}
+
+
+@pytest.mark.parametrize("kind", sorted(HOLDERS))
+def test_table_without_a_corner_fails(design, tables, kind):
+    del HOLDERS[kind](tables)["ss_hot"]
+    with pytest.raises(sizing.SizingError, match="ss_hot"):
+        sizing.size(design, tables)
+
+
+# A NaN is never larger than a number, so a plain worst pick would step over it.
+@pytest.mark.parametrize("kind", ["bootsw on", "tg"])
+def test_nan_figure_fails(design, tables, kind):
+    if kind == "tg":
+        tables["tg"]["corners"]["ss_hot"]["ron_ohm_um"][1] = float("nan")
+    else:
+        tables["bootsw"]["on"]["ss_hot"]["ron_ohm"][2] = float("nan")
+    with pytest.raises(sizing.SizingError):
+        sizing.size(design, tables)
