@@ -463,19 +463,10 @@ def test_no_sizing_section_fails(design):
         sizing.settings(design)
 
 
-@pytest.mark.parametrize("sides", [None, [2.0, "3.0"]], ids=["missing", "string"])
-def test_garbled_unit_sides_fail(design, tables, sides):
-    if sides is None:
-        del design["sizing"]["unit_sides"]
-    else:
-        design["sizing"]["unit_sides"] = sides
+# Each garbled list is refused by candidate_sides, which tests/test_characterise.py runs case by case.
+def test_garbled_unit_sides_fail(design, tables):
     with pytest.raises(cells.DesignError, match="unit_sides"):
-        sizing.size(design, tables)
-
-
-def test_bool_unit_side_fails(design, tables):
-    with pytest.raises((cells.DesignError, sizing.SizingError), match="True"):
-        sizing.size(with_sizing(design, unit_sides=[True]), tables)
+        sizing.size(with_sizing(design, unit_sides=[2.0, "3.0"]), tables)
 
 
 def test_side_without_characterisation_fails(design, tables):

@@ -135,6 +135,16 @@ def fail(message):
     return 2
 
 
+def add_command(commands, name, handler, text, **defaults):
+    """A command with --design and one option a default; None leaves the option unset."""
+    command = commands.add_parser(name, help=text)
+    command.add_argument("--design", default=DESIGN)
+    for option, default in defaults.items():
+        command.add_argument(f"--{option}", default=default)
+    command.set_defaults(handler=handler)
+    return command
+
+
 def main(argv=None):
     parser = Parser(prog="pecdac")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -156,39 +166,18 @@ def main(argv=None):
         command.set_defaults(handler=handler)
 
     # CHARACTERISATION AND SIZING
-    command = commands.add_parser("characterise", help="sweep every candidate device at every corner")
-    command.add_argument("--design", default=DESIGN)
-    command.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
-    command.add_argument("--layout", default="build/layout/pecdac8_bootsw.gds")
-    command.add_argument("--out", default="build/char")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=run_characterise)
-
-    command = commands.add_parser("size", help="apply the relations to the characterisation")
-    command.add_argument("--design", default=DESIGN)
-    command.add_argument("--char", default="build/char")
-    command.add_argument("--out", default="build/sizing.json")
-    command.add_argument("--doc", default="build/doc/sizing.md")
-    command.set_defaults(handler=run_size)
-
-    command = commands.add_parser("check-sizing", help="the sizing against independent ngspice runs")
-    command.add_argument("--design", default=DESIGN)
-    command.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
-    command.add_argument("--sizing", default="build/sizing.json")
-    command.add_argument("--char", default="build/char")
-    command.add_argument("--build", default="build")
-    command.add_argument("--pending", default="signoff/pending", help="the list whose crosscheck: rows are misses")
-    command.add_argument("--doc", help="write the markdown report here too")
-    command.set_defaults(handler=check_sizing)
+    extracted = "build/extracted/pecdac8_bootsw.spice"
+    add_command(commands, "characterise", run_characterise, "sweep every candidate device at every corner",
+                extracted=extracted, layout="build/layout/pecdac8_bootsw.gds", out="build/char", build="build")
+    add_command(commands, "size", run_size, "apply the relations to the characterisation", char="build/char",
+                out="build/sizing.json", doc="build/doc/sizing.md")
+    add_command(commands, "check-sizing", check_sizing, "the sizing against independent ngspice runs",
+                extracted=extracted, sizing="build/sizing.json", char="build/char", build="build",
+                pending="signoff/pending", doc=None)
 
     # BOOTSW BENCHES
-    check = commands.add_parser("check-bootsw", help="on-resistance of the extracted cell against the schematic's")
-    check.add_argument("--design", default=DESIGN)
-    check.add_argument("--extracted", default="build/extracted/pecdac8_bootsw.spice")
-    check.add_argument("--build", default="build")
-    check.add_argument("--doc", help="write the markdown report here too")
-    check.add_argument("--signoff", help="a signoff run's folder whose figures of the cell's rows the report lists")
-    check.set_defaults(handler=check_bootsw)
+    add_command(commands, "check-bootsw", check_bootsw, "on-resistance of the extracted cell against the schematic's",
+                extracted=extracted, build="build", doc=None, signoff=None)
 
     try:
         arguments = parser.parse_args(argv)
