@@ -30,13 +30,14 @@ views: build
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
+# The own checks read what `make build` wrote, and refuse an extraction older than its layout.
 # The report lists the cell's signoff figures when a signoff run of this layout is at hand.
 RUN = build/signoff/pecdac8
-check-bootsw: build
+check-bootsw: $(INSTALLED)
 	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
 
 # The sizing against independent ngspice runs; a failure listed in signoff/pending is reported and passes.
-check-sizing: build
+check-sizing: $(INSTALLED)
 	$(PECDAC) check-sizing --design $(DESIGN) --doc doc/sizing_checks.md
 
 signoff: build

@@ -94,3 +94,17 @@ def test_pending_row_without_reason_fails(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(crosscheck.CrosscheckError, match="is missing"):
         crosscheck.listed_misses(tmp_path / "pending")
+
+
+def test_reset_study_lists_both_options_at_ff_hot_and_ss_cold(sized):
+    result, tables = sized
+    result = copy.deepcopy(result)
+    for option in ("bootsw", "nvt"):
+        figures = result["reset"]["options"][option]
+        figures["ff_hot"], figures["ss_cold"] = figures.pop("tt"), figures.pop("ss_hot")
+    text = sizing_report.markdown(result, tables, "d", "c")
+    table = text.split("## Reset switch study", 1)[1].split("##", 1)[0]
+    rows = [line.split(" | ")[:3] for line in table.splitlines() if line.startswith("| bootsw") or
+            line.startswith("| nvt")]
+    assert [(option.strip("| "), corner) for option, _, corner in rows] == [
+        ("bootsw", "ff_hot"), ("bootsw", "ss_cold"), ("nvt", "ff_hot"), ("nvt", "ss_cold")]

@@ -22,8 +22,8 @@ Every target installs the package (`pip install -e '.[test]'`) on first use.
 | `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and sizes pecdac8 (build/sizing.json, build/doc/sizing.md) |
 | `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
-| `make check-bootsw` | extracts pecdac8_bootsw and holds its on-resistance against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
-| `make check-sizing` | holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of one side's array at ss_cold (20 %), the switch's on-resistance against DC operating points of the extracted cell (25 %), and kT/C against integrated .noise of the tracking pair (20 %); writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
+| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of one side's array at ss_cold (20 %), the switch's on-resistance against DC operating points of the extracted cell (25 %), and kT/C against integrated .noise of the tracking pair (20 %); writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
 
 `pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2.
