@@ -131,7 +131,7 @@ def markdown(result, tables, design, char):
         "the top plate, both sides adding, as a linear estimate. A plate that leaks this much would in fact run to "
         "the input, so a figure above 1 LSB only says the option fails.",
         "",
-        _table(("Option", "Width (um)", "Corner", "Wake (ns)", "Droop (LSB)", "Leakage (A)"),
+        _table(("Option", "Width (um)", "Corner", "Wake (ns)", "Droop (LSB)", "Own leakage (A)"),
                [(option, _number(result["reset"]["widths"][option], 4), name,
                  _number(result["reset"]["options"][option][name]["wake_ns"]),
                  _number(result["reset"]["options"][option][name]["droop_lsb"]),

@@ -101,7 +101,7 @@ The lvt transmission gate was swept as well. It needs 297 um of each device to t
 
 The reset switch must bring a top plate from either rail to within 0.5 LSB of VCM in 100 ns after PD falls, 71.4 ns with the margin. The boosted lvt cell pays its start-up first. nfet_03v3_nvt needs no boost and is sized here for the same wake, and is kept only if its leakage holds the droop budget. Droop is leakage times the hold over the top plate, both sides adding, as a linear estimate. A plate that leaks this much would in fact run to the input, so a figure above 1 LSB only says the option fails.
 
-| Option | Width (um) | Corner | Wake (ns) | Droop (LSB) | Leakage (A) |
+| Option | Width (um) | Corner | Wake (ns) | Droop (LSB) | Own leakage (A) |
 |---|---|---|---|---|---|
 | bootsw | 2 | ff_hot | 19.1 | 0.109 | 2.63e-10 |
 | bootsw | 2 | ss_cold | 25.6 | 0.0546 | 1.14e-12 |
