@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import cells, characterise, runner, spec
+from pecdac import bootsw_bench, cells, characterise, runner, spec
 
 REPO = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -333,3 +333,18 @@ def test_mismatch_same_seed_same_samples(tmp_path, values):
     keep = ("mean_ff", "sigma_rel")
     assert [first[key] for key in keep] == [again[key] for key in keep]
     assert first["sigma_rel"] != other["sigma_rel"]
+
+
+# BOOST ORDER OF THE DRAWN CELL
+
+@pytest.mark.parametrize("level", [0, 1, 2])
+def test_bootsw_on_refuses_k_least_over_k_end_at_any_level(values, tmp_path, monkeypatch, level):
+    values = dict(values, levels=3)
+    figures = {}
+    for index in range(3):
+        figures.update({f"k_min{index}": 0.93, f"k_end{index}": 0.94, f"ron{index}": 1500.0,
+                        f"startup_ns{index}": 2.0})
+    figures[f"k_min{level}"] = 0.95
+    monkeypatch.setattr(runner, "run", lambda *arguments, **options: dict(figures))
+    with pytest.raises(bootsw_bench.BenchError, match="k least 0.9500 lies above"):
+        characterise.run_bootsw_on(tmp_path / "cell.spice", CORNERS["tt"], values, tmp_path)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import bootsw_bench, cli, runner, spec
+from pecdac import bootsw_bench, cli, crosscheck, runner, spec
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -107,6 +107,29 @@ def test_design_without_sizing_key(tmp_path, capsys):
     folder = empty_tables(tmp_path)
     line = user_error(capsys, size(path, folder, tmp_path))
     assert "sizing.margin" in line and "missing" in line
+
+
+def crosscheck_report(failing):
+    edges = {edge: {"device": "pfet", "w": 1.0, "predicted": 1e-9, "measured": 1e-9, "settle_ns": 5.0,
+                    "deviation": 0.0, "failures": ["late"] if edge in failing else []} for edge in ("rise", "fall")}
+    return {"inputs": {"sizing": "s", "char": "c", "extracted": "e"},
+            "msb": {"bit": 7, "corner": "ss_cold", "run": "r", "band_v": 1e-3, "tolerance": 0.2, "edges": edges},
+            "ron": {}, "noise": {}}
+
+
+@pytest.mark.parametrize("failing, listed, status, word", [
+    (["fall"], "crosscheck:msb:fall  slower\n", 0, "MISS msb:fall"),
+    (["rise"], "crosscheck:msb:fall  slower\n", 1, "FAIL msb:rise"),
+    ([], "crosscheck:msb:fall  slower\n", 1, "remove the row"),
+    ([], "", 0, "sizing cross-checks PASS"),
+], ids=["listed", "unlisted", "stale", "clean"])
+def test_check_sizing_status(tmp_path, capsys, monkeypatch, failing, listed, status, word):
+    monkeypatch.setattr(crosscheck, "check", lambda *arguments, **options: crosscheck_report(failing))
+    pending = tmp_path / "pending"
+    pending.write_text(listed)
+    argv = ["check-sizing", "--design", DESIGN, "--pending", pending, "--build", tmp_path]
+    assert cli.main([str(part) for part in argv]) == status
+    assert word in capsys.readouterr().out
 
 
 def test_characterise_without_extraction(tmp_path, capsys):

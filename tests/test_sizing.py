@@ -239,6 +239,8 @@ def test_boost_ratio_outside_zero_and_one_fails(design, tables, k):
 # nvt droop at ss_hot: 1 uA/um in the VCM row x 1.95 um x 500 ns / 4.0 pF = 0.24375 V, with the sampling cell's
 #   200 pA (25 uV) and the feedthrough 1.14 V x 0.8 fF / 4.0 pF = 228 uV, x 2 / 8.906 mV = 54.794 LSB
 #   (tt 0.2 uA/um: 0.39 uA x 500 ns / 3.488 pF = 55.9 mV, with 1.4 uV and 240.8 uV, x 2 / 9.375 mV = 11.979 LSB)
+# Boosted cell's droop at ss_hot: (200 pA sampling + 100 pA reset) x 500 ns / 4.0 pF = 37.5 uV, with 228 uV of
+#   feedthrough, x 2 / 8.906 mV = 0.05962 LSB
 
 def test_hand_reset_study(design, tables):
     reset = sizing.size(design, tables)["reset"]
@@ -248,6 +250,7 @@ def test_hand_reset_study(design, tables):
     assert reset["options"]["nvt"]["ss_hot"]["leak_a"] == pytest.approx(1.95e-6, rel=1e-9)
     assert reset["nvt_worst_droop"] == {"corner": "ss_hot", "lsb": pytest.approx(54.794, rel=1e-4)}
     assert reset["options"]["nvt"]["tt"]["droop_lsb"] == pytest.approx(11.979, rel=1e-4)
+    assert reset["options"]["bootsw"]["ss_hot"]["droop_lsb"] == pytest.approx(0.05962, rel=1e-3)
     assert reset["choice"] == "bootsw"
 
 

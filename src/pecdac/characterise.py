@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import bootsw_bench, cells, runner, sizing, spec
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+CORNERS = bootsw_bench.CORNERS
 
 # The generator minimum 2 x 2 um unit at each cap level of the kit. A corner whose unit is not within 1 % of its
 # level's value has not loaded the level's files.
@@ -168,7 +168,7 @@ def run_bootsw_on(netlist, corner, values, root):
     count = len(inputs)
     k_min = _series(figures, "k_min", count, name)
     k_end = _series(figures, "k_end", count, name)
-    for index, (low, end) in enumerate(zip(k_min, k_end)):
+    for low, end in zip(k_min, k_end):
         bootsw_bench.boost_figures({"k_min": low, "k_end": end})
     return {"run": name, "deck": _deck(root, name), "vin": inputs, "k_min": k_min, "k_end": k_end,
             "ron_ohm": _series(figures, "ron", count, name), "startup_ns": _series(figures, "startup_ns", count, name)}
@@ -191,7 +191,7 @@ def characterise(design_path, limits_path, extracted, layout, out="build/char", 
     """Every candidate at every corner of the limits file; writes one JSON file a kind under out."""
     design = cells.load_design(design_path)
     values = settings(design)
-    values["bits"] = _bits(design)
+    values["bits"] = sizing.settings(design)["bits"]
     corners = {corner.name: corner for corner in spec.read_corners(limits_path)}
     missing = [name for name in CORNERS if name not in corners]
     if missing:
@@ -253,13 +253,6 @@ def unit_sides(design, cell):
     """The unit sides the sizing may choose from, the 2 um reference and the boost capacitor's side."""
     boost = next(device.w for device in cell.devices if device.name == "cb")
     return sorted(set(sizing.candidate_sides(design)) | {UNIT_SIDE, boost})
-
-
-def _bits(design):
-    bits = design.get("sizing", {}).get("bits")
-    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
-        raise cells.DesignError(f"sizing.bits must be a positive whole number, got {bits!r}")
-    return bits
 
 
 def _not_a_number(word):

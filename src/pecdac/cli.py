@@ -50,6 +50,13 @@ def limits_of(design, path):
     return limits
 
 
+def write_doc(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
 def run_characterise(arguments):
     design = cells.load_design(arguments.design)
     for path in characterise.characterise(arguments.design, limits_of(design, arguments.design), arguments.extracted,
@@ -70,11 +77,8 @@ def run_size(arguments):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
     print(f"wrote {out}")
-    doc = Path(arguments.doc)
-    doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(sizing_report.markdown(result, tables, Path(arguments.design).as_posix(),
-                                          Path(arguments.char).as_posix()))
-    print(f"wrote {doc}")
+    write_doc(arguments.doc, sizing_report.markdown(result, tables, Path(arguments.design).as_posix(),
+                                                    Path(arguments.char).as_posix()))
     return 0
 
 
@@ -86,9 +90,7 @@ def check_sizing(arguments):
     verdict = crosscheck.judge(result, crosscheck.listed_misses(arguments.pending))
     text = sizing_report.checks_markdown(result, verdict)
     if arguments.doc:
-        Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.doc).write_text(text)
-        print(f"wrote {arguments.doc}")
+        write_doc(arguments.doc, text)
     print(text)
     for key, failures in verdict["listed"].items():
         print(f"MISS {key} (listed in {arguments.pending}): {'; '.join(failures)}")
@@ -113,9 +115,7 @@ def check_bootsw(arguments):
         judged = report.signoff_rows(arguments.signoff, [layout_path] + sorted(Path("benches").glob("*.sp")))
     text = report.bootsw_markdown(result, arguments.extracted, judged)
     if arguments.doc:
-        Path(arguments.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.doc).write_text(text)
-        print(f"wrote {arguments.doc}")
+        write_doc(arguments.doc, text)
     print(text)
     for failure in result["failures"]:
         print(f"FAIL {failure}")

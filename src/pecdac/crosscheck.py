@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import bootsw_bench, cells, relations, runner, spec
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
+CORNERS = bootsw_bench.CORNERS
 MSB_CORNER = "ss_cold"
 MSB_TOLERANCE = 0.20
 RON_TOLERANCE = 0.25

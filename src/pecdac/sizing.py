@@ -124,20 +124,24 @@ def noise_lsb(tables, corner, side, values):
     return relations.ktc_noise_diff(capacitance, entry["temp"]) / lsb(entry["vdd"], values["bits"])
 
 
-def leakage(tables, corner):
-    """Worst off current into one top plate (A): the sampling cell over every input, plus the reset cell at VCM."""
+def reset_leakage(tables, corner):
+    """Worst off current (A) of the boosted cell as the reset switch, its input at VCM."""
     off = tables["bootsw"]["off"][corner]
-    vdd = _corners(tables)[corner]["vdd"]
-    sampling = max(abs(current) for row in off["current_a"] for current in row)
-    reset = max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], vdd)])
-    return sampling + reset
+    return max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], _corners(tables)[corner]["vdd"])])
 
 
-def droop_lsb(tables, corner, side, values):
+def leakage(tables, corner, reset=None):
+    """Worst off current into one top plate (A): the sampling cell over every input, plus the reset switch, the
+    boosted cell at VCM unless another reset leakage is given."""
+    sampling = max(abs(current) for row in tables["bootsw"]["off"][corner]["current_a"] for current in row)
+    return sampling + (reset_leakage(tables, corner) if reset is None else reset)
+
+
+def droop_lsb(tables, corner, side, values, reset=None):
     """Leakage over the hold and feedthrough of a full-scale input move, both sides adding, in LSB."""
     entry = _corners(tables)[corner]
     capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
-    held = relations.droop(leakage(tables, corner), values["hold_ns"] * 1e-9, capacitance)
+    held = relations.droop(leakage(tables, corner, reset), values["hold_ns"] * 1e-9, capacitance)
     fed = relations.feedthrough(entry["vdd"], tables["bootsw"]["off"][corner]["coff_ff"] * 1e-15, capacitance)
     return 2 * (held + fed) / lsb(entry["vdd"], values["bits"]), held, fed
 
@@ -263,24 +267,17 @@ def reset_study(tables, side, values):
         capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
         middle = _vcm_index(on["vin"], vdd)
         tau = on["ron_ohm"][middle] * capacitance * 1e9
-        off = tables["bootsw"]["off"][corner]
-        sampling_leak = max(abs(current) for row in off["current_a"] for current in row)
-        reset_leak = max(abs(current) for current in off["current_a"][_vcm_index(off["vin"], vdd)])
-        fed = relations.feedthrough(vdd, off["coff_ff"] * 1e-15, capacitance)
 
         # Each option's droop holds the sampling cell's leakage and the feedthrough as well as its own leakage.
-        def droop(leak):
-            held = relations.droop(sampling_leak + leak, values["hold_ns"] * 1e-9, capacitance)
-            return 2 * (held + fed) / lsb(vdd, values["bits"])
-
         options["bootsw"][corner] = {"wake_ns": wake_time(on["startup_ns"][middle], tau, vdd, values["bits"]),
-                                     "droop_lsb": droop(reset_leak), "leak_a": reset_leak}
+                                     "droop_lsb": droop_lsb(tables, corner, side, values)[0],
+                                     "leak_a": reset_leakage(tables, corner)}
         nvt = tables["nvt"]["corners"][corner]
         ron = nvt["ron_ohm_um"][_vcm_index(nvt["vin"], vdd)] / widths["nvt"]
         far = nvt["off"]["far"]
-        per_um = max(abs(current) for current in nvt["off"]["current_a_per_um"][_vcm_index(far, vdd)])
+        leak = max(abs(current) for current in nvt["off"]["current_a_per_um"][_vcm_index(far, vdd)]) * widths["nvt"]
         options["nvt"][corner] = {"wake_ns": wake_time(0.0, ron * capacitance * 1e9, vdd, values["bits"]),
-                                  "droop_lsb": droop(per_um * widths["nvt"]), "leak_a": per_um * widths["nvt"]}
+                                  "droop_lsb": droop_lsb(tables, corner, side, values, reset=leak)[0], "leak_a": leak}
     worst_nvt = _worst((corner, figures["droop_lsb"]) for corner, figures in options["nvt"].items())
     keep_nvt = worst_nvt[1] <= values["droop_lsb"]
     needed = _worst(needs["bootsw"])
