@@ -17,15 +17,25 @@ cells: $(INSTALLED)
 extract: cells
 	signoff extract $(SIGNOFF) pecdac8_bootsw
 
-# Characterisation of every candidate at every corner, then the sizing, all under build/
+# Characterisation of every candidate at every corner, the sizing, then the capacitor array at its measured
+# pitch with its extracted bit weights, all under build/
 build: extract
 	$(PECDAC) characterise --design $(DESIGN)
 	$(PECDAC) size --design $(DESIGN) --out build/sizing.json --doc build/doc/sizing.md
+	$(PECDAC) pitch --design $(DESIGN)
+	$(PECDAC) array --design $(DESIGN)
+	signoff extract $(SIGNOFF) pecdac8_array
+	$(PECDAC) weights --design $(DESIGN)
+
+# The array alone, from the sizing and pitch study already in build/
+array: $(INSTALLED)
+	$(PECDAC) array --design $(DESIGN)
 
 # The committed netlists, generated benches and sizing report; signoff's rebuilt check holds them to build/.
 views: build
 	$(PECDAC) netlist --design $(DESIGN)
-	cp build/doc/sizing.md doc/sizing.md
+	cp build/netlist/pecdac8_array.spice build/netlist/pecdac8_pitch.spice netlist/
+	cp build/doc/sizing.md build/doc/array_* doc/
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
@@ -40,10 +50,14 @@ check-bootsw: $(INSTALLED)
 check-sizing: $(INSTALLED)
 	$(PECDAC) check-sizing --design $(DESIGN) --doc doc/sizing_checks.md
 
+# Every site of the array's ring and middle column a unit on VSS, and a closed tap ring around it
+check-ring: $(INSTALLED)
+	$(PECDAC) check-ring --design $(DESIGN)
+
 signoff: build
 	signoff run $(SIGNOFF)
 
 clean:
 	rm -rf build
 
-.PHONY: all cells extract build views test check-bootsw check-sizing signoff clean
+.PHONY: all cells extract build array views test check-bootsw check-sizing check-ring signoff clean

@@ -112,8 +112,11 @@ First review
      - moderate
      - The pitch comes from a DRC run of a small array, and bit nets run on
        met2 under the bottom plates.
-     - Not built yet. The pitch run and signoff's drc on the array come with
-       the array cell (Layout).
+     - ``pecdac pitch`` runs Magic's full rules on a study array of the same
+       generator and measures 5.120 x 3.745 um (doc/array_pitch.md); signoff's
+       drc, lvs and pex pass on the study cell pecdac8_pitch and on
+       pecdac8_array at 5.12 x 3.75 um, and tests/test_pitch.py fails a design
+       pitch under the measured one.
    * - 9
      - Dropping ln2 from the -3 dB form was said to undersize the switches.
      - rejected
@@ -266,3 +269,38 @@ more case. The figures come from ``pecdac size`` on the tables of
      - The droop budget of the sizing (0.25 LSB for leakage and
        feedthrough) on every build. The block's droop row is not built yet
        (Verification, Benches).
+
+Array after its first drawing
+-----------------------------
+
+The first drawing of pecdac8_array was extracted with ``signoff extract``
+and its bit weights measured by ``pecdac weights`` (doc/array_weights.md).
+It gave one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The top plates of each column were joined by a met4 strap over the
+       top contacts, which crossed every y-gap above the bit tracks. Each
+       bit gained parasitic weight in proportion to the length of its tracks
+       for each unit, so the MSB, whose tracks are short for each unit, came
+       out 0.19 units light on each side. By hand from those weights that is
+       about -0.37 LSB of DNL at mid code before any mismatch, against the
+       0.2 LSB that the sizing leaves for weight errors under the 0.5 LSB
+       row.
+     - serious
+     - The top contacts reach on met4 to a via4 in the x-gap, where no track
+       runs, and each row joins on met5. Each track dives to a met1 bridge
+       under every y-gap, covered by a VSS met2 strip, and the nets with the
+       fewest units take the middle track positions. The pitch grew from
+       5.0 to 5.12 um in x. The largest deviation fell to -0.022 units.
+     - ``pecdac weights`` on every build, which also holds each net against a
+       hand count of units plus the fringe of one unit within 1 %. The dnl
+       and inl rows are not built yet (Verification, Benches).

@@ -1,11 +1,13 @@
 """Every user error of the pecdac command ends in one line on stderr and exit status 2."""
 
+import json
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from pecdac import bootsw_bench, cli, crosscheck, runner, spec
+from pecdac import array, bootsw_bench, cells, cli, crosscheck, pitch, placement, runner, spec
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -136,6 +138,122 @@ def test_characterise_without_extraction(tmp_path, capsys):
     line = user_error(capsys, ["characterise", "--design", DESIGN, "--extracted", tmp_path / "absent.spice",
                                "--build", tmp_path / "build", "--out", tmp_path / "char"])
     assert str(tmp_path / "absent.spice") in line and "signoff extract" in line
+
+
+# ARRAY
+
+SIDE = '{"unit": {"side": 2.0}}\n'
+MEASURED = {"unit_side": 2.0, "pitch_x": 5.12, "pitch_y": 3.745}
+
+
+@pytest.fixture
+def no_magic(monkeypatch):
+    """Calls of array.draw and pitch.study, which would run Magic."""
+    calls = []
+    monkeypatch.setattr(array, "draw", lambda *arguments, **options: calls.append(("draw", arguments)))
+    monkeypatch.setattr(pitch, "study", lambda *arguments, **options: calls.append(("study", arguments)))
+    return calls
+
+
+def written(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def design_at(tmp_path, **pitches):
+    text = DESIGN.read_text()
+    for axis, value in pitches.items():
+        text, count = re.subn(rf"^{axis} = \S+", f"{axis} = {value}", text, count=1, flags=re.M)
+        assert count == 1, axis
+    return written(tmp_path, "design.toml", text)
+
+
+def array_argv(tmp_path, design=DESIGN, sizing=None, study=None):
+    sizing = sizing or written(tmp_path, "sizing.json", SIDE)
+    study = study or written(tmp_path, "array_pitch.json", json.dumps(MEASURED))
+    return ["array", "--design", design, "--sizing", sizing, "--pitch", study, "--build", tmp_path / "build",
+            "--netlist", tmp_path / "netlist"]
+
+
+def pitch_argv(tmp_path, sizing):
+    return ["pitch", "--design", DESIGN, "--sizing", sizing, "--out", tmp_path / "p.json", "--doc", tmp_path / "p.md",
+            "--build", tmp_path / "build", "--netlist", tmp_path / "netlist"]
+
+
+@pytest.mark.parametrize("argv", [array_argv, pitch_argv])
+def test_missing_sizing_names_file(tmp_path, capsys, no_magic, argv):
+    path = tmp_path / "absent.json"
+    line = user_error(capsys, argv(tmp_path, sizing=path))
+    assert str(path) in line and "missing" in line
+    assert no_magic == []
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"unit": {"side": 2.0', "gives no unit side (JSONDecodeError"),
+    ('{"unit": {"area": 4.0}}', "gives no unit side (KeyError"),
+    ('{"unit": [2.0]}', "gives no unit side (TypeError"),
+    ('{"unit": {"side": 0}}', "unit side 0 is not a positive number"),
+    ('{"unit": {"side": -2.0}}', "unit side -2.0 is not a positive number"),
+    ('{"unit": {"side": true}}', "unit side True is not a positive number"),
+], ids=["garbled", "missing_key", "not_an_object", "zero", "negative", "bool"])
+@pytest.mark.parametrize("argv", [array_argv, pitch_argv])
+def test_unusable_sizing_names_file(tmp_path, capsys, no_magic, argv, text, words):
+    path = written(tmp_path, "sizing.json", text)
+    line = user_error(capsys, argv(tmp_path, sizing=path))
+    assert str(path) in line and words in line
+    assert no_magic == []
+
+
+def test_least_positive_unit_side_read(tmp_path):
+    assert cli.unit_side(written(tmp_path, "sizing.json", '{"unit": {"side": 0.005}}')) == 0.005
+
+
+@pytest.mark.parametrize("pitches, axis", [
+    ({"pitch_x": 5.115, "pitch_y": 3.745}, "pitch_x"),
+    ({"pitch_x": 5.12, "pitch_y": 3.74}, "pitch_y"),
+], ids=["x_under", "y_under"])
+def test_array_refuses_pitch_under_measured(tmp_path, capsys, no_magic, pitches, axis):
+    line = user_error(capsys, array_argv(tmp_path, design=design_at(tmp_path, **pitches)))
+    assert f"array.{axis} = {pitches[axis]} um is under the measured pitch of {MEASURED[axis]} um" in line
+    assert no_magic == []
+
+
+def test_array_refuses_study_of_other_unit(tmp_path, capsys, no_magic):
+    study = written(tmp_path, "array_pitch.json", json.dumps(dict(MEASURED, unit_side=2.5)))
+    line = user_error(capsys, array_argv(tmp_path, study=study))
+    assert "made for a 2.5 um unit, the sizing chose 2.0 um" in line
+    assert no_magic == []
+
+
+def test_array_without_study_names_file(tmp_path, capsys, no_magic):
+    path = tmp_path / "absent_pitch.json"
+    line = user_error(capsys, array_argv(tmp_path, study=path))
+    assert str(path) in line and "missing" in line
+    assert no_magic == []
+
+
+@pytest.mark.parametrize("pitches", [{"pitch_x": 5.12, "pitch_y": 3.745}, {}], ids=["equal", "design_file"])
+def test_array_takes_pitch_not_under_measured(tmp_path, capsys, no_magic, pitches):
+    design = design_at(tmp_path, **pitches)
+    assert cli.main([str(word) for word in array_argv(tmp_path, design=design)]) == 0
+    [(name, arguments)] = no_magic
+    settings = placement.settings(cells.load_design(design))
+    assert name == "draw" and arguments[1:4] == (2.0, settings["pitch_x"], settings["pitch_y"])
+    assert (tmp_path / "netlist" / f"{array.CELL}.spice").is_file()
+    assert f"wrote {tmp_path / 'build' / 'layout' / array.CELL}.gds" in capsys.readouterr().out
+
+
+def test_check_ring_without_gds_names_file(tmp_path, capsys):
+    path = tmp_path / "absent.gds"
+    line = user_error(capsys, ["check-ring", "--design", DESIGN, "--gds", path])
+    assert f"no GDS at {path}" in line
+
+
+def test_check_ring_garbled_gds_names_file(tmp_path, capsys):
+    path = written(tmp_path, "garbled.gds", "not a stream\n")
+    line = user_error(capsys, ["check-ring", "--design", DESIGN, "--gds", path])
+    assert str(path) in line
 
 
 # LIMITS FILE

@@ -3,8 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-from pecdac import (benches, bootsw_bench, cells, characterise, crosscheck, layout, models, netlist, report, runner,
-                    sizing, sizing_report, spec)
+from pecdac import (array, benches, bootsw_bench, cells, characterise, crosscheck, layout, models, netlist, pitch,
+                    placement, report, ringcheck, runner, sizing, sizing_report, spec, weights)
 
 DESIGN = "design/pecdac8.toml"
 
@@ -80,6 +80,76 @@ def run_size(arguments):
     write_doc(arguments.doc, sizing_report.markdown(result, tables, Path(arguments.design).as_posix(),
                                                     Path(arguments.char).as_posix()))
     return 0
+
+
+def unit_side(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"sizing {path} is missing; run `make build`")
+    try:
+        side = json.loads(path.read_text())["unit"]["side"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise sizing.SizingError(f"{path} gives no unit side ({type(error).__name__} {error})") from error
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
+        raise sizing.SizingError(f"{path}: unit side {side!r} is not a positive number")
+    return float(side)
+
+
+def array_source(arguments):
+    return f"{Path(arguments.design).as_posix()} and {Path(arguments.sizing).as_posix()}"
+
+
+def run_pitch(arguments):
+    side = unit_side(arguments.sizing)
+    build = Path(arguments.build)
+    result = pitch.study(side, build / "pitch")
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
+    print(f"wrote {out}")
+    write_doc(arguments.doc, pitch.markdown(result, array_source(arguments)))
+
+    # STUDY CELL FOR SIGNOFF
+    gds = build / "layout" / f"{array.PITCH_CELL}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds.write_bytes((build / "pitch" / "runs" / result["both"]["run"] / f"{array.PITCH_CELL}.gds").read_bytes())
+    print(f"wrote {gds}")
+    cell = array.schematic(placement.place(*pitch.STUDY), side, array.PITCH_CELL)
+    print(f"wrote {netlist.write_cell(cell, arguments.netlist, array_source(arguments), 'pecdac pitch')}")
+    print(f"pitch {result['pitch_x']:.3f} x {result['pitch_y']:.3f} um")
+    return 0
+
+
+def draw_array(arguments):
+    design = cells.load_design(arguments.design)
+    side = unit_side(arguments.sizing)
+    settings = placement.settings(design)
+    pitch.check_design(settings, pitch.load(arguments.pitch), side)
+    table = placement.from_design(design)
+    gds = Path(arguments.build) / "layout" / f"{array.CELL}.gds"
+    array.draw(table, side, settings["pitch_x"], settings["pitch_y"], Path(arguments.build) / "layout" / array.CELL, gds)
+    print(f"wrote {gds}")
+    cell = array.schematic(table, side, array.CELL)
+    print(f"wrote {netlist.write_cell(cell, arguments.netlist, array_source(arguments), 'pecdac array')}")
+    return 0
+
+
+def run_weights(arguments):
+    design = cells.load_design(arguments.design)
+    result = weights.run(arguments.extracted, array.CELL, sizing.settings(design)["bits"], unit_side(arguments.sizing),
+                         arguments.units, limits_of(design, arguments.design), arguments.out, arguments.doc,
+                         arguments.build)
+    print(f"wrote {arguments.out}")
+    print(f"wrote {arguments.doc}")
+    worst = result["largest"]
+    print(f"largest deviation from the binary ratio: {worst['deviation']:+.4f} units ({worst['net']})")
+    return 0
+
+
+def check_ring(arguments):
+    settings = placement.settings(cells.load_design(arguments.design))
+    return ringcheck.run(arguments.gds, arguments.cell, settings["rows"], settings["half_columns"],
+                         settings["pitch_x"], settings["pitch_y"])
 
 
 def check_sizing(arguments):
@@ -174,6 +244,18 @@ def main(argv=None):
     add_command(commands, "check-sizing", check_sizing, "the sizing against independent ngspice runs",
                 extracted=extracted, sizing="build/sizing.json", char="build/char", build="build",
                 pending="signoff/pending", doc=None)
+
+    # ARRAY
+    add_command(commands, "pitch", run_pitch, "the least DRC-clean pitch of the array's units",
+                sizing="build/sizing.json", out="build/doc/array_pitch.json", doc="build/doc/array_pitch.md", build="build",
+                netlist="build/netlist")
+    add_command(commands, "array", draw_array, "draw the capacitor array at the design file's pitch",
+                sizing="build/sizing.json", pitch="build/doc/array_pitch.json", build="build", netlist="build/netlist")
+    add_command(commands, "weights", run_weights, "bit weights of the extracted array against a hand count",
+                extracted=f"build/extracted/{array.CELL}.spice", units="build/char/units.json", sizing="build/sizing.json",
+                out="build/array_weights.json", doc="build/doc/array_weights.md", build="build")
+    add_command(commands, "check-ring", check_ring, "the array's dummy ring, middle column and guard ring",
+                gds=f"build/layout/{array.CELL}.gds", cell=array.CELL)
 
     # BOOTSW BENCHES
     add_command(commands, "check-bootsw", check_bootsw, "on-resistance of the extracted cell against the schematic's",

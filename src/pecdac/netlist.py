@@ -5,10 +5,10 @@ from pathlib import Path
 from . import cells, templates
 
 
-def write_cell(cell, folder, source):
+def write_cell(cell, folder, source, command="pecdac netlist"):
     path = Path(folder) / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(templates.render("cell.spice.j2", cell=cell, source=source))
+    path.write_text(templates.render("cell.spice.j2", cell=cell, source=source, command=command))
     return path
 
 

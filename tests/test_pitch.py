@@ -1,0 +1,215 @@
+import itertools
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from pecdac import cells, pitch, placement
+
+REPO = Path(__file__).parents[1]
+DESIGN = REPO / "design" / "pecdac8.toml"
+STUDY = REPO / "doc" / "array_pitch.json"
+SIZING = REPO / "doc" / "sizing.md"
+
+MEASURED = {"unit_side": 2.0, "pitch_x": 5.12, "pitch_y": 3.745}
+SETTINGS = {"pitch_x": 5.12, "pitch_y": 3.75}
+
+
+def runs(axis, *results):
+    """Runs along one axis from (pitch, errors) pairs, the other axis loose."""
+    other = "pitch_y" if axis == "pitch_x" else "pitch_x"
+    found = []
+    for value, errors in results:
+        rules = {} if errors == 0 else {"Metal3 spacing < 0.3um (met3.2)": errors or 1}
+        found.append({axis: value, other: 7.0, "errors": errors, "rules": rules, "run": f"{axis}_{value:.3f}"})
+    return found
+
+
+def sizing_side():
+    """The unit side of the committed sizing report's table."""
+    found = re.findall(r"^\| unit side \| ([0-9.]+) um \|", SIZING.read_text(), re.M)
+    assert len(found) == 1, f"{SIZING} gives {len(found)} unit sides"
+    return float(found[0])
+
+
+def study_file(tmp_path, text):
+    path = tmp_path / "array_pitch.json"
+    path.write_text(text)
+    return path
+
+
+# SMALLEST CLEAN PITCH
+
+@pytest.mark.parametrize("axis", ["pitch_x", "pitch_y"])
+def test_clean_above_failure(axis):
+    assert pitch.smallest_clean(runs(axis, (4.9, 3), (5.0, 0), (5.1, 0)), axis) == 5.0
+
+
+def test_clean_below_failure_not_taken():
+    assert pitch.smallest_clean(runs("pitch_y", (3.6, 0), (3.7, 2), (3.745, 0), (3.8, 0)), "pitch_y") == 3.745
+
+
+def test_largest_not_clean_fails():
+    with pytest.raises(pitch.PitchError, match="largest pitch_x tried, 5.1 um, is not clean"):
+        pitch.smallest_clean(runs("pitch_x", (4.9, 0), (5.0, 0), (5.1, 1)), "pitch_x")
+
+
+def test_not_drawn_between_clean_counts_as_failing():
+    assert pitch.smallest_clean(runs("pitch_x", (4.9, 0), (4.95, None), (5.0, 0)), "pitch_x") == 5.0
+
+
+def test_not_drawn_largest_fails():
+    with pytest.raises(pitch.PitchError, match="is not clean"):
+        pitch.smallest_clean(runs("pitch_x", (4.9, 0), (5.0, None)), "pitch_x")
+
+
+def test_run_order_does_not_matter():
+    tried = runs("pitch_y", (3.6, 0), (3.7, 5), (3.74, 1), (3.745, 0), (3.75, 0), (3.8, 0))
+    answers = {pitch.smallest_clean(list(order), "pitch_y") for order in itertools.permutations(tried)}
+    assert answers == {3.745}
+
+
+def test_disagreeing_runs_at_one_pitch_order_free():
+    tried = runs("pitch_x", (4.9, 0), (5.0, 0), (5.0, 2))
+
+    def outcome(order):
+        try:
+            return pitch.smallest_clean(order, "pitch_x")
+        except pitch.PitchError:
+            return "refused"
+
+    assert outcome(tried) == outcome(tried[::-1])
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)], ids=["clean_first", "failing_first"])
+def test_pitch_with_any_failing_run_fails(first, second):
+    tried = runs("pitch_x", (4.9, 0), (5.0, first), (5.0, second), (5.1, 0))
+    assert pitch.smallest_clean(tried, "pitch_x") == 5.1
+
+
+@pytest.mark.parametrize("first, second", [(0, 2), (2, 0)], ids=["clean_first", "failing_first"])
+def test_largest_pitch_with_any_failing_run_fails(first, second):
+    with pytest.raises(pitch.PitchError, match="largest pitch_x tried, 5.1 um, is not clean"):
+        pitch.smallest_clean(runs("pitch_x", (5.0, 0), (5.1, first), (5.1, second)), "pitch_x")
+
+
+def test_no_runs_fail():
+    with pytest.raises(pitch.PitchError, match="no run along pitch_x"):
+        pitch.smallest_clean([], "pitch_x")
+
+
+# DESIGN PITCH AGAINST THE STUDY
+
+def test_design_at_measured_pitch_passes():
+    pitch.check_design(dict(MEASURED), MEASURED, 2.0)
+
+
+@pytest.mark.parametrize("axis", ["pitch_x", "pitch_y"])
+def test_design_just_under_measured_fails(axis):
+    settings = dict(SETTINGS, **{axis: round(MEASURED[axis] - 0.005, 3)})
+    with pytest.raises(pitch.PitchError, match=f"array.{axis} = .* is under the measured pitch"):
+        pitch.check_design(settings, MEASURED, 2.0)
+
+
+def test_study_of_other_unit_fails():
+    with pytest.raises(pitch.PitchError, match="made for a 2.5 um unit, the sizing chose 2.0 um"):
+        pitch.check_design(SETTINGS, dict(MEASURED, unit_side=2.5), 2.0)
+
+
+# STUDY FILE
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pitch.load(tmp_path / "array_pitch.json")
+
+
+def test_garbled_study_fails(tmp_path):
+    with pytest.raises(pitch.PitchError):
+        pitch.load(study_file(tmp_path, '{"unit_side": 2.0, "pitch_x": 5.0,'))
+
+
+@pytest.mark.parametrize("key", ["unit_side", "pitch_x", "pitch_y"])
+def test_study_missing_key_fails(tmp_path, key):
+    measured = {name: value for name, value in MEASURED.items() if name != key}
+    with pytest.raises(pitch.PitchError, match=f"{key} is missing or not a positive number"):
+        pitch.load(study_file(tmp_path, json.dumps(measured)))
+
+
+def test_study_bool_pitch_fails(tmp_path):
+    with pytest.raises(pitch.PitchError, match="pitch_x is missing or not a positive number"):
+        pitch.load(study_file(tmp_path, json.dumps(dict(MEASURED, pitch_x=True))))
+
+
+def test_study_not_an_object_fails(tmp_path):
+    with pytest.raises(pitch.PitchError, match="unit_side is missing or not a positive number"):
+        pitch.load(study_file(tmp_path, "[2.0, 5.0, 3.745]"))
+
+
+def test_study_read_back(tmp_path):
+    assert pitch.load(study_file(tmp_path, json.dumps(MEASURED))) == MEASURED
+
+
+@pytest.mark.parametrize("key", ["unit_side", "pitch_x", "pitch_y"])
+@pytest.mark.parametrize("value", ["NaN", "Infinity", "-Infinity", "0.0", "-0.005", "0"])
+def test_study_unusable_number_fails(tmp_path, key, value):
+    text = json.dumps(MEASURED).replace(f'"{key}": {MEASURED[key]}', f'"{key}": {value}')
+    assert text != json.dumps(MEASURED)
+    with pytest.raises(pitch.PitchError, match=f"{key} is missing or not a positive number"):
+        pitch.load(study_file(tmp_path, text))
+
+
+def test_study_least_positive_pitch_read(tmp_path):
+    assert pitch.load(study_file(tmp_path, json.dumps(dict(MEASURED, pitch_y=0.005))))["pitch_y"] == 0.005
+
+
+# STUDY REPORT
+
+def report():
+    tried_x = runs("pitch_x", (5.0, 3), (5.1, None), (5.12, 0))
+    tried_y = runs("pitch_y", (3.7, 2), (3.745, 0), (3.8, 0))
+    both = {"pitch_x": 5.12, "pitch_y": 3.745, "errors": 0, "rules": {}, "run": "x5.120_y3.745"}
+    result = dict(MEASURED, runs={"pitch_x": tried_x, "pitch_y": tried_y}, both=both, study=[2, 2, 2])
+    return result, pitch.markdown(result, "design/pecdac8.toml and build/sizing.json")
+
+
+def test_report_gives_both_pitches():
+    _, text = report()
+    assert "| x | 5.120 |" in text
+    assert "| y | 3.745 |" in text
+    assert "(x5.120_y3.745) has 0 errors" in text
+
+
+def test_report_lists_every_run():
+    result, text = report()
+    rows = [line for line in text.splitlines() if re.match(r"\| \d\.\d{3} \| \d\.\d{3} \|", line)]
+    assert len(rows) == len(result["runs"]["pitch_x"]) + len(result["runs"]["pitch_y"])
+    for run in result["runs"]["pitch_x"] + result["runs"]["pitch_y"]:
+        errors = "not drawn" if run["errors"] is None else run["errors"]
+        assert f"| {run['pitch_x']:.3f} | {run['pitch_y']:.3f} | {errors} |" in text
+
+
+# COMMITTED DESIGN AND STUDY
+
+def design_pitch():
+    return placement.settings(cells.load_design(DESIGN))
+
+
+def test_design_pitch_not_under_measured():
+    pitch.check_design(design_pitch(), pitch.load(STUDY), sizing_side())
+
+
+@pytest.mark.parametrize("axis", ["pitch_x", "pitch_y"])
+def test_design_pitch_under_measured_refused(axis):
+    measured = pitch.load(STUDY)
+    settings = dict(design_pitch(), **{axis: round(measured[axis] - 0.005, 3)})
+    with pytest.raises(pitch.PitchError, match=f"array.{axis}"):
+        pitch.check_design(settings, measured, sizing_side())
+
+
+def test_committed_study_agrees_with_its_runs():
+    measured = pitch.load(STUDY)
+    for axis in ("pitch_x", "pitch_y"):
+        assert pitch.smallest_clean(measured["runs"][axis], axis) == measured[axis], axis
+    both = measured["both"]
+    assert (both["pitch_x"], both["pitch_y"], both["errors"]) == (measured["pitch_x"], measured["pitch_y"], 0)

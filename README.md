@@ -1,10 +1,10 @@
 # pecdac-sizer
 
-pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its first drawn cell is pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it.
+pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its drawn cells are pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset, and pecdac8_array, the common-centroid array of 2 x 256 cap_mim_m3_1 units with its dummy ring and guard ring. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it, doc/array.md describes the array, and doc/array_pitch.md and doc/array_weights.md give its measured pitch and extracted bit weights.
 
 ## Set-up
 
-The tool needs Python 3.11 with Jinja2 and NumPy, and pytest for the tests. ngspice, Magic, Netgen and KLayout must be on PATH, with the sky130A kit under `$PDK_ROOT`.
+The tool needs Python 3.11 with Jinja2, NumPy and the klayout module, and pytest for the tests. ngspice, Magic, Netgen and KLayout must be on PATH, with the sky130A kit under `$PDK_ROOT`.
 
 Each ngspice run uses one thread, and the benches run them in a pool of as many workers as this process has cores; `PECDAC_JOBS=N` lowers the pool to N.
 
@@ -19,11 +19,13 @@ Every target installs the package (`pip install -e '.[test]'`) on first use.
 |---|---|
 | `make` | `make build`, then `make views` |
 | `make cells` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
-| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and sizes pecdac8 (build/sizing.json, build/doc/sizing.md) |
-| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md, which signoff holds equal to build/ |
+| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and sizes pecdac8 (build/sizing.json, build/doc/sizing.md); then measures the array pitch by Magic's full DRC of a small array (build/doc/array_pitch.*, and the study cell pecdac8_pitch), draws pecdac8_array at the design file's pitch, extracts it and writes its bit weights (build/doc/array_weights.md) |
+| `make array` | draws pecdac8_array again from the sizing and pitch study already in build/ |
+| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
 | `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
 | `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of one side's array at ss_cold (20 %), the switch's on-resistance against DC operating points of the extracted cell (25 %), and kT/C against integrated .noise of the tracking pair (20 %); writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the dummy ring and of the middle column holds a MIM unit with both plates on the guard ring's net, and the p+ tap guard ring is one closed loop around every unit |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
 
 `pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2.

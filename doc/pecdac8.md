@@ -1,6 +1,6 @@
 # pecdac8
 
-pecdac8 is a differential 8-bit charge-redistribution DAC for a 2 MS/s SAR converter running from 1.2 V. It samples VINP and VINN on the top plates of two binary-weighted arrays of cap_mim_m3_1 units and then steps the bottom plates between VREFP and VREFN under control of the SAR logic outside the block. The top plates, VTOPP and VTOPN, go straight to the comparator. One LSB is 2·VDD/256 of VTOPP − VTOPN. Only the boost switch, pecdac8_bootsw, is drawn so far.
+pecdac8 is a differential 8-bit charge-redistribution DAC for a 2 MS/s SAR converter running from 1.2 V. It samples VINP and VINN on the top plates of two binary-weighted arrays of cap_mim_m3_1 units and then steps the bottom plates between VREFP and VREFN under control of the SAR logic outside the block. The top plates, VTOPP and VTOPN, go straight to the comparator. One LSB is 2·VDD/256 of VTOPP − VTOPN. The boost switch, pecdac8_bootsw, and the capacitor array, pecdac8_array, are drawn so far.
 
 ## Ports
 
@@ -65,3 +65,7 @@ In the wiring channel the VSS track runs between the IN and OUT tracks. With IN 
 The row acquire reads the held plates 20 ns after SAMPLE falls, so its figure holds the charge injection and the turn-off (0.041 LSB at worst, ss_hot). The same bench samples a third time with both inputs ramping at the slope of a full-scale 1 MHz sine (3.8 mV/ns per side at 1.2 V) through the fall of SAMPLE. There the held difference lags the input at the edge by 2.6 ns (ff_cold) to 7.0 ns (ss_hot), which is −2.1 to −5.6 LSB (figures ramp_delay_ns and ramp_lsb, reported only). That is the tracking time constant of switch and plate less the turn-off delay. A fixed delay only moves the sampling instant, and the part of it that changes with the input belongs to the sizing of the switch.
 
 A pfet that holds VDD across its channel in power-down is a standard pfet_01v8 at L = 0.18 um. At 0.15 um that device leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um, which made the first drawing of the cell draw 2.55 nA in power-down. The two lvt pfets in the NOR and NAND never hold VDD across them in power-down, so they keep their drive. doc/bootsw.md gives the rows that signoff judges on the extracted cell at every corner, and the on-resistance of the extracted cell against the schematic's.
+
+## The capacitor array
+
+pecdac8_array holds both arrays in one common-centroid grid of 16 × 32 generator units at 5.12 × 3.75 um, with a dummy column between the halves, a dummy ring around the grid and a closed p+ tap ring on VSS (doc/array.md). Its extracted bit weights lie within 0.022 units of the binary ratio on both sides (doc/array_weights.md, ngspice run weights_pecdac8_array_tt).
