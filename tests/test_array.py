@@ -660,9 +660,10 @@ def test_one_row_strap_a_half_on_each_active_row(name):
 def test_top_plate_labels_on_spines_at_bottom_edge(name):
     table, result = TABLES[name], planned(name)
     labels = {net: box for net, layer, box in result.labels if layer == "metal5"}
+    bottom = min(shape.box[1] for shape in result.shapes)
     for net, column in (("vtopp", 0), ("vtopn", table.grid.total_columns - 1)):
         box = labels[net]
-        assert box[1] == result.size[1], net
+        assert box[1] == bottom, net
         assert (box[0] + box[2]) // 2 == column * PITCH_X, net
 
 

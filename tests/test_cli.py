@@ -190,7 +190,7 @@ def test_missing_sizing_names_file(tmp_path, capsys, no_magic, argv):
 
 
 @pytest.mark.parametrize("text, words", [
-    ('{"unit": {"side": 2.0', "gives no unit side (JSONDecodeError"),
+    ('{"unit": {"side": 2.0', "Expecting ',' delimiter"),
     ('{"unit": {"area": 4.0}}', "gives no unit side (KeyError"),
     ('{"unit": [2.0]}', "gives no unit side (TypeError"),
     ('{"unit": {"side": 0}}', "unit side 0 is not a positive number"),

@@ -120,7 +120,7 @@ def test_study_of_other_unit_fails():
 # STUDY FILE
 
 def test_missing_study_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(pitch.PitchError, match="is missing"):
         pitch.load(tmp_path / "array_pitch.json")
 
 
@@ -142,7 +142,7 @@ def test_study_bool_pitch_fails(tmp_path):
 
 
 def test_study_not_an_object_fails(tmp_path):
-    with pytest.raises(pitch.PitchError, match="unit_side is missing or not a positive number"):
+    with pytest.raises(pitch.PitchError, match="does not hold a table"):
         pitch.load(study_file(tmp_path, "[2.0, 5.0, 3.745]"))
 
 

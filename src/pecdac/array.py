@@ -64,8 +64,8 @@ def unit_from_geometry(side, geo):
     def relative(box):
         return box[0] - centre_x, box[1] - centre_y, box[2] - centre_x, box[3] - centre_y
 
-    return Unit(side, geo.cell, (-centre_x, -centre_y), relative(geo.fixed), relative(capm), relative(geo.metal["met3"]),
-                relative(geo.metal["top"]), relative(geo.metal["bottom_strap"]))
+    return Unit(side, geo.cell, (-centre_x, -centre_y), relative(geo.fixed), relative(capm),
+                relative(geo.metal["met3"]), relative(geo.metal["top"]), relative(geo.metal["bottom_strap"]))
 
 
 def probe_unit(side, folder):
@@ -108,7 +108,8 @@ def track_order(frame):
     """Bit track positions, nearest the middle of the plate first, where the top-plate stubs in the x-gaps on
     either side couple least to a track."""
     middle = (frame.tracks[0] + frame.tracks[-1]) / 2
-    return sorted((k for k in range(TRACKS) if k != frame.vss_track), key=lambda k: (abs(frame.tracks[k] - middle), k))
+    free = [k for k in range(TRACKS) if k != frame.vss_track]
+    return sorted(free, key=lambda k: (abs(frame.tracks[k] - middle), k))
 
 
 def track_positions(table, frame):
@@ -125,7 +126,8 @@ def track_positions(table, frame):
                 raise ArrayError(f"column {column} of the {side} half holds {', '.join(strangers)}")
             present = sorted(present, key=rank.get)
             if len(present) > len(order):
-                raise ArrayError(f"column {column} holds {len(present)} nets, more than its {len(order)} track positions")
+                raise ArrayError(f"column {column} holds {len(present)} nets, more than its {len(order)} track "
+                                 "positions")
             for net, k in zip(present, order):
                 positions[(column, net)] = k
     return positions
@@ -136,7 +138,6 @@ class Plan:
     instances: list         # (name, x, y) of each site's box
     shapes: list            # layout.Shape
     labels: list            # (net, layer, box)
-    size: tuple             # the cell's bounding box
 
 
 def plan(table, unit, pitch_x, pitch_y):
@@ -157,7 +158,8 @@ def plan(table, unit, pitch_x, pitch_y):
 
     def gaps():
         """Each y-gap between two rows of plates, from the plate top below to the tab bottom above."""
-        return [(row, row * pitch_y + unit.met3[3], (row + 1) * pitch_y + fr.tab[1]) for row in range(grid.total_rows - 1)]
+        return [(row, row * pitch_y + unit.met3[3], (row + 1) * pitch_y + fr.tab[1])
+                for row in range(grid.total_rows - 1)]
 
     def track(x, low, high, column, net):
         """A bit track on met2 under the plates, which dives to a met1 bridge under each y-gap it crosses. The
@@ -167,9 +169,13 @@ def plan(table, unit, pitch_x, pitch_y):
             if not low < bottom_edge < top_edge < high:
                 continue
             below = bottom_edge - BRIDGE_BELOW
-            above = (row + 1) * pitch_y + via_centre if table.sites[(row + 1, column)] == net else top_edge + BRIDGE_ABOVE
+            if table.sites[(row + 1, column)] == net:
+                above = (row + 1) * pitch_y + via_centre
+            else:
+                above = top_edge + BRIDGE_ABOVE
             add("metal2", x - TRACK_WIDTH // 2, start, x + TRACK_WIDTH // 2, below)
-            add("metal1", x - VIA1 // 2, below - VIA1 // 2 - MET1_OVER_VIA1, x + VIA1 // 2, above + VIA1 // 2 + MET1_OVER_VIA1)
+            add("metal1", x - VIA1 // 2, below - VIA1 // 2 - MET1_OVER_VIA1, x + VIA1 // 2,
+                above + VIA1 // 2 + MET1_OVER_VIA1)
             via1(x, below)
             via1(x, above)
             start = above
@@ -192,9 +198,10 @@ def plan(table, unit, pitch_x, pitch_y):
         if net == placement.VSS:
             track_x = x + fr.tracks[fr.vss_track]
             via2(track_x, y + via_centre)
-            add("via", track_x - VIA1 // 2, y + via_centre - VIA1 // 2, track_x + VIA1 // 2, y + via_centre + VIA1 // 2)
-            add("metal4", x + unit.top[2] - DUMMY_TIE // 4, y - DUMMY_TIE // 2, x + unit.bottom_strap[0] + DUMMY_TIE // 4,
-                y + DUMMY_TIE // 2)
+            add("via", track_x - VIA1 // 2, y + via_centre - VIA1 // 2, track_x + VIA1 // 2,
+                y + via_centre + VIA1 // 2)
+            add("metal4", x + unit.top[2] - DUMMY_TIE // 4, y - DUMMY_TIE // 2,
+                x + unit.bottom_strap[0] + DUMMY_TIE // 4, y + DUMMY_TIE // 2)
         else:
             via2(x + fr.tracks[positions[(column, net)]], y + via_centre)
 
@@ -204,7 +211,8 @@ def plan(table, unit, pitch_x, pitch_y):
         if column in (0, grid.middle, last_column):
             add("metal1", x - VSS_LINE // 2, ring[1] - RING // 2, x + VSS_LINE // 2, ring[3] + RING // 2)
         else:
-            add("metal1", x - VSS_LINE // 2, ring[1] - RING // 2, x + VSS_LINE // 2, via_centre + VIA1 // 2 + MET1_OVER_VIA1)
+            add("metal1", x - VSS_LINE // 2, ring[1] - RING // 2, x + VSS_LINE // 2,
+                via_centre + VIA1 // 2 + MET1_OVER_VIA1)
             top = last_row * pitch_y + via_centre
             add("metal1", x - VSS_LINE // 2, top - VIA1 // 2 - MET1_OVER_VIA1, x + VSS_LINE // 2, ring[3] + RING // 2)
 
@@ -301,8 +309,7 @@ def plan(table, unit, pitch_x, pitch_y):
         add("metal5", x - ROW_STRAP // 2, bottom, x + ROW_STRAP // 2, grid.rows * pitch_y + ROW_STRAP // 2)
         labels.append((name, "metal5", (x - ROW_STRAP // 2, bottom, x + ROW_STRAP // 2, bottom + ROW_STRAP)))
 
-    size = (outer[0], bottom, outer[2], outer[3])
-    return Plan(instances, shapes, labels, size)
+    return Plan(instances, shapes, labels)
 
 
 def half_columns(grid, side):

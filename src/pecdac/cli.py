@@ -83,12 +83,9 @@ def run_size(arguments):
 
 
 def unit_side(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"sizing {path} is missing; run `make build`")
     try:
-        side = json.loads(path.read_text())["unit"]["side"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        side = crosscheck.load_json(path, "sizing", sizing.SizingError)["unit"]["side"]
+    except (KeyError, TypeError) as error:
         raise sizing.SizingError(f"{path} gives no unit side ({type(error).__name__} {error})") from error
     if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
         raise sizing.SizingError(f"{path}: unit side {side!r} is not a positive number")

@@ -77,16 +77,18 @@ def _figure(figures, key, what):
     return _number(figures[key], f"{what} {key}")
 
 
-def load_json(path, what):
+def load_json(path, what, error=None):
+    """A JSON table written by an earlier stage; anything else raises error (CrosscheckError by default)."""
+    error = error or CrosscheckError
     path = Path(path)
     if not path.is_file():
-        raise CrosscheckError(f"{what} {path} is missing")
+        raise error(f"{what} {path} is missing")
     try:
         table = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CrosscheckError(f"{what} {path}: {error}") from error
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{what} {path}: {problem}") from problem
     if not isinstance(table, dict):
-        raise CrosscheckError(f"{what} {path} does not hold a table")
+        raise error(f"{what} {path} does not hold a table")
     return table
 
 

@@ -3,7 +3,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import array, layout, placement, runner
+from . import array, crosscheck, layout, placement, runner
 
 # The study array: two bits on a 2 x 2 half, so 4 x 7 sites with the ring, the middle column, the tabs, tracks,
 # buses and straps of the full array.
@@ -115,15 +115,9 @@ def check_design(settings, measured, side):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"pitch study {path} is missing; run `make build`")
-    try:
-        measured = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise PitchError(f"{path}: {error}") from error
+    measured = crosscheck.load_json(path, "pitch study", PitchError)
     for key in ("unit_side", "pitch_x", "pitch_y"):
-        value = measured.get(key) if isinstance(measured, dict) else None
+        value = measured.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise PitchError(f"{path}: {key} is missing or not a positive number")
     return measured

@@ -65,22 +65,9 @@ def _positive(value, what):
     return value
 
 
-def load_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise WeightError(f"{what} {path} is missing")
-    try:
-        table = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise WeightError(f"{what} {path}: {error}") from error
-    if not isinstance(table, dict):
-        raise WeightError(f"{what} {path} does not hold a table")
-    return table
-
-
 def unit_capacitance(units_json, side, corner=CORNER):
     """The characterised unit at a corner: corners.CORNER.cap_ff at the index of side_um == side."""
-    table = load_json(units_json, "unit table")
+    table = crosscheck.load_json(units_json, "unit table", WeightError)
     entry = table.get("corners", {}).get(corner) if isinstance(table.get("corners"), dict) else None
     if not isinstance(entry, dict):
         raise WeightError(f"unit table {units_json} has no corner {corner}")
