@@ -798,5 +798,5 @@ def test_drc_garbled_rule_line_fails(tmp_path, monkeypatch):
 
 
 def test_draw_without_stream_fails(tmp_path, monkeypatch):
-    with pytest.raises(array.ArrayError, match="Magic wrote no"):
+    with pytest.raises(layout.LayoutError, match="Magic wrote no"):
         drawn(["DRCCOUNT 0"], tmp_path, monkeypatch, stream=None)

@@ -204,3 +204,21 @@ def test_columns_keep_apart_and_off_their_own_drops():
 def test_columns_do_not_follow_the_order_of_the_nets():
     drops = {"a": [0, 1000], "b": [200, 800], "c": [400, 600]}
     assert layout._columns(drops) == layout._columns(dict(reversed(list(drops.items()))))
+
+
+def test_write_gds_stamps_the_stream(tmp_path, monkeypatch):
+    gds = tmp_path / "cell.gds"
+
+    def magic(script, folder):
+        gds.write_bytes(stream(2026))
+        return "out"
+
+    monkeypatch.setattr(layout, "magic_command", magic)
+    assert layout.write_gds("", tmp_path / "draw", gds) == "out"
+    assert gds.read_bytes() == layout.fixed_dates(stream(2027))
+
+
+def test_write_gds_without_stream_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(layout, "magic_command", lambda script, folder: "")
+    with pytest.raises(layout.LayoutError, match="Magic wrote no"):
+        layout.write_gds("", tmp_path / "draw", tmp_path / "cell.gds")

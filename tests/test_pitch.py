@@ -213,3 +213,22 @@ def test_committed_study_agrees_with_its_runs():
         assert pitch.smallest_clean(measured["runs"][axis], axis) == measured[axis], axis
     both = measured["both"]
     assert (both["pitch_x"], both["pitch_y"], both["errors"]) == (measured["pitch_x"], measured["pitch_y"], 0)
+
+
+@pytest.mark.parametrize("errors", [None, 3], ids=["not_drawn", "errors"])
+def test_study_fails_when_both_pitches_together_are_not_clean(tmp_path, monkeypatch, errors):
+    # Each axis is clean from 5.0 and 3.7 um on its own; the run at both measured pitches is then set to fail.
+    def run_one(table, unit, pitch_x, pitch_y, root):
+        x, y = round(pitch_x * 0.005, 3), round(pitch_y * 0.005, 3)
+        if (x, y) == (5.0, 3.7):
+            return {"pitch_x": x, "pitch_y": y, "run": "both", "errors": errors, "rules": {}}
+        clean = x >= 5.0 and y >= 3.7
+        return {"pitch_x": x, "pitch_y": y, "run": f"{x}_{y}", "errors": 0 if clean else 1, "rules": {}}
+
+    monkeypatch.setattr(pitch.array, "probe_unit", lambda side, folder: None)
+    monkeypatch.setattr(pitch, "extent", lambda unit: (800, 600))
+    monkeypatch.setattr(pitch, "run_one", run_one)
+    monkeypatch.setattr(pitch, "sweep", lambda table, unit, points, root, workers:
+                        [run_one(table, unit, x, y, root) for x, y in points])
+    with pytest.raises(pitch.PitchError, match="5.0 x 3.7 um"):
+        pitch.study(2.0, tmp_path)

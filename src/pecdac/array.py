@@ -1,4 +1,3 @@
-import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -35,7 +34,6 @@ BUS_GAP = 160
 BUS = 120               # met3 bus of one bit net below the ring
 BUS_PITCH = 200
 PIN = 56
-EDGE = 100
 
 
 class ArrayError(ValueError):
@@ -47,7 +45,6 @@ class Unit:
     """The generator's cap_mim_m3_1 unit, every box relative to the centre of its capm."""
     side: float
     cell: str
-    origin: tuple           # the instance origin
     fixed: tuple            # FIXED_BBOX, which Magic's box places
     capm: tuple
     met3: tuple
@@ -64,7 +61,7 @@ def unit_from_geometry(side, geo):
     def relative(box):
         return box[0] - centre_x, box[1] - centre_y, box[2] - centre_x, box[3] - centre_y
 
-    return Unit(side, geo.cell, (-centre_x, -centre_y), relative(geo.fixed), relative(capm),
+    return Unit(side, geo.cell, relative(geo.fixed), relative(capm),
                 relative(geo.metal["met3"]), relative(geo.metal["top"]), relative(geo.metal["bottom_strap"]))
 
 
@@ -359,18 +356,14 @@ def internal(um, name):
 def draw(table, side, pitch_x, pitch_y, folder, gds, name=CELL, drc=False, unit=None):
     """Draws one array cell with Magic; with drc, returns Magic's full-rule error count and the count of each rule."""
     folder, gds = Path(folder), Path(gds)
-    gds.unlink(missing_ok=True)
-    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.clear_gds(gds)
     unit = unit or probe_unit(side, folder / "probe")
     layout_plan = plan(table, unit, internal(pitch_x, "pitch_x"), internal(pitch_y, "pitch_y"))
     first, *others = layout_plan.instances
     script = templates.render("array.tcl.j2", cell=name, side=side, first=first, others=others,
                               shapes=layout_plan.shapes, contacts=CONTACTS, labels=layout_plan.labels,
                               gds=str(gds.resolve()), drc=drc)
-    out = layout.magic_command(script, folder / "draw")
-    if not gds.is_file():
-        raise ArrayError(f"Magic wrote no {gds}")
-    gds.write_bytes(layout.fixed_dates(gds.read_bytes()))
+    out = layout.write_gds(script, folder / "draw", gds)
     if not drc:
         return None
     counts = re.findall(r"^DRCCOUNT (\d+)$", out, re.M)

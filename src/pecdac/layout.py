@@ -311,11 +311,25 @@ def fixed_dates(data):
     raise LayoutError("GDS stream has no ENDLIB record")
 
 
+def clear_gds(gds):
+    """Removes an old GDS, so that a failed run never leaves one behind."""
+    Path(gds).unlink(missing_ok=True)
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+
+
+def write_gds(script, folder, gds):
+    """Runs a drawing script that writes gds, and stamps the stream with fixed dates; returns Magic's output."""
+    out = magic_command(script, folder)
+    if not Path(gds).is_file():
+        raise LayoutError(f"Magic wrote no {gds}")
+    Path(gds).write_bytes(fixed_dates(Path(gds).read_bytes()))
+    return out
+
+
 def draw(cell, folder, gds):
     """Probe, plan and draw one cell; writes its .mag and GDS."""
     folder = Path(folder)
-    Path(gds).unlink(missing_ok=True)
-    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    clear_gds(gds)
     geos = probe(cell, folder / "probe")
     origins, shapes, labels = plan(cell, geos)
     placements = []
@@ -325,8 +339,5 @@ def draw(cell, folder, gds):
         placements.append((device, generator_parameters(device), ox + geo.fixed[0], oy + geo.fixed[1]))
     script = templates.render("layout.tcl.j2", cell=cell, placements=placements, shapes=shapes, labels=labels,
                               gds=str(Path(gds).resolve()))
-    magic_command(script, folder / "draw")
-    if not Path(gds).is_file():
-        raise LayoutError(f"Magic wrote no {gds}")
-    Path(gds).write_bytes(fixed_dates(Path(gds).read_bytes()))
+    write_gds(script, folder / "draw", gds)
     return Path(gds)

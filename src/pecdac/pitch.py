@@ -1,12 +1,10 @@
-import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import array, crosscheck, layout, placement, runner
 
-# The study array: two bits on a 2 x 2 half, so 4 x 7 sites with the ring, the middle column, the tabs, tracks,
-# buses and straps of the full array.
+# The study array: two bits on a 2 x 2 half, so 4 x 7 sites with every kind of shape of the full array.
 STUDY = (2, 2, 2)
 COARSE = 20             # 0.1 um, in internal units
 FINE = 1                # 0.005 um
@@ -98,7 +96,7 @@ def study(side, root, workers=None):
 
     pitch_x, pitch_y = smallest_clean(runs["pitch_x"], "pitch_x"), smallest_clean(runs["pitch_y"], "pitch_y")
     both = run_one(table, unit, round(pitch_x / layout.UNIT), round(pitch_y / layout.UNIT), root / "runs")
-    if both["errors"]:
+    if both["errors"] != 0:
         raise PitchError(f"the study array at {pitch_x} x {pitch_y} um has {both['errors']} DRC errors")
     return {"unit_side": side, "pitch_x": pitch_x, "pitch_y": pitch_y, "study": list(STUDY), "both": both,
             "runs": runs, "drc": "Magic drc(full)"}

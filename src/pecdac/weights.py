@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from . import array, crosscheck, runner, spec
+from . import array, crosscheck, placement, runner, spec
 
 CORNER = "tt"
 UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -256,7 +256,8 @@ def measure(extracted, cell, ports, corner, root, simulate=runner.run):
 # WEIGHTS
 
 def _side_nets(side, bits):
-    return [(f"b{side}{bit}", 2 ** bit) for bit in reversed(range(bits))] + [(f"b{side}d", 1)]
+    """(net, ideal units) of one side: the bits MSB first, then the dummy LSB."""
+    return list(zip(placement.nets(bits, side), [2 ** bit for bit in reversed(range(bits))] + [1]))
 
 
 def largest(rows):
