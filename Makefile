@@ -17,17 +17,19 @@ cells: $(INSTALLED)
 extract: cells
 	signoff extract $(SIGNOFF) pecdac8_bootsw
 
-# Characterisation of every candidate at every corner, the sizing, then the capacitor array at its measured
-# pitch with its extracted bit weights, all under build/
+# Characterisation of every candidate at every corner and the unit choice, then the capacitor array at its
+# measured pitch with its extracted bit weights, then the switches and inverters sized on that extraction, all
+# under build/
 build: extract
 	$(PECDAC) characterise --design $(DESIGN)
-	$(PECDAC) size --design $(DESIGN) --out build/sizing.json --doc build/doc/sizing.md
+	$(PECDAC) unit --design $(DESIGN)
 	$(PECDAC) pitch --design $(DESIGN)
 	$(PECDAC) array --design $(DESIGN)
 	signoff extract $(SIGNOFF) pecdac8_array
 	$(PECDAC) weights --design $(DESIGN)
+	$(PECDAC) size --design $(DESIGN)
 
-# The array alone, from the sizing and pitch study already in build/
+# The array alone, from the unit choice and pitch study already in build/
 array: $(INSTALLED)
 	$(PECDAC) array --design $(DESIGN)
 
@@ -54,10 +56,21 @@ check-sizing: $(INSTALLED)
 check-ring: $(INSTALLED)
 	$(PECDAC) check-ring --design $(DESIGN)
 
+# The array extracted once more with wiring resistance, and the MSB settling on both extractions. The rc
+# netlist takes minutes a transient, so this runs by hand and its record, doc/sizing_rc.json, is committed.
+RC = build/rc
+rc-study: $(INSTALLED)
+	$(PECDAC) rc-config --out $(RC)/pecdac8_rc.toml
+	cp -p build/extracted/pecdac8_array.spice $(RC)/pecdac8_array_c.spice
+	signoff extract $(RC)/pecdac8_rc.toml pecdac8_array
+	mv build/extracted/pecdac8_array.spice $(RC)/pecdac8_array.spice
+	cp -p $(RC)/pecdac8_array_c.spice build/extracted/pecdac8_array.spice
+	$(PECDAC) rc-study --design $(DESIGN)
+
 signoff: build
 	signoff run $(SIGNOFF)
 
 clean:
 	rm -rf build
 
-.PHONY: all cells extract build array views test check-bootsw check-sizing check-ring signoff clean
+.PHONY: all cells extract build array views test check-bootsw check-sizing check-ring rc-study signoff clean

@@ -304,3 +304,59 @@ It gave one more case.
      - ``pecdac weights`` on every build, which also holds each net against a
        hand count of units plus the fringe of one unit within 1 %. The dnl
        and inl rows are not built yet (Verification, Benches).
+
+Third review, of the landed sizing and array
+--------------------------------------------
+
+A review of main after the array landed ran the sizing on the extracted
+pecdac8_array and tried the stages on stale inputs. The figures after the fix
+come from ``make build`` and ``make check-sizing`` (doc/sizing.md and
+doc/sizing_checks.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The inverters were sized for their units in series with the side
+       plus 300 fF. The extracted array adds 199 fF from bp7 to VSS, 213 fF
+       to the other bit nets and 1.1 fF of fringe a unit, so bit 7 drives
+       1216 fF at cap high against the 787 fF of the sizing. With those
+       widths on the extracted array the MSB settled to 0.5 LSB in 20.1 ns
+       rising and 19.5 ns falling at ss_cold, and the MSB cross-check,
+       which ran on ideal capacitors, passed.
+     - serious
+     - The unit is chosen first, on its units and the two switch cells.
+       The array is then drawn and extracted, and ``pecdac size`` takes
+       each bit's load from that extraction: its units and fringe in series
+       with the rest of the plate, and its parasitics to VSS and to the
+       other nets, scaled with the corner's unit. The top plate carries the
+       extracted array, two switch cells from their characterisation and
+       50 fF of wiring. The MSB pfet grew from 9.36 to 15.93 um.
+     - ``pecdac size`` runs every bit's step on the extracted array with the
+       sized inverters at ss_cold and stops on a residue over 0.05 LSB 20 ns
+       after the edge: 0.0026 LSB at worst, on bit 7. ``make check-sizing``
+       holds the MSB's tau within 20 % on the rising edge (+9.6 %) and the
+       settling of VTOPP - VTOPN within ln(2^9) target taus, 14.29 ns, on
+       both edges: 11.43 ns falling and 11.71 ns rising. The same check holds
+       each net's load against an AC run of the extracted array within 1 %.
+       tests/test_loads.py, tests/test_steps.py and tests/test_sizing.py.
+   * - 14
+     - ``size``, ``check-sizing`` and ``weights`` reused tables, an
+       extraction or a sizing made from an older design file and exited 0.
+       After boost_side went from 20 to 25 um, ``size`` still reported the
+       20 um capacitor as drawn and checked, and ``check-ring`` read a stale
+       GDS as 132 site failures.
+     - serious
+     - Every stage refuses an input that is missing or older than a file
+       it was made from, names both in one line and exits 2
+       (src/pecdac/fresh.py).
+     - tests/test_cli.py, section STALE INPUTS: each product of ``unit``,
+       ``pitch``, ``array``, ``weights``, ``size``, ``check-sizing`` and
+       ``check-ring`` made older than each of its sources, as old as them,
+       and missing.

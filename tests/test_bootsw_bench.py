@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import bootsw_bench, cells, spec
+from pecdac import bootsw_bench, cells, fresh, spec
 from pecdac.bootsw_bench import BenchError
 
 REPO = Path(__file__).parents[1]
@@ -74,15 +74,15 @@ def test_fresh_refuses_an_older_extraction(tmp_path, stale):
     sources = [aged(tmp_path / "cell.gds", 100), aged(tmp_path / "design.toml", 100)]
     aged(tmp_path / stale, 300)
     extracted = aged(tmp_path / "cell.spice", 200)
-    with pytest.raises(BenchError) as error:
+    with pytest.raises(fresh.StaleInput) as error:
         bootsw_bench.fresh(extracted, sources)
     assert str(extracted) in str(error.value) and stale in str(error.value)
 
 
 def test_fresh_needs_every_file(tmp_path):
-    with pytest.raises(BenchError, match="cell.spice is missing"):
+    with pytest.raises(fresh.StaleInput, match="cell.spice is missing"):
         bootsw_bench.fresh(tmp_path / "cell.spice", [aged(tmp_path / "cell.gds", 100)])
-    with pytest.raises(BenchError, match="other.gds is missing"):
+    with pytest.raises(fresh.StaleInput, match="other.gds is missing"):
         bootsw_bench.fresh(aged(tmp_path / "cell.spice", 200), [tmp_path / "other.gds"])
 
 
@@ -218,7 +218,7 @@ def test_check_refuses_an_inverted_boost(built, tmp_path):
 @pytest.mark.parametrize("source", [1, 0], ids=["layout", "design"])
 def test_check_refuses_a_stale_extraction(built, tmp_path, source):
     os.utime(built[source], (300, 300))
-    with pytest.raises(BenchError, match=f"older than {built[source]}"):
+    with pytest.raises(fresh.StaleInput, match=f"older than {built[source]}"):
         run_check(built, Runs(), tmp_path)
 
 

@@ -348,3 +348,13 @@ def test_bootsw_on_refuses_k_least_over_k_end_at_any_level(values, tmp_path, mon
     monkeypatch.setattr(runner, "run", lambda *arguments, **options: dict(figures))
     with pytest.raises(bootsw_bench.BenchError, match="k least 0.9500 lies above"):
         characterise.run_bootsw_on(tmp_path / "cell.spice", CORNERS["tt"], values, tmp_path)
+
+
+# OFF CELL
+
+def test_bootsw_off_capacitances_of_known_cell(values, tmp_path):
+    # From the input only cio couples, 1 fF. At the output every other node is held by its source, so cov, cio
+    # and coe add: 5 + 1 + 2 = 8 fF.
+    table = characterise.run_bootsw_off(CASES / "off_cell.spice", CORNERS["tt"], values, tmp_path)
+    assert table["coff_ff"] == pytest.approx(1.0, rel=1e-3)
+    assert table["cout_ff"] == pytest.approx(8.0, rel=1e-3)

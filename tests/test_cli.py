@@ -3,6 +3,7 @@
 import json
 import os
 import re
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -36,6 +37,76 @@ def design_without(tmp_path, text):
 
 def layout(tmp_path, design=DESIGN):
     return ["layout", "--design", design, "--build", tmp_path / "build"]
+
+
+# The inputs of the stages in the order that they are made, by their place under tmp_path
+CHARS = [f"char/{kind}.json" for kind in ("units", "mismatch", "tg", "nvt", "inverter", "bootsw")]
+BOOTSW_GDS = "layout/pecdac8_bootsw.gds"
+BOOTSW_SPICE = "extracted/pecdac8_bootsw.spice"
+ARRAY_GDS = f"layout/{array.CELL}.gds"
+ARRAY_SPICE = f"extracted/{array.CELL}.spice"
+SIDE = '{"unit": {"side": 2.0}}\n'
+MEASURED = {"unit_side": 2.0, "pitch_x": 5.12, "pitch_y": 3.745}
+INPUTS = {"design.toml": None, BOOTSW_GDS: "not a stream\n", BOOTSW_SPICE: "* extracted\n",
+          **{name: "{}\n" for name in CHARS}, "unit.json": SIDE, "array_pitch.json": json.dumps(MEASURED),
+          ARRAY_GDS: "not a stream\n", ARRAY_SPICE: "* extracted\n", "sizing.json": "{}\n"}
+EPOCH = 1_000_000_000
+
+
+def stamp(path, seconds):
+    os.utime(path, (seconds, seconds))
+
+
+def inputs(tmp_path, design=DESIGN, texts=None):
+    """Every input of the stages under tmp_path, each newer than the one before it in INPUTS."""
+    texts = {**INPUTS, "design.toml": Path(design).read_text(), **(texts or {})}
+    files = {}
+    for index, (name, text) in enumerate(texts.items()):
+        files[name] = tmp_path / name
+        files[name].parent.mkdir(parents=True, exist_ok=True)
+        files[name].write_text(text)
+        stamp(files[name], EPOCH + 10 * index)
+    return files
+
+
+def unit_argv(tmp_path, files):
+    return ["unit", "--design", files["design.toml"], "--char", tmp_path / "char", "--extracted", files[BOOTSW_SPICE],
+            "--out", tmp_path / "made" / "unit.json"]
+
+
+def size_argv(tmp_path, files):
+    return ["size", "--design", files["design.toml"], "--char", tmp_path / "char", "--extracted", files[BOOTSW_SPICE],
+            "--unit", files["unit.json"], "--array", files[ARRAY_SPICE], "--layout", files[ARRAY_GDS],
+            "--out", tmp_path / "made" / "sizing.json", "--doc", tmp_path / "made" / "sizing.md",
+            "--build", tmp_path / "build"]
+
+
+def check_sizing_argv(tmp_path, files):
+    return ["check-sizing", "--design", files["design.toml"], "--extracted", files[BOOTSW_SPICE],
+            "--bootsw-layout", files[BOOTSW_GDS], "--unit", files["unit.json"], "--array", files[ARRAY_SPICE],
+            "--layout", files[ARRAY_GDS], "--sizing", files["sizing.json"], "--char", tmp_path / "char",
+            "--build", tmp_path / "build", "--pending", tmp_path / "pending"]
+
+
+def pitch_argv(tmp_path, files):
+    return ["pitch", "--design", files["design.toml"], "--unit", files["unit.json"], "--char", tmp_path / "char",
+            "--out", tmp_path / "made" / "p.json", "--doc", tmp_path / "made" / "p.md", "--build", tmp_path / "build",
+            "--netlist", tmp_path / "netlist"]
+
+
+def array_argv(tmp_path, files):
+    return ["array", "--design", files["design.toml"], "--unit", files["unit.json"], "--char", tmp_path / "char",
+            "--pitch", files["array_pitch.json"], "--build", tmp_path / "build", "--netlist", tmp_path / "netlist"]
+
+
+def weights_argv(tmp_path, files):
+    return ["weights", "--design", files["design.toml"], "--extracted", files[ARRAY_SPICE], "--layout",
+            files[ARRAY_GDS], "--units", files["char/units.json"], "--unit", files["unit.json"],
+            "--out", tmp_path / "made" / "w.json", "--doc", tmp_path / "made" / "w.md", "--build", tmp_path / "build"]
+
+
+def check_ring_argv(tmp_path, files):
+    return ["check-ring", "--design", files["design.toml"], "--gds", files[ARRAY_GDS], "--unit", files["unit.json"]]
 
 
 # DESIGN FILE
@@ -74,77 +145,82 @@ def test_design_without_limits(tmp_path, capsys):
 
 # CHARACTERISATION AND SIZING
 
-def empty_tables(tmp_path):
-    folder = tmp_path / "char"
-    folder.mkdir()
-    for kind in ("units", "mismatch", "tg", "nvt", "inverter", "bootsw"):
-        (folder / f"{kind}.json").write_text("{}\n")
-    return folder
-
-
-def size(design, folder, tmp_path):
-    return ["size", "--design", design, "--char", folder, "--out", tmp_path / "s.json", "--doc", tmp_path / "s.md"]
-
-
 def test_size_without_characterisation(tmp_path, capsys):
-    line = user_error(capsys, size(DESIGN, tmp_path / "char", tmp_path))
-    assert str(tmp_path / "char" / "units.json") in line and "pecdac characterise" in line
+    argv = size_argv(tmp_path, inputs(tmp_path)) + ["--char", tmp_path / "absent"]
+    line = user_error(capsys, argv)
+    assert str(tmp_path / "absent" / "units.json") in line and "pecdac characterise" in line
 
 
 def test_size_with_garbled_table(tmp_path, capsys):
-    folder = empty_tables(tmp_path)
-    (folder / "tg.json").write_text('{"corners": \n')
-    line = user_error(capsys, size(DESIGN, folder, tmp_path))
-    assert str(folder / "tg.json") in line
+    files = inputs(tmp_path, texts={"char/tg.json": '{"corners": \n'})
+    line = user_error(capsys, size_argv(tmp_path, files))
+    assert str(files["char/tg.json"]) in line
 
 
 def test_size_with_table_lacking_keys(tmp_path, capsys):
-    folder = empty_tables(tmp_path)
-    line = user_error(capsys, size(DESIGN, folder, tmp_path))
-    assert str(folder) in line and "not as characterise writes it" in line
+    line = user_error(capsys, size_argv(tmp_path, inputs(tmp_path)))
+    assert str(tmp_path / "char") in line and "not as characterise writes it" in line
+
+
+def test_size_on_unusable_extracted_array(tmp_path, capsys):
+    files = inputs(tmp_path, CASES / "sizing_design.toml", {name: (CASES / name).read_text() for name in CHARS})
+    line = user_error(capsys, size_argv(tmp_path, files))
+    assert "the extracted array does not hold the chosen 2 um unit" in line and str(files[ARRAY_SPICE]) in line
+
+
+def test_unit_writes_chosen_side(tmp_path, capsys):
+    files = inputs(tmp_path, CASES / "sizing_design.toml", {name: (CASES / name).read_text() for name in CHARS})
+    assert cli.main([str(word) for word in unit_argv(tmp_path, files)]) == 0
+    assert json.loads((tmp_path / "made" / "unit.json").read_text())["unit"]["side"] == 2.0
+    assert "unit 2 x 2 um" in capsys.readouterr().out
 
 
 def test_design_without_sizing_key(tmp_path, capsys):
     path = design_without(tmp_path, "margin = 1.4")
-    folder = empty_tables(tmp_path)
-    line = user_error(capsys, size(path, folder, tmp_path))
+    line = user_error(capsys, size_argv(tmp_path, inputs(tmp_path, path)))
     assert "sizing.margin" in line and "missing" in line
 
 
 def crosscheck_report(failing):
     edges = {edge: {"device": "pfet", "w": 1.0, "predicted": 1e-9, "measured": 1e-9, "settle_ns": 5.0,
-                    "deviation": 0.0, "failures": ["late"] if edge in failing else []} for edge in ("rise", "fall")}
-    return {"inputs": {"sizing": "s", "char": "c", "extracted": "e"},
-            "msb": {"bit": 7, "corner": "ss_cold", "run": "r", "band_v": 1e-3, "tolerance": 0.2, "edges": edges},
+                    "deviation": 0.0, "failures": ["late"] if f"msb:{edge}" in failing else []}
+             for edge in ("rise", "fall")}
+    settle = {edge: {"settle_ns": 5.0, "limit_ns": 6.0, "step_lsb": 64.0,
+                     "failures": ["late"] if f"settle:{edge}" in failing else []} for edge in ("rise", "fall")}
+    return {"inputs": {"sizing": "s", "char": "c", "extracted": "e", "array": "a"},
+            "msb": {"bit": 7, "corner": "ss_cold", "run": "r", "net": "bp7", "extra_ff": 10.0,
+                    "load": {"load_ff": 500.0}, "band_v": 1e-3, "tolerance": 0.2, "target_ns": 1.0, "edges": edges,
+                    "settle": settle},
+            "load": {"corner": "tt", "run": "r", "unit_ff": 10.0, "extra_ff": 10.0, "tolerance": 0.01, "nets": [],
+                     "failures": ["large"] if "load:tt" in failing else []},
             "ron": {}, "noise": {}}
 
 
 @pytest.mark.parametrize("failing, listed, status, word", [
-    (["fall"], "crosscheck:msb:fall  slower\n", 0, "MISS msb:fall"),
-    (["rise"], "crosscheck:msb:fall  slower\n", 1, "FAIL msb:rise"),
+    (["msb:fall"], "crosscheck:msb:fall  slower\n", 0, "MISS msb:fall"),
+    (["msb:rise"], "crosscheck:msb:fall  slower\n", 1, "FAIL msb:rise"),
     ([], "crosscheck:msb:fall  slower\n", 1, "remove the row"),
     ([], "", 0, "sizing cross-checks PASS"),
-], ids=["listed", "unlisted", "stale", "clean"])
+    (["settle:rise"], "crosscheck:settle:rise  slower\n", 0, "MISS settle:rise"),
+    (["load:tt"], "", 1, "FAIL load:tt"),
+], ids=["listed", "unlisted", "stale", "clean", "settle_listed", "load_unlisted"])
 def test_check_sizing_status(tmp_path, capsys, monkeypatch, failing, listed, status, word):
     monkeypatch.setattr(crosscheck, "check", lambda *arguments, **options: crosscheck_report(failing))
-    pending = tmp_path / "pending"
-    pending.write_text(listed)
-    argv = ["check-sizing", "--design", DESIGN, "--pending", pending, "--build", tmp_path]
+    (tmp_path / "pending").write_text(listed)
+    argv = check_sizing_argv(tmp_path, inputs(tmp_path))
     assert cli.main([str(part) for part in argv]) == status
     assert word in capsys.readouterr().out
 
 
 def test_characterise_without_extraction(tmp_path, capsys):
-    line = user_error(capsys, ["characterise", "--design", DESIGN, "--extracted", tmp_path / "absent.spice",
-                               "--build", tmp_path / "build", "--out", tmp_path / "char"])
+    files = inputs(tmp_path)
+    line = user_error(capsys, ["characterise", "--design", files["design.toml"], "--extracted",
+                               tmp_path / "absent.spice", "--layout", files[BOOTSW_GDS], "--build", tmp_path / "build",
+                               "--out", tmp_path / "made"])
     assert str(tmp_path / "absent.spice") in line and "signoff extract" in line
 
 
 # ARRAY
-
-SIDE = '{"unit": {"side": 2.0}}\n'
-MEASURED = {"unit_side": 2.0, "pitch_x": 5.12, "pitch_y": 3.745}
-
 
 @pytest.fixture
 def no_magic(monkeypatch):
@@ -169,22 +245,18 @@ def design_at(tmp_path, **pitches):
     return written(tmp_path, "design.toml", text)
 
 
-def array_argv(tmp_path, design=DESIGN, sizing=None, study=None):
-    sizing = sizing or written(tmp_path, "sizing.json", SIDE)
-    study = study or written(tmp_path, "array_pitch.json", json.dumps(MEASURED))
-    return ["array", "--design", design, "--sizing", sizing, "--pitch", study, "--build", tmp_path / "build",
-            "--netlist", tmp_path / "netlist"]
+def array_with(tmp_path, design=DESIGN, unit=SIDE, study=json.dumps(MEASURED)):
+    return array_argv(tmp_path, inputs(tmp_path, design, {"unit.json": unit, "array_pitch.json": study}))
 
 
-def pitch_argv(tmp_path, sizing):
-    return ["pitch", "--design", DESIGN, "--sizing", sizing, "--out", tmp_path / "p.json", "--doc", tmp_path / "p.md",
-            "--build", tmp_path / "build", "--netlist", tmp_path / "netlist"]
+def pitch_with(tmp_path, unit=SIDE):
+    return pitch_argv(tmp_path, inputs(tmp_path, texts={"unit.json": unit}))
 
 
-@pytest.mark.parametrize("argv", [array_argv, pitch_argv])
-def test_missing_sizing_names_file(tmp_path, capsys, no_magic, argv):
+@pytest.mark.parametrize("argv", [array_with, pitch_with])
+def test_missing_unit_names_file(tmp_path, capsys, no_magic, argv):
     path = tmp_path / "absent.json"
-    line = user_error(capsys, argv(tmp_path, sizing=path))
+    line = user_error(capsys, argv(tmp_path) + ["--unit", path])
     assert str(path) in line and "missing" in line
     assert no_magic == []
 
@@ -197,16 +269,15 @@ def test_missing_sizing_names_file(tmp_path, capsys, no_magic, argv):
     ('{"unit": {"side": -2.0}}', "unit side -2.0 is not a positive number"),
     ('{"unit": {"side": true}}', "unit side True is not a positive number"),
 ], ids=["garbled", "missing_key", "not_an_object", "zero", "negative", "bool"])
-@pytest.mark.parametrize("argv", [array_argv, pitch_argv])
-def test_unusable_sizing_names_file(tmp_path, capsys, no_magic, argv, text, words):
-    path = written(tmp_path, "sizing.json", text)
-    line = user_error(capsys, argv(tmp_path, sizing=path))
-    assert str(path) in line and words in line
+@pytest.mark.parametrize("argv", [array_with, pitch_with])
+def test_unusable_unit_names_file(tmp_path, capsys, no_magic, argv, text, words):
+    line = user_error(capsys, argv(tmp_path, unit=text))
+    assert str(tmp_path / "unit.json") in line and words in line
     assert no_magic == []
 
 
 def test_least_positive_unit_side_read(tmp_path):
-    assert cli.unit_side(written(tmp_path, "sizing.json", '{"unit": {"side": 0.005}}')) == 0.005
+    assert cli.unit_side(written(tmp_path, "unit.json", '{"unit": {"side": 0.005}}')) == 0.005
 
 
 @pytest.mark.parametrize("pitches, axis", [
@@ -214,21 +285,20 @@ def test_least_positive_unit_side_read(tmp_path):
     ({"pitch_x": 5.12, "pitch_y": 3.74}, "pitch_y"),
 ], ids=["x_under", "y_under"])
 def test_array_refuses_pitch_under_measured(tmp_path, capsys, no_magic, pitches, axis):
-    line = user_error(capsys, array_argv(tmp_path, design=design_at(tmp_path, **pitches)))
+    line = user_error(capsys, array_with(tmp_path, design=design_at(tmp_path, **pitches)))
     assert f"array.{axis} = {pitches[axis]} um is under the measured pitch of {MEASURED[axis]} um" in line
     assert no_magic == []
 
 
 def test_array_refuses_study_of_other_unit(tmp_path, capsys, no_magic):
-    study = written(tmp_path, "array_pitch.json", json.dumps(dict(MEASURED, unit_side=2.5)))
-    line = user_error(capsys, array_argv(tmp_path, study=study))
+    line = user_error(capsys, array_with(tmp_path, study=json.dumps(dict(MEASURED, unit_side=2.5))))
     assert "made for a 2.5 um unit, the sizing chose 2.0 um" in line
     assert no_magic == []
 
 
 def test_array_without_study_names_file(tmp_path, capsys, no_magic):
     path = tmp_path / "absent_pitch.json"
-    line = user_error(capsys, array_argv(tmp_path, study=path))
+    line = user_error(capsys, array_with(tmp_path) + ["--pitch", path])
     assert str(path) in line and "missing" in line
     assert no_magic == []
 
@@ -236,7 +306,7 @@ def test_array_without_study_names_file(tmp_path, capsys, no_magic):
 @pytest.mark.parametrize("pitches", [{"pitch_x": 5.12, "pitch_y": 3.745}, {}], ids=["equal", "design_file"])
 def test_array_takes_pitch_not_under_measured(tmp_path, capsys, no_magic, pitches):
     design = design_at(tmp_path, **pitches)
-    assert cli.main([str(word) for word in array_argv(tmp_path, design=design)]) == 0
+    assert cli.main([str(word) for word in array_with(tmp_path, design=design)]) == 0
     [(name, arguments)] = no_magic
     settings = placement.settings(cells.load_design(design))
     assert name == "draw" and arguments[1:4] == (2.0, settings["pitch_x"], settings["pitch_y"])
@@ -246,14 +316,103 @@ def test_array_takes_pitch_not_under_measured(tmp_path, capsys, no_magic, pitche
 
 def test_check_ring_without_gds_names_file(tmp_path, capsys):
     path = tmp_path / "absent.gds"
-    line = user_error(capsys, ["check-ring", "--design", DESIGN, "--gds", path])
-    assert f"no GDS at {path}" in line
+    line = user_error(capsys, check_ring_argv(tmp_path, inputs(tmp_path)) + ["--gds", path])
+    assert f"{path} is missing" in line
 
 
 def test_check_ring_garbled_gds_names_file(tmp_path, capsys):
-    path = written(tmp_path, "garbled.gds", "not a stream\n")
-    line = user_error(capsys, ["check-ring", "--design", DESIGN, "--gds", path])
-    assert str(path) in line
+    files = inputs(tmp_path)
+    assert str(files[ARRAY_GDS]) in user_error(capsys, check_ring_argv(tmp_path, files))
+
+
+# STALE INPUTS
+
+CHAR_PAIRS = [(name, ["design.toml", BOOTSW_SPICE]) for name in CHARS]
+ARRAY_PAIRS = [(ARRAY_SPICE, [ARRAY_GDS]), (ARRAY_GDS, ["design.toml", "unit.json"])]
+UNIT_PAIRS = [("unit.json", ["design.toml"] + CHARS)]
+
+# A stage's command, the inputs that it checks as (product, sources), the texts that stop it after the check, and
+# the words of that later line
+Stage = namedtuple("Stage", "argv pairs texts words")
+STAGES = {
+    "unit": Stage(unit_argv, CHAR_PAIRS, {}, "not as characterise writes it"),
+    "size": Stage(size_argv, CHAR_PAIRS + ARRAY_PAIRS + [("unit.json", CHARS)], {}, "not as characterise writes it"),
+    "check-sizing": Stage(check_sizing_argv, CHAR_PAIRS + ARRAY_PAIRS + [
+        ("sizing.json", ["design.toml", ARRAY_SPICE] + CHARS), (BOOTSW_SPICE, [BOOTSW_GDS, "design.toml"])],
+        {}, "sizing has no unit.side"),
+    "pitch": Stage(pitch_argv, UNIT_PAIRS, {"unit.json": '{"unit": {"side": 0}}'},
+                   "unit side 0 is not a positive number"),
+    "array": Stage(array_argv, UNIT_PAIRS + [("array_pitch.json", ["unit.json"])],
+                   {"array_pitch.json": json.dumps(dict(MEASURED, unit_side=2.5))}, "made for a 2.5 um unit"),
+    "weights": Stage(weights_argv, ARRAY_PAIRS + [("char/units.json", ["design.toml"])], {}, "has no corner tt"),
+    "check-ring": Stage(check_ring_argv, [(ARRAY_GDS, ["design.toml", "unit.json"])], {}, "is not a readable GDS"),
+}
+REMEDIES = {**{name: "run pecdac characterise again" for name in CHARS}, "unit.json": "run pecdac unit again",
+            "array_pitch.json": "run pecdac pitch again", ARRAY_GDS: "run pecdac array again",
+            ARRAY_SPICE: "run signoff extract again", BOOTSW_SPICE: "run signoff extract again",
+            "sizing.json": "run pecdac size again"}
+PAIRS = [(name, product, source) for name, stage in STAGES.items()
+         for product, sources in stage.pairs for source in sources]
+CHECKED = [(name, path) for name, stage in STAGES.items()
+           for path in dict.fromkeys(path for product, sources in stage.pairs for path in [product] + sources)]
+
+
+def made_from(pairs, source, product):
+    """source and every input that pairs make from it, directly or not, other than through product."""
+    found = {source}
+    for made, sources in pairs:
+        if made != product and source in sources:
+            found |= made_from(pairs, made, product)
+    return found
+
+
+def staged(tmp_path, stage):
+    """The inputs of a stage under tmp_path, each newer than those it is made from, and its command."""
+    files = inputs(tmp_path, texts=STAGES[stage].texts)
+    return files, STAGES[stage].argv(tmp_path, files)
+
+
+def past_freshness(line, stage):
+    assert STAGES[stage].words in line
+    assert "older than" not in line and "missing" not in line
+
+
+@pytest.mark.parametrize("stage, product, source", PAIRS, ids=["-".join(pair) for pair in PAIRS])
+def test_stale_product_refused(tmp_path, capsys, no_magic, stage, product, source):
+    files, argv = staged(tmp_path, stage)
+
+    # The source and all made from it but the product move to a second after the product, in their order, so that
+    # the product is the one input older than a source.
+    shift = files[product].stat().st_mtime + 1 - files[source].stat().st_mtime
+    for name in made_from(STAGES[stage].pairs, source, product):
+        stamp(files[name], files[name].stat().st_mtime + shift)
+
+    line = user_error(capsys, argv)
+    assert line == (f"pecdac: {files[product]} is older than {files[source]}, which it was made from; "
+                    f"{REMEDIES[product]}")
+    assert no_magic == []
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_newer_products_taken(tmp_path, capsys, no_magic, stage):
+    _, argv = staged(tmp_path, stage)
+    past_freshness(user_error(capsys, argv), stage)
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_products_as_old_as_sources_taken(tmp_path, capsys, no_magic, stage):
+    files, argv = staged(tmp_path, stage)
+    for path in files.values():
+        stamp(path, EPOCH)
+    past_freshness(user_error(capsys, argv), stage)
+
+
+@pytest.mark.parametrize("stage, name", CHECKED, ids=["-".join(pair) for pair in CHECKED])
+def test_missing_input_named(tmp_path, capsys, no_magic, stage, name):
+    files, argv = staged(tmp_path, stage)
+    files[name].unlink()
+    assert f"{files[name]} is missing" in user_error(capsys, argv)
+    assert no_magic == []
 
 
 # LIMITS FILE

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import cells, crosscheck, netlist, relations, runner, spec, templates
+import case_arrays
+from pecdac import cells, crosscheck, netlist, relations, runner, spec, steps, templates
 from pecdac.crosscheck import CrosscheckError
 
 REPO = Path(__file__).parents[1]
@@ -21,13 +22,20 @@ SIZING = json.loads((CASES / "xcheck_sizing.json").read_text())
 INVERTER = json.loads((CASES / "xcheck_inverter.json").read_text())
 BOOTSW = json.loads((CASES / "xcheck_bootsw.json").read_text())
 
-# R_eff·W / W · 128 units of the ss_cold unit, from the case files to the last digit
+# 100 fF from bp7 to vss and 40 fF from each plate to vss; each plate carries 60 fF more in the deck
+PARASITICS = {"bp7 vss": 100.0, "vss vtopp": 40.0, "vss vtopn": 40.0}
+ARRAY = case_arrays.table(PARASITICS)
+
+# R_eff·W / W times the load of bp7 as the deck holds it at ss_cold: 128 units of 11.23926 fF, 1438.625 fF, in
+# series with the other 128 units, 40 fF and 60 fF, 1538.625 fF, is 743.473 fF, and 100 fF to vss gives 843.473 fF.
 REFF = INVERTER["corners"]["ss_cold"]
-# The MSB's 128 units in series with the other 128 of its side
-PREDICTED = {"rise": REFF["reff_p_ohm_um"] / 9.36 * 64 * 11.23926e-15,
-             "fall": REFF["reff_n_ohm_um"] / 1.62 * 64 * 11.23926e-15}
+LOAD = (1438.62528 * 1538.62528 / 2977.25056 + 100) * 1e-15
+PREDICTED = {"rise": REFF["reff_p_ohm_um"] / 9.36 * LOAD, "fall": REFF["reff_n_ohm_um"] / 1.62 * LOAD}
 BAND = SS_COLD.vdd / 512
+# ln(2^9) x the 2.2900 ns target is 20 ns / 1.4 = 14.2857 ns.
+LIMIT_NS = 20 / 1.4
 PAST = 1e-6
+ORDER = ("fall", "rise")
 
 
 class Simulate:
@@ -43,16 +51,22 @@ class Simulate:
         return self.answer(template, params, corner)
 
 
-def msb_figures(rise=1.0, fall=1.0):
-    """Transient figures whose taus are the given multiples of the predicted ones, for a VDD/2 step."""
+def msb_figures(rise=1.0, fall=1.0, settle=None):
+    """Step figures whose taus on VTOPP are the given multiples of the predicted ones, for a VDD/2 step, and whose
+    differential settling times are 10 ns unless given."""
     step = SS_COLD.vdd / 2
-    return {f"{edge}_ns": PREDICTED[edge] * factor * math.log(step / BAND) * 1e9 for edge, factor in
-            (("rise", rise), ("fall", fall))} | {"rise_step": step, "fall_step": step}
+    factors = {"rise": rise, "fall": fall}
+    figures = {}
+    for index, edge in enumerate(ORDER):
+        figures |= {f"psettle{index}": PREDICTED[edge] * factors[edge] * math.log(step / BAND) * 1e9,
+                    f"pstep{index}": step, f"settle{index}": (settle or {}).get(edge, 10.0),
+                    f"residue{index}": 0.001, f"step{index}": 128.0 if edge == "rise" else -128.0}
+    return figures
 
 
-def run_msb(figures, sizing=SIZING, inverter=INVERTER):
+def run_msb(figures, sizing=SIZING, inverter=INVERTER, array=ARRAY):
     simulate = Simulate(lambda *_: dict(figures))
-    return crosscheck.msb(sizing, inverter, SS_COLD, simulate=simulate), simulate
+    return crosscheck.msb(sizing, inverter, array, CASES / "absent.spice", SS_COLD, simulate=simulate), simulate
 
 
 def ron_figures(factors, table=BOOTSW["on"]["tt"]["ron_ohm"]):
@@ -101,23 +115,27 @@ def replaced(table, path, value):
 # MSB PATH
 
 def test_msb_predicted_tau_is_the_hand_value():
-    # 27.22 kOhm·um / 9.36 um and 4.309 kOhm·um / 1.62 um, each into 128 units in series with 128,
-    # 64 · 11.239 fF = 719.3 fF
+    # 27.22 kOhm·um / 9.36 um and 4.309 kOhm·um / 1.62 um, each into 843.47 fF
     result, _ = run_msb(msb_figures())
-    assert result["edges"]["rise"]["predicted"] == pytest.approx(2.0918e-9, rel=1e-3)
-    assert result["edges"]["fall"]["predicted"] == pytest.approx(1.9132e-9, rel=1e-3)
+    assert result["load"]["load_ff"] == pytest.approx(843.4729, rel=1e-6)
+    assert result["edges"]["rise"]["predicted"] == pytest.approx(2.4533e-9, rel=1e-4)
+    assert result["edges"]["fall"]["predicted"] == pytest.approx(2.2437e-9, rel=1e-4)
     assert result["edges"]["rise"]["device"] == "pfet" and result["edges"]["fall"]["device"] == "nfet"
     assert result["band_v"] == pytest.approx(1.14 / 512)
+    assert result["settle"]["rise"]["limit_ns"] == pytest.approx(LIMIT_NS, rel=1e-9)
 
 
-def test_msb_deck_holds_the_whole_sized_array():
+def test_msb_deck_holds_every_sized_inverter_on_the_extracted_array():
     _, simulate = run_msb(msb_figures())
     (call,) = simulate.calls
-    assert (call["template"], call["corner"], call["name"]) == ("xcheck_msb.sp.j2", "ss_cold", "xcheck_msb_ss_cold")
+    assert (call["template"], call["corner"], call["name"]) == (steps.TEMPLATE, "ss_cold", "xcheck_msb_ss_cold")
     params = call["params"]
-    assert [row["bit"] for row in params["inverters"]] == list(range(7, -1, -1))
-    assert params["inverters"][0] == {"bit": 7, "wp": 9.36, "wn": 1.62}
-    assert (params["msb"], params["bits"], params["l"], params["unit_side"]) == (7, 8, 0.15, 2.0)
+    assert [row["net"] for row in params["inverters"]][:2] == ["bp7", "bp6"]
+    assert params["inverters"][0] == {"net": "bp7", "gate": "inp7", "wp": 9.36, "wn": 1.62}
+    assert len(params["inverters"]) == 18
+    assert (params["l"], params["top_ff"], params["residue_ns"]) == (0.15, 60.0, 20)
+    assert [(step["bit"], step["edge"]) for step in params["steps"]] == [(7, "fall"), (7, "rise")]
+    assert params["netlist"] == (CASES / "absent.spice").resolve()
 
 
 def test_msb_agreeing_transient_passes():
@@ -140,8 +158,28 @@ def test_msb_worst_edge_either_order(rise, fall, expected):
     assert result["worst"] == expected
 
 
+@pytest.mark.parametrize("settle, failing", [(LIMIT_NS, False), (LIMIT_NS * (1 + PAST), True)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_msb_settling_limit_edges(edge, settle, failing):
+    result, _ = run_msb(msb_figures(settle={edge: settle}))
+    assert bool(result["settle"][edge]["failures"]) == failing
+    assert result["failures"] == [f"settle {failure}" for failure in result["settle"][edge]["failures"]]
+    assert [key for key in crosscheck.failure_keys(report_of(result)) if key.startswith("settle")] == (
+        [f"settle:{edge}"] if failing else [])
+
+
+def test_msb_settling_miss_is_not_the_listed_tau_miss():
+    result, _ = run_msb(msb_figures(fall=0.5, settle={"fall": LIMIT_NS + 1}))
+    verdict = crosscheck.judge(report_of(result), {"msb:fall": "listed"})
+    assert list(verdict["listed"]) == ["msb:fall"] and list(verdict["unlisted"]) == ["settle:fall"]
+
+
+def report_of(msb_result):
+    return {"msb": msb_result, "load": {"corner": "tt", "failures": []}, "ron": {}, "noise": {}}
+
+
 def test_msb_plate_inside_the_band_gives_no_tau():
-    figures = msb_figures() | {"fall_step": BAND * 0.99}
+    figures = msb_figures() | {"pstep0": BAND * 0.99}
     result, _ = run_msb(figures)
     assert result["edges"]["fall"]["measured"] is None
     assert result["worst"] == "fall"
@@ -149,12 +187,12 @@ def test_msb_plate_inside_the_band_gives_no_tau():
 
 
 def test_msb_plate_moving_in_the_second_half_fails():
-    result, _ = run_msb(msb_figures() | {"rise_ns": crosscheck.WINDOW_NS / 2 + PAST})
+    result, _ = run_msb(msb_figures() | {"psettle1": steps.WINDOW_NS / 2 + PAST})
     assert result["edges"]["rise"]["measured"] is None
     assert "second half" in result["failures"][0]
 
 
-@pytest.mark.parametrize("key", ["rise_ns", "rise_step", "fall_ns", "fall_step"])
+@pytest.mark.parametrize("key", ["psettle1", "pstep1", "psettle0", "settle0", "step1"])
 def test_msb_missing_figure_raises(key):
     figures = msb_figures()
     del figures[key]
@@ -164,8 +202,12 @@ def test_msb_missing_figure_raises(key):
 
 @pytest.mark.parametrize("sizing, inverter", [
     (without(SIZING, ("settings", "bits")), INVERTER),
+    (without(SIZING, ("settings", "settle_window_ns")), INVERTER),
     (without(SIZING, ("unit", "cap_ff", "ss_cold")), INVERTER),
     (without(SIZING, ("unit", "side")), INVERTER),
+    (without(SIZING, ("bounds", "settle_tau_target_ns")), INVERTER),
+    (without(SIZING, ("array", "plates", "ss_cold")), INVERTER),
+    (replaced(SIZING, ("array", "plates", "ss_cold", "extra_ff"), -60.0), INVERTER),
     (replaced(SIZING, ("inverters",), SIZING["inverters"][1:]), INVERTER),
     (replaced(SIZING, ("inverters",), SIZING["inverters"] + SIZING["inverters"][:1]), INVERTER),
     (replaced(SIZING, ("inverters", 0, "p", "w"), "17.11"), INVERTER),
@@ -175,11 +217,68 @@ def test_msb_missing_figure_raises(key):
     (SIZING, without(INVERTER, ("l",))),
     (SIZING, replaced(INVERTER, ("corners", "ss_cold", "reff_p_ohm_um"), float("nan"))),
     (SIZING, without(INVERTER, ("corners", "ss_cold", "reff_n_ohm_um"))),
-], ids=["bits", "unit corner", "unit side", "bit 7 row", "bit repeated", "width text", "width negative",
-        "nfet row", "inverter corner", "length", "reff nan", "reff missing"])
+], ids=["bits", "window", "unit corner", "unit side", "target", "plate corner", "plate negative", "bit 7 row",
+        "bit repeated", "width text", "width negative", "nfet row", "inverter corner", "length", "reff nan",
+        "reff missing"])
 def test_msb_missing_or_garbled_input_raises(sizing, inverter):
     with pytest.raises(CrosscheckError):
         run_msb(msb_figures(), sizing, inverter)
+
+
+# LOADS OF THE BIT NETS
+
+def load_figures(factors=None, corner=TT):
+    """Load figures equal to the relation at the corner's unit, each net's times its factor."""
+    unit = SIZING["unit"]["cap_ff"][corner.name]
+    figures = {}
+    for side, (plate, _) in case_arrays.TOPS.items():
+        for net in crosscheck.placement.nets(8, side):
+            value = crosscheck.loads.bit_load(ARRAY, net, plate, unit, 1.0, 60.0)["load_ff"]
+            figures[f"load_{net}"] = value * (factors or {}).get(net, 1.0)
+    return figures
+
+
+def run_load(figures, sizing=SIZING, array=ARRAY):
+    simulate = Simulate(lambda *_: dict(figures))
+    return crosscheck.load(sizing, array, CASES / "absent.spice", TT, simulate=simulate), simulate
+
+
+# bp7 at tt: 1183.36 fF in series with the other 1183.36 fF, 40 fF and 60 fF is 615.67 fF; with 100 fF to vss
+# 715.67 fF.
+def test_load_predicted_is_the_hand_value():
+    result, simulate = run_load(load_figures())
+    assert result["nets"][0]["net"] == "bp7"
+    assert result["nets"][0]["predicted"] == pytest.approx(715.6665, rel=1e-6)
+    assert len(result["nets"]) == 18 and result["failures"] == []
+    (call,) = simulate.calls
+    assert (call["template"], call["name"], call["params"]["top_ff"]) == ("array_load.sp.j2", "xcheck_load_tt", 60.0)
+    assert "vtopp" not in call["params"]["held"] and "vss" in call["params"]["held"]
+
+
+@pytest.mark.parametrize("factor, failing", [(1.01, False), (1.01 + PAST, True), (0.99, False), (0.99 - PAST, True)])
+def test_load_tolerance_edges(factor, failing):
+    result, _ = run_load(load_figures({"bn3": factor}))
+    assert bool(result["failures"]) == failing
+    assert all(failure.startswith("bn3:") for failure in result["failures"])
+
+
+@pytest.mark.parametrize("bp2, bn5, expected", [(1.002, 0.996, "bn5"), (0.996, 1.002, "bp2")])
+def test_load_worst_net_either_order(bp2, bn5, expected):
+    result, _ = run_load(load_figures({"bp2": bp2, "bn5": bn5}))
+    assert result["worst_net"] == expected
+
+
+@pytest.mark.parametrize("key", ["load_bp7", "load_bnd"])
+def test_load_missing_figure_raises(key):
+    figures = load_figures()
+    del figures[key]
+    with pytest.raises(CrosscheckError, match=key):
+        run_load(figures)
+
+
+def test_load_garbled_figure_raises():
+    with pytest.raises(CrosscheckError, match="load_bp0"):
+        run_load(load_figures() | {"load_bp0": -3.0})
 
 
 # SAMPLING SWITCH
@@ -357,8 +456,10 @@ class Figures:
 
     def __call__(self, template, params, corner):
         factor = self.factors.get((template, corner.name), 1.0)
-        if template == "xcheck_msb.sp.j2":
+        if template == steps.TEMPLATE:
             return msb_figures(factor, factor)
+        if template == "array_load.sp.j2":
+            return load_figures({net: factor for net in ("bp7", "bn0")})
         if template == "xcheck_ron.sp.j2":
             return ron_figures({index: factor for index in range(9)})
         return noise_figures(factor, corner=corner)
@@ -372,9 +473,10 @@ def inputs(tmp_path):
     (char / "bootsw.json").write_text(json.dumps(full_bootsw()))
     (tmp_path / "sizing.json").write_text(json.dumps(SIZING))
     (tmp_path / "cell.spice").write_text(CELL.read_text())
+    case_arrays.netlist(tmp_path / "array.spice", PARASITICS)
     return {"design_path": DESIGN, "limits_path": LIMITS, "extracted": tmp_path / "cell.spice",
-            "sizing_path": tmp_path / "sizing.json", "char_folder": char, "root": tmp_path / "build",
-            "out": tmp_path / "report" / "xcheck.json"}
+            "array_path": tmp_path / "array.spice", "sizing_path": tmp_path / "sizing.json", "char_folder": char,
+            "root": tmp_path / "build", "out": tmp_path / "report" / "xcheck.json"}
 
 
 def run_check(inputs, figures=None):
@@ -385,8 +487,9 @@ def run_check(inputs, figures=None):
 def test_check_runs_msb_at_ss_cold_and_the_rest_everywhere(inputs):
     report, simulate = run_check(inputs)
     names = sorted(call["name"] for call in simulate.calls)
-    assert names == sorted(["xcheck_msb_ss_cold"] + [f"xcheck_{kind}_{name}" for kind in ("ron", "noise")
-                                                     for name in CORNERS])
+    assert names == sorted(["xcheck_msb_ss_cold", "xcheck_load_tt"] + [f"xcheck_{kind}_{name}"
+                                                                        for kind in ("ron", "noise")
+                                                                        for name in CORNERS])
     assert all(call["root"] == inputs["root"] for call in simulate.calls)
     assert report["failures"] == []
     assert json.loads(inputs["out"].read_text()) == json.loads(json.dumps(report))
@@ -395,11 +498,13 @@ def test_check_runs_msb_at_ss_cold_and_the_rest_everywhere(inputs):
 def test_check_gathers_every_failure_with_its_corner(inputs):
     figures = Figures()
     figures.factors = {("xcheck_noise.sp.j2", "ff_hot"): 1.3, ("xcheck_ron.sp.j2", "ss_hot"): 0.7,
-                       ("xcheck_msb.sp.j2", "ss_cold"): 0.5}
+                       (steps.TEMPLATE, "ss_cold"): 0.5, ("array_load.sp.j2", "tt"): 1.02}
     report, _ = run_check(inputs, figures)
     assert [failure.split(":")[0] for failure in report["failures"]] == (
-        ["msb ss_cold rise", "msb ss_cold fall"] + [f"ron ss_hot vin {level:.4g} V" for level in
-                                                    BOOTSW["on"]["tt"]["vin"]] + ["noise ff_hot noise"])
+        ["msb ss_cold rise", "msb ss_cold fall", "load tt bp7", "load tt bn0"]
+        + [f"ron ss_hot vin {level:.4g} V" for level in BOOTSW["on"]["tt"]["vin"]] + ["noise ff_hot noise"])
+    assert sorted(crosscheck.failure_keys(report)) == ["load:tt", "msb:fall", "msb:rise", "noise:ff_hot",
+                                                       "ron:ss_hot"]
 
 
 @pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
@@ -424,7 +529,8 @@ def test_check_missing_corner_raises(inputs, tmp_path):
 
 
 @pytest.mark.parametrize("key, name", [("design_path", None), ("extracted", None), ("sizing_path", None),
-                                       ("char_folder", "inverter.json"), ("char_folder", "bootsw.json")])
+                                       ("array_path", None), ("char_folder", "inverter.json"),
+                                       ("char_folder", "bootsw.json")])
 def test_check_missing_file_raises(inputs, key, name):
     if name:
         (inputs[key] / name).unlink()
@@ -469,40 +575,44 @@ def test_check_refuses_tables_of_another_switch(inputs):
 
 @pytest.fixture(scope="module")
 def msb_short(tmp_path_factory):
-    return crosscheck.msb(SIZING, INVERTER, SS_COLD, root=tmp_path_factory.mktemp("msb"))
+    folder = tmp_path_factory.mktemp("msb")
+    path = case_arrays.netlist(folder / "array.spice", PARASITICS)
+    return crosscheck.msb(SIZING, INVERTER, ARRAY, path, SS_COLD, root=folder)
 
 
-def test_msb_short_form_steps_half_of_vdd(msb_short):
-    # 128 of the 256 units on one side move the top plate by VDD/2
+def test_msb_short_form_step_of_the_plate(msb_short):
+    # bp7's 1438.6 fF of the 2977.3 fF on VTOPP move it by 1.14 V x 0.4832 = 0.5509 V, and VTOPP - VTOPN by twice
+    # that, 123.70 LSB. VTOPP alone steps 1.5 % more, because it swings from VCM to near 0 V and the kit's MIM
+    # model has a voltage coefficient; VTOPN swings up by as much less.
     for edge in ("rise", "fall"):
-        assert msb_short["edges"][edge]["step_v"] == pytest.approx(SS_COLD.vdd / 2, rel=0.005)
-        assert 0 < msb_short["edges"][edge]["settle_ns"] < crosscheck.WINDOW_NS / 2
+        assert msb_short["edges"][edge]["step_v"] == pytest.approx(1.14 * 1438.62528 / 2977.25056, rel=0.02)
+        assert 0 < msb_short["edges"][edge]["settle_ns"] < steps.WINDOW_NS / 2
+        assert abs(msb_short["settle"][edge]["step_lsb"]) == pytest.approx(123.70, rel=0.002)
 
 
 def test_msb_short_form_rise_agrees(msb_short):
     assert [failure for failure in msb_short["failures"] if failure.startswith("rise")] == []
 
 
+def test_msb_short_form_settles_within_the_prediction(msb_short):
+    assert [failure for failure in msb_short["failures"] if failure.startswith("settle")] == []
+
+
 @pytest.mark.xfail(strict=True, reason=(
-    "at ss_cold the falling edge of the sized MSB path settles faster than R_eff·W/W·C_load predicts: 1.28 ns "
-    "against 1.91 ns (-33 %). The nfet R_eff·W comes from a 0.42 um reference device, about 1.66 times that of a "
-    "3 um nfet, and the other bits' nfets speed the fall of the top plate; the pfet edge, which binds, agrees"))
+    "at ss_cold the falling edge of the MSB path settles faster than R_eff·W/W·C_load predicts: on this case "
+    "array with the case widths 1.41 ns against 2.24 ns (-37 %), on the extracted pecdac8_array 1.34 ns against "
+    "1.93 ns (-31 %). The nfet R_eff·W comes from a 0.42 um reference device, about 1.66 times that of a 3 um "
+    "nfet, and the other bits' nfets speed the fall of the top plate; the pfet edge, which binds, agrees"))
 def test_msb_short_form_fall_agrees(msb_short):
     assert [failure for failure in msb_short["failures"] if failure.startswith("fall")] == []
 
 
 def test_msb_measure_reads_a_single_pole(tmp_path):
-    # A copy of the deck with the array swapped for 1 kOhm and 2 pF: tau is 2 ns on both edges.
-    text = (templates.FOLDER / "xcheck_msb.sp.j2").read_text()
-    head, _, rest = text.partition("* ARRAY")
-    _, _, tail = rest.partition("* TOP PLATE")
-    patched = tmp_path / "single_pole.sp.j2"
-    patched.write_text(f"{head}* PATH\nrpath gate7 top 1k\ncpath top 0 2p\n\n* TOP PLATE{tail}")
-
-    def simulate(template, params, corner, name, expect, root=None):
-        return runner.run(patched, params, corner, name, expect, root=root)
-
-    result = crosscheck.msb(SIZING, INVERTER, SS_COLD, root=tmp_path, simulate=simulate)
+    # A copy of the deck with each plate driven from the MSB inputs through 1 kOhm into 2 pF: tau is 2 ns on both
+    # edges, and VTOPP steps by VDD.
+    simulate = case_arrays.single_pole(tmp_path)
+    path = case_arrays.netlist(tmp_path / "array.spice", PARASITICS)
+    result = crosscheck.msb(SIZING, INVERTER, ARRAY, path, SS_COLD, root=tmp_path, simulate=simulate)
     for edge in ("rise", "fall"):
         assert result["edges"][edge]["step_v"] == pytest.approx(SS_COLD.vdd, rel=1e-3)
         assert result["edges"][edge]["measured"] == pytest.approx(2e-9, rel=0.01)

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import case_arrays
 from pecdac import cells, characterise, relations, sizing
 
 CASES = Path(__file__).parent / "cases"
@@ -18,6 +19,20 @@ def tables():
 @pytest.fixture
 def design():
     return cells.load_design(DESIGN)
+
+
+def array_table(parasitics=None, side=2.0, units=None):
+    return case_arrays.table(PARASITICS if parasitics is None else parasitics, side=side, units=units)
+
+
+# 0.5 fF of fringe a unit on the MSB only; 750 fF on each plate in all, 900 fF at cap high
+PARASITICS = {"bp7 vtopp": 64.0, "vss vtopp": 686.0, "bn7 vtopn": 64.0, "vss vtopn": 686.0,
+              "bp7 vss": 100.0, "bn7 vss": 110.0, "bp6 bp7": 50.0, "bn6 bn7": 50.0}
+ARRAY = array_table()
+
+
+def sized(design, tables, array=None):
+    return sizing.size(design, tables, ARRAY if array is None else array)
 
 
 def with_sizing(design, **changes):
@@ -40,7 +55,10 @@ def exactly(figure, target, low, high):
 
 
 # HAND VALUES OF THE CASE TABLES
-# One top plate with 2 um units: tt 256 x 10 fF + 928 fF = 3.488 pF, ss_hot 256 x 12 fF + 928 fF = 4.000 pF
+# Units 10 fF at tt and 12 fF at ss_hot, so the array's parasitics scale by 1.2 at ss_hot. Each plate carries two
+# 4 fF switch cells and 20 fF of wiring, 28 fF.
+# Least plate, for the unit: tt 256 x 10 fF + 8 fF = 2.568 pF, ss_hot 256 x 12 fF + 8 fF = 3.080 pF
+# Whole plate: tt 2560 + 750 + 28 = 3.338 pF, ss_hot 3072 + 1.2 x 750 + 28 = 4.000 pF
 # LSB: tt 2 x 1.2 V / 256 = 9.375 mV, ss_hot 2 x 1.14 V / 256 = 8.906 mV
 # Settling: tau_max = 20 ns / (ln2 x 9) = 20 / 6.238325 = 3.2060 ns, target at margin 2 is 1.6030 ns
 # Tracking: tau_max = 85 ns / 6.238325 = 13.6255 ns, target 6.8127 ns
@@ -48,16 +66,17 @@ def exactly(figure, target, low, high):
 # BOUNDS
 
 def test_hand_settle_bound(design, tables):
-    # MSB pfet at ss_hot: bit 7's 1536 fF in series with the other 2464 fF of the 4.0 pF plate is 946.2 fF;
-    # 12 kOhm·um x 946.2 fF = 11.354 ns·um, / 1.6030 ns = 7.083 um, up to 7.09 um
-    result = sizing.size(design, tables)
+    # MSB pfet at ss_hot, bn7: 1536 + 1.2 x 64 = 1612.8 fF in series with the other 2387.2 fF of the plate is
+    # 962.52 fF, with 1.2 x 110 fF to vss and 1.2 x 50 fF to bn6, 1154.52 fF;
+    # 12 kOhm·um x 1154.52 fF = 13.854 ns·um, / 1.6030 ns = 8.643 um, up to 8.65 um
+    result = sized(design, tables)
     assert result["bounds"]["settle_tau_max_ns"] == pytest.approx(3.21, rel=2e-3)
     assert result["inverters"][0]["bit"] == 7
-    assert result["inverters"][0]["p"]["w"] == pytest.approx(7.09, abs=1e-9)
+    assert result["inverters"][0]["p"]["w"] == pytest.approx(8.65, abs=1e-9)
 
 
 def test_hand_track_bound(design, tables):
-    bounds = sizing.size(design, tables)["bounds"]
+    bounds = sized(design, tables)["bounds"]
     assert bounds["track_tau_max_ns"] == pytest.approx(13.6255, rel=1e-4)
     assert bounds["track_tau_target_ns"] == pytest.approx(6.8127, rel=1e-4)
     assert bounds["settle_tau_target_ns"] == pytest.approx(1.6030, rel=1e-4)
@@ -65,31 +84,38 @@ def test_hand_track_bound(design, tables):
 
 # UNIT SIDE
 # mismatch: 3 x sqrt(256) x 0.5 %·um / 2 um = 48 x 0.0025 = 0.120 LSB; at 3 um 0.080 LSB
-# noise at ss_hot: sqrt(2 x 1.380649e-23 x 398.15 K / 4.0 pF) = 52.43 uV = 0.00589 LSB (tt 48.75 uV, 0.00520 LSB)
-# droop at ss_hot: 200 pA sampling + 100 pA reset at VCM = 300 pA, x 500 ns / 4.0 pF = 37.5 uV;
-#   feedthrough 1.14 V x 0.8 fF / 4.0 pF = 228 uV; 2 x 265.5 uV / 8.906 mV = 0.0596 LSB
-# droop at tt: 15 pA x 500 ns / 3.488 pF = 2.15 uV, 1.2 V x 0.7 fF / 3.488 pF = 240.8 uV; 0.0518 LSB
+# noise at ss_hot: sqrt(2 x 1.380649e-23 x 398.15 K / 3.080 pF) = 59.745 uV = 0.006708 LSB (tt 56.81 uV, 0.006060 LSB)
+# droop at ss_hot: 200 pA sampling + 100 pA reset at VCM = 300 pA, x 500 ns / 3.080 pF = 48.70 uV;
+#   feedthrough 1.14 V x 0.8 fF / 3.080 pF = 296.1 uV; 2 x 344.8 uV / 8.906 mV = 0.07743 LSB
+# droop at tt: 15 pA x 500 ns / 2.568 pF = 2.92 uV, 1.2 V x 0.7 fF / 2.568 pF = 327.1 uV; 0.07040 LSB
 
 def test_hand_unit_side(design, tables):
-    unit = sizing.size(design, tables)["unit"]
+    unit = sized(design, tables)["unit"]
     figures = {row["name"]: (row["figure"], row["corner"]) for row in unit["budgets"]}
     assert unit["side"] == 2.0
     assert unit["cap_ff"] == {"tt": 10.0, "ss_hot": 12.0}
+    assert unit["plate_ff"] == {"tt": 2568.0, "ss_hot": 3080.0}
     assert figures["mismatch"][0] == pytest.approx(0.120, rel=1e-9)
-    assert figures["noise"] == (pytest.approx(0.005886, rel=1e-3), "ss_hot")
-    assert figures["droop"] == (pytest.approx(0.05962, rel=1e-3), "ss_hot")
+    assert figures["noise"] == (pytest.approx(0.006708, rel=1e-3), "ss_hot")
+    assert figures["droop"] == (pytest.approx(0.07743, rel=1e-3), "ss_hot")
 
 
 def test_hand_droop_per_corner(design, tables):
-    droop = sizing.size(design, tables)["droop"]
+    droop = sized(design, tables)["droop"]
     assert droop["ss_hot"]["leak_a"] == pytest.approx(300e-12, rel=1e-9)
-    assert droop["ss_hot"]["leak_v"] == pytest.approx(37.5e-6, rel=1e-9)
-    assert droop["ss_hot"]["feedthrough_v"] == pytest.approx(228e-6, rel=1e-9)
-    assert droop["tt"]["lsb"] == pytest.approx(0.05183, rel=1e-3)
+    assert droop["ss_hot"]["leak_v"] == pytest.approx(48.701e-6, rel=1e-4)
+    assert droop["ss_hot"]["feedthrough_v"] == pytest.approx(296.10e-6, rel=1e-4)
+    assert droop["tt"]["lsb"] == pytest.approx(0.07040, rel=1e-3)
+
+
+def test_unit_stage_needs_no_array(design, tables):
+    unit = sizing.unit_stage(design, tables)
+    assert unit["unit"] == sized(design, tables)["unit"]
+    assert "inverters" not in unit and "array" not in unit
 
 
 def test_hand_next_side(design, tables):
-    unit = sizing.size(with_sizing(design, mismatch_3sigma_lsb=0.1), tables)["unit"]
+    unit = sizing.unit_stage(with_sizing(design, mismatch_3sigma_lsb=0.1), tables)["unit"]
     assert unit["side"] == 3.0
     assert unit["budgets"][0]["figure"] == pytest.approx(0.080, rel=1e-9)
     assert unit["smaller_sides"][0]["side"] == 2.0
@@ -106,38 +132,42 @@ def two_micron_figure(design, tables, name):
 @pytest.mark.parametrize("name", sorted(BUDGETS))
 def test_unit_budget_at_limit_keeps_side(design, tables, name):
     figure = two_micron_figure(design, tables, name)
-    assert sizing.size(with_sizing(design, **{BUDGETS[name]: figure}), tables)["unit"]["side"] == 2.0
+    assert sized(with_sizing(design, **{BUDGETS[name]: figure}), tables)["unit"]["side"] == 2.0
 
 
 @pytest.mark.parametrize("name", sorted(BUDGETS))
 def test_unit_budget_just_past_takes_next_side(design, tables, name):
     figure = two_micron_figure(design, tables, name)
-    result = sizing.size(with_sizing(design, **{BUDGETS[name]: figure * (1 - 1e-9)}), tables)
+    result = sizing.unit_stage(with_sizing(design, **{BUDGETS[name]: figure * (1 - 1e-9)}), tables)
     assert result["unit"]["side"] == 3.0
 
 
 def test_no_side_within_budget(design, tables):
     with pytest.raises(sizing.SizingError, match="no unit side"):
-        sizing.size(with_sizing(design, mismatch_3sigma_lsb=0.079), tables)
+        sized(with_sizing(design, mismatch_3sigma_lsb=0.079), tables)
 
 
 # BOTTOM-PLATE INVERTERS
-# A bit drives its 2^b units in series with the rest of the plate: 2^b·Cu x (C_side - 2^b·Cu) / C_side.
-# ss_hot, 4.0 pF: bits 7 to 0 see 946.2, 620.5, 347.1, 182.8, 93.70, 47.42, 23.86, 11.96 fF
-# tt, 3.488 pF: bits 7 to 0 see 810.3, 522.6, 290.6, 152.7, 78.17, 39.54, 19.89, 9.971 fF
-# pfet, ss_hot binds: 12 kOhm·um x load / 1.6030 ns = 7.083, 4.645, 2.599, 1.368, 0.701 um for bits 7 to 3;
-#   bits 2 to 0 need 0.355, 0.179, 0.090 um and clamp (tt at 10 kOhm·um: 5.055 um for bit 7)
-# nfet, tt binds: 5 kOhm·um x load / 1.6030 ns = 2.527, 1.630, 0.907, 0.476 um for bits 7 to 4;
-#   bits 3 to 0 need 0.244 um or less and clamp (ss_hot at 4 kOhm·um: 2.361 um for bit 7)
+# A bit drives its units and fringe in series with the rest of its plate, and its parasitics to vss and to other
+# nets directly. Only bit 7 has fringe and a parasitic to vss (bp7 100 fF, bn7 110 fF), and bits 7 and 6 share
+# 50 fF, so bn7 is the larger MSB load. The rest of the plate is 4000 fF at ss_hot and 3338 fF at tt.
+# ss_hot: bit 7 1612.8 x 2387.2 / 4000 + 132 + 60 = 1154.52 fF; bit 6 768 x 3232 / 4000 + 60 = 680.54 fF;
+#   bits 5 to 0 384 x 3616 / 4000 = 347.14, 182.78, 93.70, 47.42, 23.86, 11.96 fF
+# tt: bit 7 1344 x 1994 / 3338 + 110 + 50 = 962.86 fF; bit 6 640 x 2698 / 3338 + 50 = 567.29 fF;
+#   bits 5 to 0 289.32, 152.33, 78.08, 39.52, 19.88, 9.97 fF
+# pfet, ss_hot binds: 12 kOhm·um x load / 1.6030 ns = 8.643, 5.095, 2.599, 1.368, 0.701 um for bits 7 to 3;
+#   bits 2 to 0 need 0.355, 0.179, 0.090 um and clamp (tt at 10 kOhm·um: 6.007 um for bit 7)
+# nfet, tt binds: 5 kOhm·um x load / 1.6030 ns = 3.003, 1.769, 0.902, 0.475 um for bits 7 to 4;
+#   bits 3 to 0 need 0.244 um or less and clamp (ss_hot at 4 kOhm·um: 2.881 um for bit 7)
 
-INVERTERS = {7: (7.09, 2.53, 7.0831, 2.5274), 6: (4.65, 1.63, 4.6454, 1.6300), 5: (2.60, 0.91, 2.5987, 0.90656),
-             4: (1.37, 0.48, 1.3683, 0.47617), 3: (0.71, 0.42, 0.70141, 0.24381), 2: (0.42, 0.42, 0.35502, 0.12334),
-             1: (0.42, 0.42, 0.17859, 0.062030), 0: (0.42, 0.42, 0.089562, 0.031102)}
+INVERTERS = {7: (8.65, 3.01, 8.64272, 3.00331), 6: (5.10, 1.77, 5.09455, 1.76948), 5: (2.60, 0.91, 2.59866, 0.90245),
+             4: (1.37, 0.48, 1.36832, 0.47514), 3: (0.71, 0.42, 0.70141, 0.24355), 2: (0.42, 0.42, 0.35502, 0.12327),
+             1: (0.42, 0.42, 0.17859, 0.062010), 0: (0.42, 0.42, 0.089562, 0.031098)}
 
 
 @pytest.mark.parametrize("bit", sorted(INVERTERS, reverse=True))
 def test_hand_inverter_widths(design, tables, bit):
-    row = next(row for row in sizing.size(design, tables)["inverters"] if row["bit"] == bit)
+    row = next(row for row in sized(design, tables)["inverters"] if row["bit"] == bit)
     pfet, nfet, pfet_needed, nfet_needed = INVERTERS[bit]
     assert row["units"] == 2 ** bit
     assert (row["p"]["w"], row["p"]["corner"], row["p"]["clamped"]) == (pytest.approx(pfet, abs=1e-9), "ss_hot",
@@ -148,30 +178,70 @@ def test_hand_inverter_widths(design, tables, bit):
                                                         pytest.approx(nfet_needed, rel=1e-4))
 
 
+# Bit 7's load parts at ss_hot, and the width its units alone would ask for: 1536 fF in series with the other
+# 1536 fF and the 28 fF on the plate, 774.94 fF; 12 kOhm·um x 774.94 fF / 1.6030 ns = 5.801 um, up to 5.81 um
+def test_hand_msb_load_parts(design, tables):
+    result = sized(design, tables)
+    load = result["array"]["bits"]["7"]["ss_hot"]
+    assert load["net"] == "bn7"
+    assert (load["own_ff"], load["rest_ff"]) == (pytest.approx(1612.8, rel=1e-12), pytest.approx(2387.2, rel=1e-12))
+    assert (load["vss_ff"], load["nets_ff"]) == (pytest.approx(132.0, rel=1e-12), pytest.approx(60.0, rel=1e-12))
+    assert load["load_ff"] == pytest.approx(1154.519, rel=1e-6)
+    assert load["alone_ff"] == pytest.approx(774.94, rel=1e-5)
+    assert result["inverters"][0]["p"]["w_alone"] == pytest.approx(5.81, abs=1e-9)
+    assert result["array"]["plates"]["ss_hot"] == {"unit_ff": 12.0, "scale": pytest.approx(1.2), "cells_ff": 8.0,
+                                                   "wiring_ff": 20.0, "extra_ff": 28.0,
+                                                   "plate_ff": pytest.approx(4000.0, rel=1e-12)}
+
+
+# The larger side is taken whichever side it is: bp7 with 120 fF to vss against bn7's 110 fF.
+@pytest.mark.parametrize("vss, net", [({"bp7 vss": 100.0, "bn7 vss": 110.0}, "bn7"),
+                                      ({"bp7 vss": 120.0, "bn7 vss": 110.0}, "bp7")])
+def test_larger_side_of_each_bit(design, tables, vss, net):
+    result = sized(design, tables, array_table(dict(PARASITICS, **vss)))
+    assert result["array"]["bits"]["7"]["ss_hot"]["net"] == net
+    assert result["inverters"][0]["p"]["load_ff"] == pytest.approx(962.519 + 1.2 * max(vss.values()) + 60,
+                                                                   rel=1e-6)
+
+
+def test_array_of_another_unit_fails(design, tables):
+    with pytest.raises(sizing.SizingError, match="extracted with 2.5 um units and the sizing chose 2 um"):
+        sized(design, tables, array_table(side=2.5))
+
+
+@pytest.mark.parametrize("units", [{"bp7": {"vtopp": 127, "vtopn": 0}}, {"bn0": {"vtopn": 1, "vtopp": 1}}],
+                         ids=["unit missing", "unit on the other plate"])
+def test_array_with_wrong_units_fails(design, tables, units):
+    with pytest.raises(ValueError, match=next(iter(units))):
+        sized(design, tables, array_table(units=units))
+
+
 def bit0_pfet(design, tables, tau):
-    return sizing.inverter_widths(tables, 2.0, sizing.settings(design), tau)[-1]["p"]
+    values = sizing.settings(design)
+    plates = sizing.plates(tables, ARRAY, 2.0, values)
+    return sizing.inverter_widths(tables, sizing.bit_loads(ARRAY, plates, values), values, tau)[-1]["p"]
 
 
 # The bit 0 pfet needs 12 kOhm·um x 11.964 fF / tau, 0.42 um at tau = 0.34183 ns.
 @pytest.mark.parametrize("factor, width, clamped", [(1 - 1e-6, 0.42, True), (1 + 1e-6, 0.43, False)])
 def test_inverter_clamp_edges(design, tables, factor, width, clamped):
-    sized = bit0_pfet(design, tables, 12000 * 11.964e-15 / (0.42 * factor))
-    assert sized["needed"] == pytest.approx(0.42 * factor, rel=1e-9)
-    assert (sized["w"], sized["clamped"]) == (pytest.approx(width, abs=1e-9), clamped)
+    sized_pfet = bit0_pfet(design, tables, 12000 * 11.964e-15 / (0.42 * factor))
+    assert sized_pfet["needed"] == pytest.approx(0.42 * factor, rel=1e-9)
+    assert (sized_pfet["w"], sized_pfet["clamped"]) == (pytest.approx(width, abs=1e-9), clamped)
 
 
 def test_inverter_need_at_least_width_is_not_clamped(design, tables):
     tau = exactly(lambda tau: -bit0_pfet(design, tables, tau)["needed"], -0.42, 3e-10, 4e-10)
-    sized = bit0_pfet(design, tables, tau)
-    assert (sized["w"], sized["clamped"]) == (0.42, False)
+    sized_pfet = bit0_pfet(design, tables, tau)
+    assert (sized_pfet["w"], sized_pfet["clamped"]) == (0.42, False)
 
 
 # SAMPLING SWITCH
 # ss_hot, VIN = VDD: 800 Ohm x 2 um x 4.0 pF = 6.4 ns·um, / 6.8127 ns = 0.9394 um
-# tt, VIN = VDD: 600 Ohm x 2 um x 3.488 pF = 4.186 ns·um, 0.614 um
+# tt, VIN = VDD: 600 Ohm x 2 um x 3.338 pF = 4.006 ns·um, 0.588 um
 
 def test_hand_track_width(design, tables):
-    track = sizing.size(design, tables)["track"]
+    track = sized(design, tables)["track"]
     assert track["needed"] == pytest.approx(0.9394, rel=1e-4)
     assert (track["corner"], track["vin"], track["ron_ohm_um"]) == ("ss_hot", 1.14, 1600.0)
     assert track["tau_ns"] == pytest.approx(3.2, rel=1e-9)
@@ -182,7 +252,7 @@ def track_need(design, tables, ron):
     tables["bootsw"]["on"]["ss_hot"]["ron_ohm"][2] = ron
     values = sizing.settings(design)
     target = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"]) / values["margin"]
-    return sizing.track_width(tables, 2.0, values, target)["needed"]
+    return sizing.track_width(tables, sizing.plates(tables, ARRAY, 2.0, values), target)["needed"]
 
 
 def with_on(tables, corner, key, index, value):
@@ -193,13 +263,13 @@ def with_on(tables, corner, key, index, value):
 
 def test_track_need_at_drawn_width_passes(design, tables):
     ron = exactly(lambda ron: track_need(design, tables, ron), 2.0, 1000, 3000)
-    assert sizing.size(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron))["track"]["needed"] == 2.0
+    assert sized(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron))["track"]["needed"] == 2.0
 
 
 def test_track_need_just_past_drawn_width_fails(design, tables):
     ron = exactly(lambda ron: track_need(design, tables, ron), 2.0, 1000, 3000)
     with pytest.raises(sizing.SizingError, match="tracking needs 2.000 um at ss_hot"):
-        sizing.size(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron * (1 + 1e-6)))
+        sized(design, with_on(tables, "ss_hot", "ron_ohm", 2, ron * (1 + 1e-6)))
 
 
 # BOOST CAPACITOR
@@ -207,7 +277,7 @@ def test_track_need_just_past_drawn_width_fails(design, tables):
 # Side for 720 of 1200 fF: 20 um x sqrt(0.6) = 15.49 um
 
 def test_hand_boost_capacitor(design, tables):
-    boost = sizing.size(design, tables)["boost"]
+    boost = sized(design, tables)["boost"]
     assert boost["parasitic_ff"] == pytest.approx(80.0, rel=1e-9)
     assert boost["needed_ff"] == pytest.approx(720.0, rel=1e-9)
     assert boost["side_needed"] == pytest.approx(15.49, rel=1e-3)
@@ -215,19 +285,19 @@ def test_hand_boost_capacitor(design, tables):
 
 
 def test_boost_at_ratio_passes(design, tables):
-    boost = sizing.size(design, with_on(tables, "ss_hot", "k_min", 2, 0.9))["boost"]
+    boost = sized(design, with_on(tables, "ss_hot", "k_min", 2, 0.9))["boost"]
     assert boost["needed_ff"] == pytest.approx(1200.0, rel=1e-12)
 
 
 def test_boost_just_under_ratio_fails(design, tables):
     with pytest.raises(sizing.SizingError, match="boost capacitor is 1200 fF"):
-        sizing.size(design, with_on(tables, "ss_hot", "k_min", 2, 0.9 - 1e-6))
+        sized(design, with_on(tables, "ss_hot", "k_min", 2, 0.9 - 1e-6))
 
 
 @pytest.mark.parametrize("k", [0.0, 1.0, -0.5, 1.2])
 def test_boost_ratio_outside_zero_and_one_fails(design, tables, k):
     with pytest.raises(sizing.SizingError, match="not between 0 and 1"):
-        sizing.size(design, with_on(tables, "tt", "k_min", 1, k))
+        sized(design, with_on(tables, "tt", "k_min", 1, k))
 
 
 # RESET SWITCH
@@ -235,28 +305,30 @@ def test_boost_ratio_outside_zero_and_one_fails(design, tables, k):
 # Boosted cell at ss_hot: 700 Ohm x 2 um x 4.0 pF = 5.6 ns·um; (100 ns / 2 - 3 ns) / 4.8520 = 9.6867 ns; 0.5781 um
 #   wake 3 ns + 700 Ohm x 4.0 pF x 4.8520 = 16.59 ns
 # nvt at ss_hot: 5 kOhm·um x 4.0 pF = 20 ns·um; 50 ns / 4.8520 = 10.305 ns; 1.941 um, up to 1.95 um
-#   (tt 3 kOhm·um x 3.488 pF = 10.46 ns·um, 1.015 um)
-# nvt droop at ss_hot: 1 uA/um in the VCM row x 1.95 um x 500 ns / 4.0 pF = 0.24375 V, with the sampling cell's
-#   200 pA (25 uV) and the feedthrough 1.14 V x 0.8 fF / 4.0 pF = 228 uV, x 2 / 8.906 mV = 54.794 LSB
-#   (tt 0.2 uA/um: 0.39 uA x 500 ns / 3.488 pF = 55.9 mV, with 1.4 uV and 240.8 uV, x 2 / 9.375 mV = 11.979 LSB)
-# Boosted cell's droop at ss_hot: (200 pA sampling + 100 pA reset) x 500 ns / 4.0 pF = 37.5 uV, with 228 uV of
-#   feedthrough, x 2 / 8.906 mV = 0.05962 LSB
+#   (tt 3 kOhm·um x 3.338 pF = 10.01 ns·um, 0.972 um)
+# nvt droop at ss_hot, on the least plate: 1 uA/um in the VCM row x 1.95 um x 500 ns / 3.080 pF = 0.31656 V, with
+#   the sampling cell's 200 pA (32.5 uV) and the feedthrough 1.14 V x 0.8 fF / 3.080 pF = 296.1 uV,
+#   x 2 / 8.906 mV = 71.161 LSB
+#   (tt 0.2 uA/um: 0.39 uA x 500 ns / 2.568 pF = 75.9 mV, with 1.9 uV and 327.1 uV, x 2 / 9.375 mV = 16.270 LSB)
+# Boosted cell's droop at ss_hot: (200 pA sampling + 100 pA reset) x 500 ns / 3.080 pF = 48.7 uV, with 296.1 uV of
+#   feedthrough, x 2 / 8.906 mV = 0.07743 LSB
 
 def test_hand_reset_study(design, tables):
-    reset = sizing.size(design, tables)["reset"]
+    reset = sized(design, tables)["reset"]
     assert (reset["needed_bootsw"], reset["needed_corner"]) == (pytest.approx(0.5781, rel=1e-4), "ss_hot")
     assert reset["options"]["bootsw"]["ss_hot"]["wake_ns"] == pytest.approx(16.586, rel=1e-4)
     assert reset["widths"] == {"bootsw": 2.0, "nvt": pytest.approx(1.95, abs=1e-9)}
     assert reset["options"]["nvt"]["ss_hot"]["leak_a"] == pytest.approx(1.95e-6, rel=1e-9)
-    assert reset["nvt_worst_droop"] == {"corner": "ss_hot", "lsb": pytest.approx(54.794, rel=1e-4)}
-    assert reset["options"]["nvt"]["tt"]["droop_lsb"] == pytest.approx(11.979, rel=1e-4)
-    assert reset["options"]["bootsw"]["ss_hot"]["droop_lsb"] == pytest.approx(0.05962, rel=1e-3)
+    assert reset["nvt_worst_droop"] == {"corner": "ss_hot", "lsb": pytest.approx(71.161, rel=1e-4)}
+    assert reset["options"]["nvt"]["tt"]["droop_lsb"] == pytest.approx(16.270, rel=1e-4)
+    assert reset["options"]["bootsw"]["ss_hot"]["droop_lsb"] == pytest.approx(0.07743, rel=1e-3)
     assert reset["choice"] == "bootsw"
 
 
 def wake_need(design, tables, ron):
-    return sizing.reset_study(with_on(tables, "ss_hot", "ron_ohm", 1, ron), 2.0, sizing.settings(design))[
-        "needed_bootsw"]
+    values = sizing.settings(design)
+    tables = with_on(tables, "ss_hot", "ron_ohm", 1, ron)
+    return sizing.reset_study(tables, 2.0, values, sizing.plates(tables, ARRAY, 2.0, values))["needed_bootsw"]
 
 
 # With 36 ns of start-up, 14 ns of the 50 ns window are left: 2 um is just enough at
@@ -269,24 +341,24 @@ def late_boost(tables):
 def test_wake_need_at_drawn_width_passes(design, late_boost):
     ron = exactly(lambda ron: wake_need(design, late_boost, ron), 2.0, 500.0, 799.0)
     assert ron == pytest.approx(721.35, rel=1e-5)
-    result = sizing.size(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron))
+    result = sized(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron))
     assert result["reset"]["needed_bootsw"] == 2.0
 
 
 def test_wake_need_just_past_drawn_width_fails(design, late_boost):
     ron = exactly(lambda ron: wake_need(design, late_boost, ron), 2.0, 500.0, 799.0)
     with pytest.raises(sizing.SizingError, match="wake needs 2.000 um at ss_hot"):
-        sizing.size(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron * (1 + 1e-6)))
+        sized(design, with_on(late_boost, "ss_hot", "ron_ohm", 1, ron * (1 + 1e-6)))
 
 
 def test_startup_at_wake_window_fails(design, tables):
     with pytest.raises(sizing.SizingError, match="ss_hot: boost start-up 50.00 ns leaves no time"):
-        sizing.size(design, with_on(tables, "ss_hot", "startup_ns", 1, 50.0))
+        sized(design, with_on(tables, "ss_hot", "startup_ns", 1, 50.0))
 
 
 def test_startup_just_under_wake_window_reaches_width_check(design, tables):
     with pytest.raises(sizing.SizingError, match="wake needs"):
-        sizing.size(design, with_on(tables, "ss_hot", "startup_ns", 1, 49.99))
+        sized(design, with_on(tables, "ss_hot", "startup_ns", 1, 49.99))
 
 
 def with_nvt_leak(tables, scale):
@@ -298,23 +370,25 @@ def with_nvt_leak(tables, scale):
 
 
 def nvt_droop(design, tables, scale):
-    return sizing.size(design, with_nvt_leak(tables, scale))["reset"]["nvt_worst_droop"]["lsb"]
+    return sized(design, with_nvt_leak(tables, scale))["reset"]["nvt_worst_droop"]["lsb"]
 
 
-# The nvt leakage scaled until the whole droop, sampling cell and feedthrough included, is exactly 0.25 LSB.
-@pytest.mark.parametrize("factor, choice", [(1 - 1e-6, "nvt"), (1.0, "nvt"), (1 + 1e-6, "bootsw")])
+# The nvt leakage scaled by 0.0025 gives a whole droop near 0.25 LSB, sampling cell and feedthrough included; the
+# budget is set to exactly that figure and to one part in 1e9 either side of it.
+@pytest.mark.parametrize("factor, choice", [(1 + 1e-9, "nvt"), (1.0, "nvt"), (1 - 1e-9, "bootsw")])
 def test_nvt_droop_flips_reset_choice(design, tables, factor, choice):
-    scale = exactly(lambda scale: nvt_droop(design, tables, scale), 0.25, 1e-6, 0.005)
-    result = sizing.size(design, with_nvt_leak(tables, scale * factor))
-    droop = result["reset"]["nvt_worst_droop"]["lsb"]
-    assert droop < 0.25 if factor < 1 else droop > 0.25 if factor > 1 else droop == pytest.approx(0.25, rel=1e-9)
+    leaky = with_nvt_leak(tables, 0.0025)
+    droop = nvt_droop(design, leaky, 1.0)
+    assert droop == pytest.approx(0.25, rel=0.02)
+    result = sized(with_sizing(design, droop_lsb=droop * factor), leaky)
+    assert result["reset"]["nvt_worst_droop"]["lsb"] == droop
     assert result["reset"]["choice"] == choice
 
 
 # The nvt alone droops 0.24 LSB, under the 0.25 LSB budget, but the sampling cell's 200 pA at ss_hot and its
-# feedthrough add 2 x (25 uV + 228 uV) / 8.906 mV = 0.057 LSB, so the reset leaves 0.297 LSB of droop.
+# feedthrough add 2 x (32.5 uV + 296.1 uV) / 8.906 mV = 0.074 LSB, so the reset leaves 0.314 LSB of droop.
 def test_nvt_kept_only_if_whole_droop_holds(design, tables):
-    result = sizing.size(design, with_nvt_leak(tables, 0.24 / 54.7368))
+    result = sized(design, with_nvt_leak(tables, 0.24 / 71.0868))
     assert result["reset"]["choice"] == "bootsw"
 
 
@@ -322,19 +396,20 @@ def test_nvt_width_not_under_least_width(design, tables):
     tables = copy.deepcopy(tables)
     for entry in tables["nvt"]["corners"].values():
         entry["ron_ohm_um"] = [400.0, 500.0, 600.0]
-    assert sizing.size(design, tables)["reset"]["widths"]["nvt"] == pytest.approx(0.42, abs=1e-9)
+    assert sized(design, tables)["reset"]["widths"]["nvt"] == pytest.approx(0.42, abs=1e-9)
 
 
 # TRANSMISSION GATE STUDY
 # ss_hot, VIN = VCM: 40 kOhm·um x 4.0 pF = 160 ns·um, / 6.8127 ns = 23.485 um, up to 23.49 um
-#   (tt 35 kOhm·um x 3.488 pF = 122.1 ns·um, 17.92 um)
-# droop at ss_hot: 200 nA/um x 23.49 um x 500 ns / 4.0 pF = 0.587 V, x 2 / 8.906 mV = 131.87 LSB
+#   (tt 35 kOhm·um x 3.338 pF = 116.8 ns·um, 17.15 um)
+# droop at ss_hot, on the least plate: 200 nA/um x 23.49 um x 500 ns / 3.080 pF = 0.7627 V, x 2 / 8.906 mV
+#   = 171.26 LSB
 
 def test_hand_tg_study(design, tables):
-    tg = sizing.size(design, tables)["tg"]
+    tg = sized(design, tables)["tg"]
     assert tg["width"] == pytest.approx(23.49, abs=1e-9)
     assert (tg["corner"], tg["vin"], tg["ron_ohm_um"]) == ("ss_hot", 0.57, 40000.0)
-    assert (tg["droop_lsb"], tg["droop_corner"]) == (pytest.approx(131.87, rel=1e-4), "ss_hot")
+    assert (tg["droop_lsb"], tg["droop_corner"]) == (pytest.approx(171.26, rel=1e-4), "ss_hot")
     assert tg["leak_a_per_um"] == 2e-7
 
 
@@ -342,7 +417,7 @@ def test_tg_width_not_under_least_width(design, tables):
     tables = copy.deepcopy(tables)
     for entry in tables["tg"]["corners"].values():
         entry["ron_ohm_um"] = [300.0, 500.0, 400.0]
-    assert sizing.size(design, tables)["tg"]["width"] == pytest.approx(0.42, abs=1e-9)
+    assert sized(design, tables)["tg"]["width"] == pytest.approx(0.42, abs=1e-9)
 
 
 # WORST PICKS IN EITHER ORDER
@@ -401,7 +476,7 @@ ORDERS = {"corners reversed": corners_reversed, "levels reversed": lambda tables
 @pytest.mark.parametrize("order", sorted(ORDERS))
 @pytest.mark.parametrize("pick", sorted(PICKS))
 def test_worst_in_either_order(design, tables, order, pick):
-    assert PICKS[pick](sizing.size(design, ORDERS[order](tables))) == PICKS[pick](sizing.size(design, tables))
+    assert PICKS[pick](sized(design, ORDERS[order](tables))) == PICKS[pick](sized(design, tables))
 
 
 def test_orders_do_move_the_levels(tables):
@@ -413,7 +488,7 @@ def test_orders_do_move_the_levels(tables):
 
 def test_settings_of_case_file(design):
     values = sizing.settings(design)
-    assert values["bits"] == 8 and values["margin"] == 2.0 and values["top_plate_extra_ff"] == 928
+    assert values["bits"] == 8 and values["margin"] == 2.0 and values["top_wiring_ff"] == 20
 
 
 @pytest.mark.parametrize("key", sorted(sizing.SETTINGS))
@@ -438,7 +513,7 @@ def test_setting_at_and_under_least(design, key, at, under):
         sizing.settings(with_sizing(design, **{key: under}))
 
 
-@pytest.mark.parametrize("key", ["settle_window_ns", "hold_ns", "droop_lsb", "top_plate_extra_ff"])
+@pytest.mark.parametrize("key", ["settle_window_ns", "hold_ns", "droop_lsb", "top_wiring_ff", "settle_residue_lsb"])
 def test_zero_setting_fails(design, key):
     with pytest.raises(cells.DesignError, match="not positive"):
         sizing.settings(with_sizing(design, **{key: 0}))
@@ -469,12 +544,12 @@ def test_no_sizing_section_fails(design):
 # Each garbled list is refused by candidate_sides, which tests/test_characterise.py runs case by case.
 def test_garbled_unit_sides_fail(design, tables):
     with pytest.raises(cells.DesignError, match="unit_sides"):
-        sizing.size(with_sizing(design, unit_sides=[2.0, "3.0"]), tables)
+        sized(with_sizing(design, unit_sides=[2.0, "3.0"]), tables)
 
 
 def test_side_without_characterisation_fails(design, tables):
     with pytest.raises(sizing.SizingError, match="no 2.5 um unit at tt"):
-        sizing.size(with_sizing(design, unit_sides=[2.5, 3.0]), tables)
+        sized(with_sizing(design, unit_sides=[2.5, 3.0]), tables)
 
 
 # TABLES
@@ -482,7 +557,7 @@ def test_side_without_characterisation_fails(design, tables):
 def test_bits_unlike_inverter_table_fail(design, tables):
     tables["inverter"]["bits"] = 7
     with pytest.raises(sizing.SizingError, match="characterised for 7 bits, the design has 8"):
-        sizing.size(design, tables)
+        sized(design, tables)
 
 
 def vcm_moved(tables, where):
@@ -501,7 +576,7 @@ def vcm_moved(tables, where):
 @pytest.mark.parametrize("where", ["bootsw on", "bootsw off", "nvt on", "nvt off"])
 def test_table_without_vcm_level_fails(design, tables, where):
     with pytest.raises(sizing.SizingError, match="no input level at VCM = 0.57 V"):
-        sizing.size(design, vcm_moved(tables, where))
+        sized(design, vcm_moved(tables, where))
 
 
 HOLDERS = {
@@ -518,7 +593,7 @@ HOLDERS = {
 def test_table_without_a_corner_fails(design, tables, kind):
     del HOLDERS[kind](tables)["ss_hot"]
     with pytest.raises(sizing.SizingError, match="ss_hot"):
-        sizing.size(design, tables)
+        sized(design, tables)
 
 
 # A NaN is never larger than a number, so a plain worst pick would step over it.
@@ -529,4 +604,44 @@ def test_nan_figure_fails(design, tables, kind):
     else:
         tables["bootsw"]["on"]["ss_hot"]["ron_ohm"][2] = float("nan")
     with pytest.raises(sizing.SizingError):
-        sizing.size(design, tables)
+        sized(design, tables)
+
+
+# SETTLING ON THE EXTRACTED ARRAY
+
+def steps_found(residues):
+    """A step transient's result with the given residue of each (bit, edge)."""
+    return {"run": "size_steps_ss_cold", "corner": "ss_cold", "residue_ns": 20, "window_ns": 40, "top_ff": 28.0,
+            "steps": [{"bit": bit, "edge": edge, "settle_ns": 5.0, "residue_lsb": residue, "step_lsb": 1.0,
+                       "side_settle_ns": 5.0, "side_step_v": 0.1} for (bit, edge), residue in residues.items()]}
+
+
+def test_residue_at_budget_passes(design):
+    judged = sizing.judge_steps(steps_found({(7, "fall"): 0.05, (7, "rise"): 0.01}), sizing.settings(design))
+    assert judged["failures"] == []
+    assert judged["rows"][0] | {"settle_ns": None, "step_lsb": None} == {
+        "bit": 7, "edge": "fall", "residue_lsb": 0.05, "settle_ns": None, "step_lsb": None}
+
+
+def test_residue_just_past_budget_fails(design):
+    judged = sizing.judge_steps(steps_found({(7, "fall"): 0.01, (7, "rise"): 0.05 * (1 + 1e-9), (6, "rise"): 0.0}),
+                                sizing.settings(design))
+    assert [failure.split(":")[0] for failure in judged["failures"]] == ["bit 7"]
+    assert "rise edge" in judged["failures"][0]
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_residue_worst_edge_either_order(design, first, second):
+    judged = sizing.judge_steps(steps_found({(5, first): 0.02, (5, second): 0.03}), sizing.settings(design))
+    assert (judged["rows"][0]["edge"], judged["rows"][0]["residue_lsb"]) == (second, 0.03)
+
+
+def test_residue_rows_follow_the_bits_down(design):
+    judged = sizing.judge_steps(steps_found({(2, "rise"): 0.0, (7, "fall"): 0.0, (4, "rise"): 0.0}),
+                                sizing.settings(design))
+    assert [row["bit"] for row in judged["rows"]] == [7, 4, 2]
+
+
+def test_residue_not_a_number_fails(design):
+    with pytest.raises(sizing.SizingError, match="not a finite number"):
+        sizing.judge_steps(steps_found({(7, "fall"): float("nan"), (7, "rise"): 0.0}), sizing.settings(design))

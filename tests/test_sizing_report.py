@@ -3,15 +3,28 @@ from pathlib import Path
 
 import pytest
 
+import case_arrays
 from pecdac import cells, characterise, crosscheck, sizing, sizing_report
 
 CASES = Path(__file__).parent / "cases"
+PARASITICS = {"bp7 vtopp": 64.0, "vss vtopp": 686.0, "bn7 vtopn": 64.0, "vss vtopn": 686.0, "bp7 vss": 100.0}
+
+
+def steps_found(residues):
+    return {"run": "size_steps_ss_cold", "corner": "ss_cold", "residue_ns": 20, "window_ns": 40, "top_ff": 28.0,
+            "steps": [{"bit": bit, "edge": edge, "settle_ns": 6.0 if edge == "rise" else 5.0,
+                       "residue_lsb": residues.get(bit, 0.001), "step_lsb": 2 ** bit if edge == "rise" else -2 ** bit,
+                       "side_settle_ns": 5.0, "side_step_v": 0.1}
+                      for bit in range(7, -1, -1) for edge in (("fall", "rise") if bit == 7 else ("rise", "fall"))]}
 
 
 @pytest.fixture(scope="module")
 def sized():
     tables = characterise.load(CASES / "char")
-    result = sizing.size(cells.load_design(CASES / "sizing_design.toml"), tables)
+    design = cells.load_design(CASES / "sizing_design.toml")
+    result = sizing.size(design, tables, case_arrays.table(PARASITICS))
+    result["steps"] = sizing.judge_steps(steps_found({}), result["settings"])
+    result["rc_study"] = {"path": "doc/sizing_rc.json", "record": None, "same_widths": False}
     return result, tables
 
 
@@ -56,7 +69,9 @@ def test_same_input_gives_the_same_page(sized):
 # LISTED MISSES OF THE CROSS-CHECKS
 
 def report(msb=(), ron=(), noise=()):
-    return {"msb": {"edges": {edge: {"failures": ["late"] if edge in msb else []} for edge in ("rise", "fall")}},
+    return {"msb": {"edges": {edge: {"failures": ["late"] if edge in msb else []} for edge in ("rise", "fall")},
+                    "settle": {edge: {"failures": []} for edge in ("rise", "fall")}},
+            "load": {"corner": "tt", "failures": []},
             "ron": {name: {"failures": ["off"] if name in ron else []} for name in ("tt", "ss_hot")},
             "noise": {name: {"failures": ["low"] if name in noise else []} for name in ("tt", "ss_hot")}}
 
@@ -108,3 +123,64 @@ def test_reset_study_lists_both_options_at_ff_hot_and_ss_cold(sized):
             line.startswith("| nvt")]
     assert [(option.strip("| "), corner) for option, _, corner in rows] == [
         ("bootsw", "ff_hot"), ("bootsw", "ss_cold"), ("nvt", "ff_hot"), ("nvt", "ss_cold")]
+
+
+# LOADS AND SETTLING
+
+def section(text, heading):
+    return text.split(f"## {heading}", 1)[1].split("\n## ", 1)[0]
+
+
+def test_loads_table_has_every_bit_with_its_net(sized):
+    result, tables = sized
+    table = section(sizing_report.markdown(result, tables, "d", "c"), "Loads from the extracted array")
+    rows = [line.split(" | ") for line in table.splitlines() if line.startswith("| ") and line[2].isdigit()]
+    assert [(row[0].strip("| "), row[1]) for row in rows if len(row) == 9] == [
+        ("7", "bp7"), ("6", "bp6"), ("5", "bp5"), ("4", "bp4"), ("3", "bp3"), ("2", "bp2"), ("1", "bp1"),
+        ("0", "bp0")]
+
+
+def test_inverter_table_gives_load_and_growth(sized):
+    result, tables = sized
+    table = section(sizing_report.markdown(result, tables, "d", "c"), "Bottom-plate inverters")
+    row = next(line for line in table.splitlines() if line.startswith("| 7 | 128 |"))
+    cells_of_row = row.strip("| ").split(" | ")
+    pfet = result["inverters"][0]["p"]
+    assert cells_of_row[2] == f"{pfet['w']:.4g}" and cells_of_row[6] == f"{pfet['w_alone']:.4g}"
+    assert cells_of_row[7] == f"{pfet['w'] / pfet['w_alone']:.3g}"
+
+
+@pytest.mark.parametrize("residue, status", [(0.05, "pass"), (0.05 * (1 + 1e-9), "fail")])
+def test_settling_table_marks_each_bit(sized, residue, status):
+    result, tables = sized
+    result = copy.deepcopy(result)
+    result["steps"] = sizing.judge_steps(steps_found({3: residue}), result["settings"])
+    table = section(sizing_report.markdown(result, tables, "d", "c"), "Settling on the extracted array")
+    rows = {line.split(" | ")[0].strip("| "): line.rstrip(" |").split(" | ")[-1] for line in table.splitlines()
+            if line.startswith("| ") and line[2].isdigit()}
+    assert rows == {str(bit): status if bit == 3 else "pass" for bit in range(8)}
+
+
+# WIRING RESISTANCE
+
+def rc_record(change, parasitics):
+    return {"generator": "pecdac rc-study", "corner": "ss_cold", "resistors": 5274,
+            "runs": {"c": "rc_study_c_ss_cold", "rc": "rc_study_rc_ss_cold"},
+            "edges": {"fall": {"c_ns": 11.0, "rc_ns": 11.0 * (1 + change), "change": change},
+                      "rise": {"c_ns": 12.0, "rc_ns": 12.0, "change": 0.0}},
+            "largest_change": abs(change), "limit": 0.02, "parasitics": parasitics}
+
+
+@pytest.mark.parametrize("record, same, words", [
+    (None, False, "No record of `make rc-study`"),
+    (rc_record(0.006, "c"), True, "within the 2% below which the array keeps parasitics"),
+    (rc_record(0.03, "rc"), False, "over the 2% at which the array takes parasitics"),
+], ids=["none", "kept", "taken"])
+def test_rc_section_says_what_the_record_holds(sized, record, same, words):
+    result, tables = sized
+    result = dict(result, rc_study={"path": "doc/sizing_rc.json", "record": record, "same_widths": same})
+    text = section(sizing_report.markdown(result, tables, "d", "c"), "Wiring resistance of the array")
+    assert words in text
+    if record:
+        assert ("with the widths of this sizing" in text) == same
+        assert "| fall | 11 | " in text

@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, models, runner, spec
+from . import fresh as fresh_inputs
 
 RON_TOLERANCE = 0.10
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
@@ -47,14 +48,10 @@ def boost_figures(figures):
 
 def fresh(extracted, sources):
     """Refuses an extracted netlist that is missing or older than any of its sources."""
-    extracted = Path(extracted)
-    if not extracted.is_file():
-        raise BenchError(f"extracted netlist {extracted} is missing; run signoff extract first")
     for source in map(Path, sources):
         if not source.is_file():
-            raise BenchError(f"{source} is missing; run pecdac build first")
-        if source.stat().st_mtime > extracted.stat().st_mtime:
-            raise BenchError(f"{extracted} is older than {source}; run signoff extract again")
+            raise fresh_inputs.StaleInput(f"{source} is missing; run pecdac build first")
+    fresh_inputs.require(extracted, sources, "run signoff extract again")
 
 
 def input_levels(vdd):

@@ -179,10 +179,10 @@ def run_bootsw_off(netlist, corner, values, root):
     outputs = levels(corner.vdd, values["levels"])
     inputs = [0.0, round(corner.vdd / 2, 6), corner.vdd]
     params = {"netlist": Path(netlist).resolve(), "inputs": inputs, "outputs": outputs}
-    figures = runner.run("char_bootsw_off.sp.j2", params, corner, name, ["coff_ff"], root=root)
+    figures = runner.run("char_bootsw_off.sp.j2", params, corner, name, ["coff_ff", "cout_ff"], root=root)
     current = [_series(figures, f"ioff{index}_", len(outputs), name) for index in range(len(inputs))]
     return {"run": name, "deck": _deck(root, name), "vin": inputs, "vout": outputs, "current_a": current,
-            "coff_ff": figures["coff_ff"]}
+            "coff_ff": figures["coff_ff"], "cout_ff": figures["cout_ff"]}
 
 
 # ALL OF IT

@@ -3,8 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-from pecdac import (array, benches, bootsw_bench, cells, characterise, crosscheck, layout, models, netlist, pitch,
-                    placement, report, ringcheck, runner, sizing, sizing_report, spec, weights)
+from pecdac import (array, benches, bootsw_bench, cells, characterise, crosscheck, fresh, layout, models, netlist,
+                    pitch, placement, rcstudy, report, ringcheck, runner, sizing, sizing_report, spec, steps, weights)
 
 DESIGN = "design/pecdac8.toml"
 
@@ -13,7 +13,15 @@ DESIGN = "design/pecdac8.toml"
 # value checks of cells and relations; FileNotFoundError names the missing file.
 USER_ERRORS = (ValueError, FileNotFoundError, models.ModelError, layout.LayoutError, runner.SimulationError,
                bootsw_bench.BenchError, report.ReportError, characterise.CharacteriseError,
-               crosscheck.CrosscheckError)
+               crosscheck.CrosscheckError, rcstudy.StudyError)
+
+# What each product is made from, for the freshness of every stage's inputs
+CHAR_KINDS = ("units", "mismatch", "tg", "nvt", "inverter", "bootsw")
+ARRAY_GDS = f"build/layout/{array.CELL}.gds"
+ARRAY_EXTRACTED = f"build/extracted/{array.CELL}.spice"
+BOOTSW_EXTRACTED = "build/extracted/pecdac8_bootsw.spice"
+BOOTSW_GDS = "build/layout/pecdac8_bootsw.gds"
+STEPS_CORNER = "ss_cold"
 
 
 def show_corners(arguments):
@@ -65,26 +73,112 @@ def run_characterise(arguments):
     return 0
 
 
+def char_files(folder):
+    return [Path(folder) / f"{kind}.json" for kind in CHAR_KINDS]
+
+
+def fresh_char(arguments):
+    """The characterisation is made from the design file and the extracted boost cell."""
+    return [(path, [arguments.design, arguments.extracted], "run pecdac characterise again")
+            for path in char_files(arguments.char)]
+
+
+def fresh_array(arguments):
+    """The extraction is made from the layout, and the layout from the design file and the unit choice."""
+    return [(arguments.array, [arguments.layout], "run signoff extract again"),
+            (arguments.layout, [arguments.design, arguments.unit], "run pecdac array again")]
+
+
+def sizing_errors(char, step):
+    """Runs step, turning a table that is not as characterise writes it into one line."""
+    try:
+        return step()
+    except (KeyError, IndexError, TypeError) as error:
+        raise sizing.SizingError(f"{char}: a characterisation table is not as characterise writes it "
+                                 f"({type(error).__name__} {error})") from error
+
+
+def write_json(path, table):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(table, indent=2, sort_keys=True) + "\n")
+    print(f"wrote {path}")
+
+
+def run_unit(arguments):
+    design = cells.load_design(arguments.design)
+    fresh.require_all(fresh_char(arguments))
+    tables = characterise.load(arguments.char)
+    result = sizing_errors(arguments.char, lambda: sizing.unit_stage(design, tables))
+    write_json(arguments.out, result)
+    print(f"unit {result['unit']['side']:g} x {result['unit']['side']:g} um")
+    return 0
+
+
 def run_size(arguments):
     design = cells.load_design(arguments.design)
+    fresh.require_all(fresh_char(arguments) + fresh_array(arguments)
+                      + [(arguments.unit, char_files(arguments.char), "run pecdac unit again")])
     tables = characterise.load(arguments.char)
+    side = sizing_errors(arguments.char, lambda: sizing.unit_stage(design, tables))["unit"]["side"]
     try:
-        result = sizing.size(design, tables)
-    except (KeyError, IndexError, TypeError) as error:
-        raise sizing.SizingError(f"{arguments.char}: a characterisation table is not as characterise writes it "
-                                 f"({type(error).__name__} {error})") from error
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
-    print(f"wrote {out}")
+        extracted = weights.capacitances(arguments.array, array.CELL, side)
+    except weights.WeightError as error:
+        raise sizing.SizingError(f"the extracted array does not hold the chosen {side:g} um unit: {error}") from error
+    result = sizing_errors(arguments.char, lambda: sizing.size(design, tables, extracted))
+
+    # STEP TRANSIENT OF THE SIZED ARRAY
+    corners = {corner.name: corner for corner in spec.read_corners(limits_of(design, arguments.design))}
+    if STEPS_CORNER not in corners:
+        raise sizing.SizingError(f"{limits_of(design, arguments.design)} has no corner {STEPS_CORNER}")
+    values = result["settings"]
+    widths = {row["bit"]: {"p": row["p"]["w"], "n": row["n"]["w"]} for row in result["inverters"]}
+    found = steps.run(arguments.array, array.CELL, values["bits"], widths, tables["inverter"]["l"],
+                      result["array"]["plates"][STEPS_CORNER]["extra_ff"], corners[STEPS_CORNER],
+                      range(values["bits"]), values["settle_window_ns"], f"size_steps_{STEPS_CORNER}",
+                      root=arguments.build)
+    result["steps"] = sizing.judge_steps(found, values)
+    record = rcstudy.read(arguments.rc_record)
+    result["rc_study"] = {"path": Path(arguments.rc_record).as_posix(), "record": record,
+                          "same_widths": record is not None and record["widths"] == {
+                              str(bit): pair for bit, pair in sorted(widths.items())}}
+
+    write_json(arguments.out, result)
     write_doc(arguments.doc, sizing_report.markdown(result, tables, Path(arguments.design).as_posix(),
                                                     Path(arguments.char).as_posix()))
+    for failure in result["steps"]["failures"]:
+        print(f"FAIL {failure}")
+    return 1 if result["steps"]["failures"] else 0
+
+
+def write_rc_config(arguments):
+    print(f"wrote {rcstudy.config(arguments.signoff, arguments.out)}")
+    return 0
+
+
+def run_rc_study(arguments):
+    design = cells.load_design(arguments.design)
+    fresh.require_all([(arguments.rc, [arguments.layout], "run make rc-study again"),
+                       (arguments.sizing, [arguments.array], "run pecdac size again")])
+    sizing_result = crosscheck.load_json(arguments.sizing, "sizing", rcstudy.StudyError)
+    corners = {corner.name: corner for corner in spec.read_corners(limits_of(design, arguments.design))}
+    length = characterise.load(arguments.char)["inverter"]["l"]
+    try:
+        record = rcstudy.study(sizing_result, length, arguments.array, arguments.rc, corners[STEPS_CORNER],
+                               root=arguments.build)
+    except KeyError as error:
+        raise rcstudy.StudyError(f"{arguments.sizing} is not as pecdac size writes it (KeyError {error})") from error
+    write_json(arguments.out, record)
+    for edge, entry in record["edges"].items():
+        print(f"{edge}: {entry['c_ns']:.3f} ns with c, {entry['rc_ns']:.3f} ns with rc, {entry['change']:+.2%}")
+    print(f"parasitics = \"{record['parasitics']}\" (largest change {record['largest_change']:.2%}, limit "
+          f"{record['limit']:.0%})")
     return 0
 
 
 def unit_side(path):
     try:
-        side = crosscheck.load_json(path, "sizing", sizing.SizingError)["unit"]["side"]
+        side = crosscheck.load_json(path, "unit choice", sizing.SizingError)["unit"]["side"]
     except (KeyError, TypeError) as error:
         raise sizing.SizingError(f"{path} gives no unit side ({type(error).__name__} {error})") from error
     if isinstance(side, bool) or not isinstance(side, (int, float)) or side <= 0:
@@ -93,11 +187,16 @@ def unit_side(path):
 
 
 def array_source(arguments):
-    return f"{Path(arguments.design).as_posix()} and {Path(arguments.sizing).as_posix()}"
+    return f"{Path(arguments.design).as_posix()} and {Path(arguments.unit).as_posix()}"
+
+
+def fresh_unit(arguments):
+    return [(arguments.unit, [arguments.design] + char_files(arguments.char), "run pecdac unit again")]
 
 
 def run_pitch(arguments):
-    side = unit_side(arguments.sizing)
+    fresh.require_all(fresh_unit(arguments))
+    side = unit_side(arguments.unit)
     build = Path(arguments.build)
     result = pitch.study(side, build / "pitch")
     out = Path(arguments.out)
@@ -119,7 +218,8 @@ def run_pitch(arguments):
 
 def draw_array(arguments):
     design = cells.load_design(arguments.design)
-    side = unit_side(arguments.sizing)
+    fresh.require_all(fresh_unit(arguments) + [(arguments.pitch, [arguments.unit], "run pecdac pitch again")])
+    side = unit_side(arguments.unit)
     settings = placement.settings(design)
     pitch.check_design(settings, pitch.load(arguments.pitch), side)
     table = placement.from_design(design)
@@ -133,7 +233,10 @@ def draw_array(arguments):
 
 def run_weights(arguments):
     design = cells.load_design(arguments.design)
-    result = weights.run(arguments.extracted, array.CELL, sizing.settings(design)["bits"], unit_side(arguments.sizing),
+    fresh.require_all([(arguments.extracted, [arguments.layout], "run signoff extract again"),
+                       (arguments.layout, [arguments.design, arguments.unit], "run pecdac array again"),
+                       (arguments.units, [arguments.design], "run pecdac characterise again")])
+    result = weights.run(arguments.extracted, array.CELL, sizing.settings(design)["bits"], unit_side(arguments.unit),
                          arguments.units, limits_of(design, arguments.design), arguments.out, arguments.doc,
                          arguments.build)
     print(f"wrote {arguments.out}")
@@ -145,14 +248,18 @@ def run_weights(arguments):
 
 def check_ring(arguments):
     settings = placement.settings(cells.load_design(arguments.design))
+    fresh.require(arguments.gds, [arguments.design, arguments.unit], "run pecdac array again")
     return ringcheck.run(arguments.gds, arguments.cell, settings["rows"], settings["half_columns"],
                          settings["pitch_x"], settings["pitch_y"])
 
 
 def check_sizing(arguments):
     design = cells.load_design(arguments.design)
+    fresh.require_all(fresh_char(arguments) + fresh_array(arguments) + [
+        (arguments.sizing, [arguments.design, arguments.array] + char_files(arguments.char), "run pecdac size again"),
+        (arguments.extracted, [arguments.bootsw_layout, arguments.design], "run signoff extract again")])
     result = crosscheck.check(arguments.design, limits_of(design, arguments.design), arguments.extracted,
-                              arguments.sizing, arguments.char, arguments.build,
+                              arguments.array, arguments.sizing, arguments.char, arguments.build,
                               Path(arguments.build) / "crosscheck" / "report.json")
     verdict = crosscheck.judge(result, crosscheck.listed_misses(arguments.pending))
     text = sizing_report.checks_markdown(result, verdict)
@@ -166,7 +273,8 @@ def check_sizing(arguments):
     for key in verdict["stale"]:
         print(f"FAIL {crosscheck.PENDING_PREFIX}{key} is listed in {arguments.pending} but passes; remove the row")
     failed = bool(verdict["unlisted"] or verdict["stale"])
-    print("sizing cross-checks " + ("FAIL" if failed else "PASS" + (" with listed misses" if verdict["listed"] else "")))
+    verdict_word = "FAIL" if failed else "PASS" + (" with listed misses" if verdict["listed"] else "")
+    print(f"sizing cross-checks {verdict_word}")
     return 1 if failed else 0
 
 
@@ -207,7 +315,7 @@ def add_command(commands, name, handler, text, **defaults):
     command = commands.add_parser(name, help=text)
     command.add_argument("--design", default=DESIGN)
     for option, default in defaults.items():
-        command.add_argument(f"--{option}", default=default)
+        command.add_argument(f"--{option.replace('_', '-')}", dest=option, default=default)
     command.set_defaults(handler=handler)
     return command
 
@@ -233,30 +341,41 @@ def main(argv=None):
         command.set_defaults(handler=handler)
 
     # CHARACTERISATION AND SIZING
-    extracted = "build/extracted/pecdac8_bootsw.spice"
+    # The unit needs no array; the inverters are sized on the array drawn and extracted with that unit.
     add_command(commands, "characterise", run_characterise, "sweep every candidate device at every corner",
-                extracted=extracted, layout="build/layout/pecdac8_bootsw.gds", out="build/char", build="build")
-    add_command(commands, "size", run_size, "apply the relations to the characterisation", char="build/char",
-                out="build/sizing.json", doc="build/doc/sizing.md")
+                extracted=BOOTSW_EXTRACTED, layout=BOOTSW_GDS, out="build/char", build="build")
+    add_command(commands, "unit", run_unit, "choose the unit capacitor from the characterisation", char="build/char",
+                extracted=BOOTSW_EXTRACTED, out="build/unit.json")
+    add_command(commands, "size", run_size, "size the switches and inverters on the extracted array",
+                char="build/char", extracted=BOOTSW_EXTRACTED, unit="build/unit.json", array=ARRAY_EXTRACTED,
+                layout=ARRAY_GDS, rc_record="doc/sizing_rc.json", out="build/sizing.json", doc="build/doc/sizing.md",
+                build="build")
+    add_command(commands, "rc-config", write_rc_config, "a signoff configuration that extracts the array with rc",
+                signoff="signoff/pecdac8.toml", out="build/rc/pecdac8_rc.toml")
+    add_command(commands, "rc-study", run_rc_study, "the MSB settling with and without the array's resistance",
+                rc="build/rc/pecdac8_array.spice", array=ARRAY_EXTRACTED, layout=ARRAY_GDS, char="build/char",
+                sizing="build/sizing.json", out="doc/sizing_rc.json", build="build")
     add_command(commands, "check-sizing", check_sizing, "the sizing against independent ngspice runs",
-                extracted=extracted, sizing="build/sizing.json", char="build/char", build="build",
+                extracted=BOOTSW_EXTRACTED, bootsw_layout=BOOTSW_GDS, unit="build/unit.json", array=ARRAY_EXTRACTED,
+                layout=ARRAY_GDS, sizing="build/sizing.json", char="build/char", build="build",
                 pending="signoff/pending", doc=None)
 
     # ARRAY
     add_command(commands, "pitch", run_pitch, "the least DRC-clean pitch of the array's units",
-                sizing="build/sizing.json", out="build/doc/array_pitch.json", doc="build/doc/array_pitch.md", build="build",
-                netlist="build/netlist")
+                unit="build/unit.json", char="build/char", out="build/doc/array_pitch.json",
+                doc="build/doc/array_pitch.md", build="build", netlist="build/netlist")
     add_command(commands, "array", draw_array, "draw the capacitor array at the design file's pitch",
-                sizing="build/sizing.json", pitch="build/doc/array_pitch.json", build="build", netlist="build/netlist")
+                unit="build/unit.json", char="build/char", pitch="build/doc/array_pitch.json", build="build",
+                netlist="build/netlist")
     add_command(commands, "weights", run_weights, "bit weights of the extracted array against a hand count",
-                extracted=f"build/extracted/{array.CELL}.spice", units="build/char/units.json", sizing="build/sizing.json",
+                extracted=ARRAY_EXTRACTED, layout=ARRAY_GDS, units="build/char/units.json", unit="build/unit.json",
                 out="build/array_weights.json", doc="build/doc/array_weights.md", build="build")
     add_command(commands, "check-ring", check_ring, "the array's dummy ring, middle column and guard ring",
-                gds=f"build/layout/{array.CELL}.gds", cell=array.CELL)
+                gds=ARRAY_GDS, cell=array.CELL, unit="build/unit.json")
 
     # BOOTSW BENCHES
     add_command(commands, "check-bootsw", check_bootsw, "on-resistance of the extracted cell against the schematic's",
-                extracted=extracted, build="build", doc=None, signoff=None)
+                extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
 
     try:
         arguments = parser.parse_args(argv)

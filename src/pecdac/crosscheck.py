@@ -3,11 +3,14 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bootsw_bench, cells, relations, runner, spec
+from . import array, bootsw_bench, cells, loads, placement, relations, runner, spec, steps, weights
 
 CORNERS = bootsw_bench.CORNERS
 MSB_CORNER = "ss_cold"
+LOAD_CORNER = "tt"
 MSB_TOLERANCE = 0.20
+LOAD_TOLERANCE = 0.01
+LOAD_FREQUENCY = 1e6
 RON_TOLERANCE = 0.25
 NOISE_TOLERANCE = 0.20
 OP_LIMIT = 1e-3
@@ -18,8 +21,6 @@ SLACK = 1e-9
 CELL = "pecdac8_bootsw"
 GATE_NET = "g"
 
-START_NS = 5
-WINDOW_NS = 40
 NOISE_POINTS = 20
 EDGES = (("rise", "p", "reff_p_ohm_um", "pfet"), ("fall", "n", "reff_n_ohm_um", "nfet"))
 
@@ -153,14 +154,7 @@ def _judged(row, tolerance, label, unit, scale):
 
 # MSB BOTTOM-PLATE PATH
 
-def msb(sizing, inverter, corner, root=None, simulate=runner.run):
-    """tau of the sized MSB path from the inverter table against a transient of one side's array."""
-    bits = _bits(sizing)
-    msb_bit = bits - 1
-    side, unit_ff = _unit(sizing, corner.name)
-    length = _positive(_field(inverter, ("l",), "inverter table"), "inverter table l")
-    table = _field(inverter, ("corners", corner.name), "inverter table")
-
+def _widths(sizing, bits):
     rows = _field(sizing, ("inverters",), "sizing")
     if not isinstance(rows, list):
         raise CrosscheckError("sizing inverters is not a list")
@@ -172,53 +166,115 @@ def msb(sizing, inverter, corner, root=None, simulate=runner.run):
         widths[bit] = {device: _positive(_field(row, (device, "w"), f"sizing inverter bit {bit}"),
                                          f"sizing inverter bit {bit} {device}.w") for device in ("p", "n")}
     if sorted(widths) != list(range(bits)):
-        raise CrosscheckError(f"sizing inverters hold bits {sorted(widths)}, not 0 to {msb_bit}")
+        raise CrosscheckError(f"sizing inverters hold bits {sorted(widths)}, not 0 to {bits - 1}")
+    return widths
+
+
+def _extra(sizing, corner):
+    return _positive(_field(sizing, ("array", "plates", corner, "extra_ff"), "sizing"),
+                     f"sizing array.plates.{corner}.extra_ff")
+
+
+def msb(sizing, inverter, extracted, array_path, corner, root=None, simulate=runner.run):
+    """tau of the sized MSB path on one side against a transient of the extracted array with every sized
+    inverter, and the settling of VTOPP - VTOPN on both edges against ln(2^(n+1)) target taus."""
+    bits = _bits(sizing)
+    msb_bit = bits - 1
+    side, unit_ff = _unit(sizing, corner.name)
+    length = _positive(_field(inverter, ("l",), "inverter table"), "inverter table l")
+    table = _field(inverter, ("corners", corner.name), "inverter table")
+    widths = _widths(sizing, bits)
+    extra = _extra(sizing, corner.name)
+    target = _positive(_field(sizing, ("bounds", "settle_tau_target_ns"), "sizing"), "sizing settle_tau_target_ns")
+    window = _positive(_field(sizing, ("settings", "settle_window_ns"), "sizing"), "sizing settle_window_ns")
 
     # PREDICTED
-    # The MSB's units in series with the rest of the side, which the deck holds at VREFN with no top-plate
-    # allowance.
-    own = 2 ** msb_bit * unit_ff
-    rest = (2 ** bits - 2 ** msb_bit) * unit_ff
-    load = own * rest / (own + rest) * 1e-15
+    # The P-side MSB net as the deck simulates it: the units at the corner's cap level and the extraction's
+    # parasitics as drawn.
+    net = placement.nets(bits, "p")[0]
+    load = loads.bit_load(extracted, net, loads.PLATES["p"], unit_ff, 1.0, extra)
     edges = {}
     for edge, device, key, model in EDGES:
         reff = _positive(_field(table, (key,), f"inverter table {corner.name}"), f"inverter {corner.name} {key}")
-        edges[edge] = {"device": model, "w": widths[msb_bit][device], "reff_ohm_um": reff,
-                       "predicted": reff / widths[msb_bit][device] * load}
+        edges[edge] = {"device": model, "w": widths[msb_bit][device], "reff_ohm_um": reff, "load_ff": load["load_ff"],
+                       "predicted": reff / widths[msb_bit][device] * load["load_ff"] * 1e-15}
 
     # TRANSIENT
-    params = {"inverters": [{"bit": bit, "wp": widths[bit]["p"], "wn": widths[bit]["n"]}
-                            for bit in range(msb_bit, -1, -1)],
-              "l": length, "unit_side": side, "msb": msb_bit, "bits": bits, "start": START_NS, "window": WINDOW_NS}
     name = f"xcheck_msb_{corner.name}"
-    figures = simulate("xcheck_msb.sp.j2", params, corner, name,
-                       ["rise_ns", "rise_step", "fall_ns", "fall_step"], root=root)
+    try:
+        found = steps.run(array_path, array.CELL, bits, widths, length, extra, corner, [msb_bit], window, name,
+                          root=root, simulate=simulate)
+    except steps.StepError as error:
+        raise CrosscheckError(str(error)) from error
 
     # MEASURED
     band = corner.vdd / 2 ** (bits + 1)
-    for edge, row in edges.items():
-        settle = _figure(figures, f"{edge}_ns", name) * 1e-9
-        step = _figure(figures, f"{edge}_step", name)
-        row.update(settle_ns=settle * 1e9, step_v=step)
-        if step <= band or settle <= 0:
+    limit = math.log(2 ** (bits + 1)) * target
+    settle = {}
+    for step in found["steps"]:
+        edge = step["edge"]
+        row = edges[edge]
+        seconds = step["side_settle_ns"] * 1e-9
+        size = step["side_step_v"]
+        row.update(settle_ns=seconds * 1e9, step_v=size)
+        settle[edge] = {"settle_ns": step["settle_ns"], "limit_ns": limit, "step_lsb": step["step_lsb"],
+                        "failures": []}
+        if step["settle_ns"] > limit * (1 + SLACK):
+            settle[edge]["failures"].append(
+                f"{edge}: VTOPP - VTOPN settles to 0.5 LSB {step['settle_ns']:.3f} ns after the edge, over "
+                f"ln(2^{bits + 1}) x {target:.3f} ns = {limit:.3f} ns")
+        if size <= band or seconds <= 0:
             row.update(measured=None, deviation=None, failures=[
-                f"{edge}: the top plate moved {step * 1e3:.3f} mV in {settle * 1e9:.3f} ns against a band of "
+                f"{edge}: the top plate moved {size * 1e3:.3f} mV in {seconds * 1e9:.3f} ns against a band of "
                 f"{band * 1e3:.3f} mV, which gives no tau"])
             continue
 
         # The final value is read at the end of the window, so a plate still moving in its second half has none.
-        if settle > WINDOW_NS / 2 * 1e-9:
+        if seconds > steps.WINDOW_NS / 2 * 1e-9:
             row.update(measured=None, deviation=None, failures=[
-                f"{edge}: the top plate left the band {settle * 1e9:.3f} ns after the edge, in the second half of "
-                f"the {WINDOW_NS} ns window, so its final value is not known"])
+                f"{edge}: the top plate left the band {seconds * 1e9:.3f} ns after the edge, in the second half of "
+                f"the {steps.WINDOW_NS} ns window, so its final value is not known"])
             continue
-        row["measured"] = settle / math.log(step / band)
+        row["measured"] = seconds / math.log(size / band)
         _judged(row, MSB_TOLERANCE, edge, "ns", 1e9)
 
     worst_edge = worst([dict(row, edge=edge) for edge, row in edges.items()])["edge"]
     return {"corner": corner.name, "run": name, "bit": msb_bit, "units": 2 ** msb_bit, "unit_ff": unit_ff,
-            "band_v": band, "inverter_run": table.get("run"), "tolerance": MSB_TOLERANCE, "edges": edges,
-            "worst": worst_edge, "failures": [failure for row in edges.values() for failure in row["failures"]]}
+            "net": net, "load": load, "extra_ff": extra, "band_v": band, "inverter_run": table.get("run"),
+            "tolerance": MSB_TOLERANCE, "edges": edges, "worst": worst_edge, "settle": settle,
+            "target_ns": target,
+            "failures": [failure for row in edges.values() for failure in row["failures"]]
+            + [f"settle {failure}" for entry in settle.values() for failure in entry["failures"]]}
+
+
+# LOADS OF THE BIT NETS
+
+def load(sizing, extracted, array_path, corner, root=None, simulate=runner.run):
+    """Each bottom net's load by the sizing's relation against an AC run of the extracted array."""
+    bits = _bits(sizing)
+    side, unit_ff = _unit(sizing, corner.name)
+    extra = _extra(sizing, corner.name)
+    nets = []
+    for part, plate in loads.PLATES.items():
+        nets += [(net, plate) for net in placement.nets(bits, part)]
+
+    name = f"xcheck_load_{corner.name}"
+    ports = list(array.ports(bits))
+    params = {"netlist": Path(array_path).resolve(), "cell": array.CELL, "ports": ports,
+              "held": [port for port in ports if port not in loads.PLATES.values()],
+              "nets": [net for net, _ in nets], "top_ff": extra, "frequency": LOAD_FREQUENCY}
+    figures = simulate("array_load.sp.j2", params, corner, name, [f"load_{net}" for net, _ in nets], root=root)
+
+    rows = []
+    for net, plate in nets:
+        predicted = loads.bit_load(extracted, net, plate, unit_ff, 1.0, extra)["load_ff"]
+        row = {"net": net, "plate": plate, "predicted": predicted,
+               "measured": _positive(_figure(figures, f"load_{net}", name), f"{name} load_{net}")}
+        rows.append(_judged(row, LOAD_TOLERANCE, net, "fF", 1))
+    worst_row = worst(rows)
+    return {"corner": corner.name, "run": name, "unit_ff": unit_ff, "extra_ff": extra, "tolerance": LOAD_TOLERANCE,
+            "nets": rows, "worst_net": worst_row["net"],
+            "failures": [failure for row in rows for failure in row["failures"]]}
 
 
 # SAMPLING SWITCH ON-RESISTANCE
@@ -299,8 +355,9 @@ def noise(sizing, corner, netlist, root=None, simulate=runner.run):
 
 # ALL THREE
 
-def check(design_path, limits_path, extracted, sizing_path, char_folder, root, out, simulate=runner.run):
-    """The MSB check at ss_cold and the Ron and noise checks at every corner; writes the report to out."""
+def check(design_path, limits_path, extracted, array_path, sizing_path, char_folder, root, out, simulate=runner.run):
+    """The MSB check at ss_cold, the load check at tt, and the Ron and noise checks at every corner; writes the
+    report to out."""
     design_path = Path(design_path)
     if not design_path.is_file():
         raise CrosscheckError(f"design file {design_path} is missing")
@@ -315,6 +372,12 @@ def check(design_path, limits_path, extracted, sizing_path, char_folder, root, o
     sizing = load_json(sizing_path, "sizing")
     inverter = load_json(Path(char_folder) / "inverter.json", "inverter table")
     bootsw = load_json(Path(char_folder) / "bootsw.json", "bootsw table")
+    side = _unit(sizing, LOAD_CORNER)[0]
+    try:
+        capacitances = weights.capacitances(array_path, array.CELL, side)
+        loads.check_units(capacitances, _bits(sizing))
+    except (weights.WeightError, loads.LoadError) as error:
+        raise CrosscheckError(f"extracted array: {error}") from error
 
     # STALE INPUTS
     # Tables of another design are refused rather than judged.
@@ -329,14 +392,16 @@ def check(design_path, limits_path, extracted, sizing_path, char_folder, root, o
                               f"{design_path} draws {switch.w}/{switch.l} um")
 
     with ThreadPoolExecutor(runner.jobs()) as pool:
-        msb_job = pool.submit(msb, sizing, inverter, corners[MSB_CORNER], root, simulate)
+        msb_job = pool.submit(msb, sizing, inverter, capacitances, array_path, corners[MSB_CORNER], root, simulate)
+        load_job = pool.submit(load, sizing, capacitances, array_path, corners[LOAD_CORNER], root, simulate)
         ron_jobs = {name: pool.submit(ron, sizing, bootsw, corners[name], extracted, root, simulate)
                     for name in CORNERS}
         noise_jobs = {name: pool.submit(noise, sizing, corners[name], extracted, root, simulate) for name in CORNERS}
         report = {"inputs": {"design": str(design_path), "limits": str(limits_path), "extracted": str(extracted),
-                             "characterised_netlist": bootsw.get("netlist"), "sizing": str(sizing_path),
-                             "char": str(char_folder)},
+                             "array": str(array_path), "characterised_netlist": bootsw.get("netlist"),
+                             "sizing": str(sizing_path), "char": str(char_folder)},
                   "msb": msb_job.result(),
+                  "load": load_job.result(),
                   "ron": {name: job.result() for name, job in ron_jobs.items()},
                   "noise": {name: job.result() for name, job in noise_jobs.items()}}
 
@@ -346,10 +411,14 @@ def check(design_path, limits_path, extracted, sizing_path, char_folder, root, o
     noise_worst = worst(list(report["noise"].values()))
     report["worst"] = {"msb": {"edge": report["msb"]["worst"],
                                "deviation": report["msb"]["edges"][report["msb"]["worst"]]["deviation"]},
+                       "load": {"net": report["load"]["worst_net"],
+                                "deviation": next(row["deviation"] for row in report["load"]["nets"]
+                                                  if row["net"] == report["load"]["worst_net"])},
                        "ron": {"corner": ron_worst["corner"], "vin": ron_worst["vin"],
                                "deviation": ron_worst["deviation"]},
                        "noise": {"corner": noise_worst["corner"], "deviation": noise_worst["deviation"]}}
     failures = [f"msb {MSB_CORNER} {failure}" for failure in report["msb"]["failures"]]
+    failures += [f"load {LOAD_CORNER} {failure}" for failure in report["load"]["failures"]]
     for name in CORNERS:
         failures += [f"ron {name} {failure}" for failure in report["ron"][name]["failures"]]
     for name in CORNERS:
@@ -368,11 +437,16 @@ PENDING_PREFIX = "crosscheck:"
 
 
 def failure_keys(report):
-    """{key: [failures]} of a report: msb:rise, msb:fall, ron:CORNER and noise:CORNER."""
+    """{key: [failures]} of a report: msb:EDGE, settle:EDGE, load:CORNER, ron:CORNER and noise:CORNER."""
     found = {}
     for edge, row in report["msb"]["edges"].items():
         if row["failures"]:
             found[f"msb:{edge}"] = row["failures"]
+    for edge, entry in report["msb"]["settle"].items():
+        if entry["failures"]:
+            found[f"settle:{edge}"] = entry["failures"]
+    if report["load"]["failures"]:
+        found[f"load:{report['load']['corner']}"] = report["load"]["failures"]
     for kind in ("ron", "noise"):
         for name, result in report[kind].items():
             if result["failures"]:

@@ -1,6 +1,6 @@
 import math
 
-from . import cells, relations
+from . import cells, loads, relations
 
 SETTINGS = {
     "bits": (1, True),
@@ -9,7 +9,8 @@ SETTINGS = {
     "wake_ns": (0, False),
     "hold_ns": (0, False),
     "margin": (1.4, False),
-    "top_plate_extra_ff": (0, False),
+    "top_wiring_ff": (0, False),
+    "settle_residue_lsb": (0, False),
     "boost_ratio": (0.9, False),
     "min_width": (0.42, False),
     "width_step": (0.005, False),
@@ -59,9 +60,15 @@ def unit_ff(tables, corner, side):
     return entry["cap_ff"][sides.index(side)]
 
 
-def side_cap_ff(tables, corner, side, values):
-    """Capacitance of one top plate: every unit of the side plus the allowance for switches and wiring."""
-    return 2 ** values["bits"] * unit_ff(tables, corner, side) + values["top_plate_extra_ff"]
+def cells_ff(tables, corner):
+    """The output capacitance of the two switch cells on each top plate, the sampling and the reset switch."""
+    return 2 * tables["bootsw"]["off"][corner]["cout_ff"]
+
+
+def least_plate_ff(tables, corner, side, values):
+    """The least that one top plate holds: every unit of its side and the two switch cells. The array's own
+    parasitics and the wiring only add to it and lower noise and droop, so the unit is chosen without them."""
+    return 2 ** values["bits"] * unit_ff(tables, corner, side) + cells_ff(tables, corner)
 
 
 def _worst(items):
@@ -120,7 +127,7 @@ def mismatch_dnl_3sigma(tables, side, values):
 
 def noise_lsb(tables, corner, side, values):
     entry = _corners(tables)[corner]
-    capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+    capacitance = least_plate_ff(tables, corner, side, values) * 1e-15
     return relations.ktc_noise_diff(capacitance, entry["temp"]) / lsb(entry["vdd"], values["bits"])
 
 
@@ -140,7 +147,7 @@ def leakage(tables, corner, reset=None):
 def droop_lsb(tables, corner, side, values, reset=None):
     """Leakage over the hold and feedthrough of a full-scale input move, both sides adding, in LSB."""
     entry = _corners(tables)[corner]
-    capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+    capacitance = least_plate_ff(tables, corner, side, values) * 1e-15
     held = relations.droop(leakage(tables, corner, reset), values["hold_ns"] * 1e-9, capacitance)
     fed = relations.feedthrough(entry["vdd"], tables["bootsw"]["off"][corner]["coff_ff"] * 1e-15, capacitance)
     return 2 * (held + fed) / lsb(entry["vdd"], values["bits"]), held, fed
@@ -168,19 +175,42 @@ def choose_unit(tables, values, sides):
     raise SizingError(f"no unit side of {sorted(sides)} um meets the mismatch, noise and droop budgets")
 
 
+# THE EXTRACTED ARRAY
+# Magic's extraction gives typical parasitics. At a cap corner the kit moves its MIM capacitance and its
+# field-oxide capacitances the same way (sw_fox_cap 1.19 and 0.81 at cap high and low), so every parasitic of the
+# array is scaled with the corner's unit over the typical unit (1.216 at cap high, 0.813 at cap low).
+
+def plates(tables, array, side, values):
+    """Per corner: the unit, the parasitic scale, the switch cells, the wiring allowance and the larger of the
+    two top plates."""
+    typical = unit_ff(tables, "tt", side)
+    found = {}
+    for corner in _corners(tables):
+        unit = unit_ff(tables, corner, side)
+        scale = unit / typical
+        cells = cells_ff(tables, corner)
+        extra = cells + values["top_wiring_ff"]
+        plate = max(loads.plate_ff(array, name, unit, scale, extra) for name in loads.PLATES.values())
+        found[corner] = {"unit_ff": unit, "scale": scale, "cells_ff": cells, "wiring_ff": values["top_wiring_ff"],
+                         "extra_ff": extra, "plate_ff": plate}
+    return found
+
+
+def bit_loads(array, plate_table, values):
+    """Each bit's load at each corner, the larger of its P and N nets, and its load from units alone."""
+    found = {}
+    for bit in range(values["bits"] - 1, -1, -1):
+        found[bit] = {}
+        for corner, entry in plate_table.items():
+            load = loads.worst_side(array, bit, values["bits"], entry["unit_ff"], entry["scale"], entry["extra_ff"])
+            load["alone_ff"] = loads.units_alone(2 ** bit, values["bits"], entry["unit_ff"], entry["extra_ff"])
+            found[bit][corner] = load
+    return found
+
+
 # BOTTOM-PLATE INVERTERS
 
-def bit_load_ff(tables, corner, side, values, units, extra_ff=None):
-    """What a bit's inverter drives: its own units in series with the rest of the side and the top plate's
-    allowance, which the other inverters and VCM hold."""
-    unit = unit_ff(tables, corner, side)
-    extra = values["top_plate_extra_ff"] if extra_ff is None else extra_ff
-    own = units * unit
-    rest = (2 ** values["bits"] - units) * unit + extra
-    return own * rest / (own + rest)
-
-
-def inverter_widths(tables, side, values, tau_target):
+def inverter_widths(tables, bit_table, values, tau_target):
     """Each bit's pfet and nfet width for one tau at its worst corner, the small bits clamped at the least width."""
     inverter = tables["inverter"]["corners"]
     rows = []
@@ -189,12 +219,15 @@ def inverter_widths(tables, side, values, tau_target):
         sized = {"bit": bit, "units": units}
         for device, key in (("p", "reff_p_ohm_um"), ("n", "reff_n_ohm_um")):
             corner, needed = _worst(
-                (name, inverter[name][key] * bit_load_ff(tables, name, side, values, units) * 1e-15 / tau_target)
+                (name, inverter[name][key] * bit_table[bit][name]["load_ff"] * 1e-15 / tau_target)
                 for name in inverter)
             width = max(round_up(needed, values["width_step"]), values["min_width"])
-            load = bit_load_ff(tables, corner, side, values, units)
-            sized[device] = {"w": width, "needed": needed, "corner": corner, "load_ff": load,
-                             "tau_ns": inverter[corner][key] / width * load * 1e-6,
+            load = bit_table[bit][corner]
+            alone = max(round_up(inverter[corner][key] * load["alone_ff"] * 1e-15 / tau_target,
+                                 values["width_step"]), values["min_width"])
+            sized[device] = {"w": width, "needed": needed, "corner": corner, "load_ff": load["load_ff"],
+                             "net": load["net"], "alone_ff": load["alone_ff"], "w_alone": alone,
+                             "tau_ns": inverter[corner][key] / width * load["load_ff"] * 1e-6,
                              "run": inverter[corner]["run"], "reff_ohm_um": inverter[corner][key],
                              "clamped": width == values["min_width"] and needed < values["min_width"]}
         rows.append(sized)
@@ -203,18 +236,18 @@ def inverter_widths(tables, side, values, tau_target):
 
 # BOOST SWITCH
 
-def track_width(tables, side, values, tau_target):
+def track_width(tables, plate_table, tau_target):
     """The least main-switch width that tracks to 2^-(n+1) with the margin, from the drawn cell's on-resistance."""
     drawn = tables["bootsw"]["drawn"]["ms"]["w"]
     candidates = []
     for corner, on in tables["bootsw"]["on"].items():
-        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        capacitance = plate_table[corner]["plate_ff"] * 1e-15
         for vin, ron in zip(on["vin"], on["ron_ohm"]):
             candidates.append(((corner, vin, ron), ron * drawn * capacitance / tau_target))
     (corner, vin, ron), needed = _worst(candidates)
     return {"needed": needed, "drawn": drawn, "corner": corner, "vin": vin, "ron_ohm": ron,
             "ron_ohm_um": ron * drawn, "run": tables["bootsw"]["on"][corner]["run"],
-            "tau_ns": ron * side_cap_ff(tables, corner, side, values) * 1e-6}
+            "tau_ns": ron * plate_table[corner]["plate_ff"] * 1e-6}
 
 
 def boost_capacitor(tables, values):
@@ -240,7 +273,7 @@ def wake_time(startup_ns, tau_ns, vdd, bits):
     return startup_ns + tau_ns * math.log((vdd / 2) / (lsb(vdd, bits) / 2))
 
 
-def reset_study(tables, side, values):
+def reset_study(tables, side, values, plate_table):
     """The boosted lvt cell against an unboosted nfet_03v3_nvt as the top-plate reset switch."""
     drawn = tables["bootsw"]["drawn"]["ms"]["w"]
     window = values["wake_ns"] / values["margin"]
@@ -248,7 +281,7 @@ def reset_study(tables, side, values):
     needs = {"bootsw": [], "nvt": []}
     for corner, on in tables["bootsw"]["on"].items():
         vdd = _corners(tables)[corner]["vdd"]
-        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        capacitance = plate_table[corner]["plate_ff"] * 1e-15
         spread = math.log((vdd / 2) / (lsb(vdd, values["bits"]) / 2))
         middle = _vcm_index(on["vin"], vdd)
         startup = on["startup_ns"][middle]
@@ -264,7 +297,7 @@ def reset_study(tables, side, values):
                                           values["min_width"])}
     for corner, on in tables["bootsw"]["on"].items():
         vdd = _corners(tables)[corner]["vdd"]
-        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        capacitance = plate_table[corner]["plate_ff"] * 1e-15
         middle = _vcm_index(on["vin"], vdd)
         tau = on["ron_ohm"][middle] * capacitance * 1e9
 
@@ -289,18 +322,18 @@ def reset_study(tables, side, values):
                      "nvt": [entry["run"] for entry in tables["nvt"]["corners"].values()]}}
 
 
-def tg_study(tables, side, values, tau_target):
+def tg_study(tables, side, values, tau_target, plate_table):
     """The lvt transmission gate as the sampling switch: its width for tracking and the droop at that width."""
     candidates = []
     for corner, entry in tables["tg"]["corners"].items():
-        capacitance = side_cap_ff(tables, corner, side, values) * 1e-15
+        capacitance = plate_table[corner]["plate_ff"] * 1e-15
         for vin, ron in zip(entry["vin"], entry["ron_ohm_um"]):
             candidates.append(((corner, vin, ron), ron * capacitance / tau_target))
     (corner, vin, ron), needed = _worst(candidates)
     width = max(round_up(needed, values["width_step"]), values["min_width"])
     droops = []
     for name, entry in tables["tg"]["corners"].items():
-        capacitance = side_cap_ff(tables, name, side, values) * 1e-15
+        capacitance = least_plate_ff(tables, name, side, values) * 1e-15
         vdd = _corners(tables)[name]["vdd"]
         per_um = max(abs(current) for row in entry["off"]["current_a_per_um"] for current in row)
         droops.append(((name, per_um), 2 * relations.droop(per_um * width, values["hold_ns"] * 1e-9, capacitance)
@@ -313,42 +346,25 @@ def tg_study(tables, side, values, tau_target):
 
 # THE SIZING
 
-def size(design, tables):
-    """Applies the relations to the characterisation tables and returns every chosen value with its trace."""
+def _checked(design, tables):
     values = settings(design)
     if tables["inverter"]["bits"] != values["bits"]:
         raise SizingError(f"the inverter was characterised for {tables['inverter']['bits']} bits, "
                           f"the design has {values['bits']}")
-    sides = candidate_sides(design)
     same_corners(tables)
-    settle_max = relations.settle_tau_max(values["settle_window_ns"] * 1e-9, values["bits"])
-    track_max = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"])
-    settle_target = settle_max / values["margin"]
-    track_target = track_max / values["margin"]
+    return values
 
+
+def unit_stage(design, tables):
+    """The unit capacitor, which needs no array: its side, its budgets and the droop of the chosen switches."""
+    values = _checked(design, tables)
+    sides = candidate_sides(design)
     side, budgets = choose_unit(tables, values, sides)
-    inverters = inverter_widths(tables, side, values, settle_target)
-    track = track_width(tables, side, values, track_target)
-    if track["drawn"] < track["needed"]:
-        raise SizingError(f"the drawn switch is {track['drawn']} um and tracking needs {track['needed']:.3f} um at "
-                          f"{track['corner']}; redraw pecdac8_bootsw with a wider switch and a larger boost capacitor")
-    boost = boost_capacitor(tables, values)
-    if boost["drawn_ff"] < boost["needed_ff"]:
-        raise SizingError(f"the drawn boost capacitor is {boost['drawn_ff']:.0f} fF and k = {values['boost_ratio']} "
-                          f"needs {boost['needed_ff']:.0f} fF at {boost['corner']}")
-    reset = reset_study(tables, side, values)
-    if reset["widths"]["bootsw"] < reset["needed_bootsw"]:
-        raise SizingError(f"the drawn switch is {reset['widths']['bootsw']} um and the wake needs "
-                          f"{reset['needed_bootsw']:.3f} um at {reset['needed_corner']}")
-    tg = tg_study(tables, side, values, track_target)
-
     return {
         "settings": values,
-        "bounds": {"settle_tau_max_ns": settle_max * 1e9, "settle_tau_target_ns": settle_target * 1e9,
-                   "track_tau_max_ns": track_max * 1e9, "track_tau_target_ns": track_target * 1e9,
-                   "settle_f3db_min_mhz": relations.settle_f3db_min(values["settle_window_ns"] * 1e-9,
-                                                                   values["bits"]) / 1e6},
-        "unit": {"side": side, "candidates": sorted(sides), "cap_ff": {name: unit_ff(tables, name, side) for name in _corners(tables)},
+        "unit": {"side": side, "candidates": sorted(sides),
+                 "cap_ff": {name: unit_ff(tables, name, side) for name in _corners(tables)},
+                 "plate_ff": {name: least_plate_ff(tables, name, side, values) for name in _corners(tables)},
                  "budgets": [{"name": name, "figure": figure, "budget": budget, "corner": corner,
                               "relation": relation, "source": source, "margin": budget / figure}
                              for name, figure, budget, corner, relation, source in budgets],
@@ -356,16 +372,61 @@ def size(design, tables):
                      {"name": name, "figure": figure, "budget": budget}
                      for name, figure, budget, *_ in unit_budgets(tables, other, values)]}
                      for other in sorted(sides) if other < side]},
+        "droop": {name: dict(zip(("lsb", "leak_v", "feedthrough_v"), droop_lsb(tables, name, side, values)),
+                             leak_a=leakage(tables, name), coff_ff=tables["bootsw"]["off"][name]["coff_ff"])
+                  for name in _corners(tables)},
+    }
+
+
+def size(design, tables, array):
+    """Applies the relations to the characterisation tables and to the extracted array drawn with the chosen
+    unit, and returns every chosen value with its trace."""
+    found = unit_stage(design, tables)
+    values = found["settings"]
+    side = found["unit"]["side"]
+    if array.get("side") != side:
+        raise SizingError(f"{array.get('extracted')} was extracted with {array.get('side')} um units and the "
+                          f"sizing chose {side:g} um; draw and extract the array again")
+    loads.check_units(array, values["bits"])
+    settle_max = relations.settle_tau_max(values["settle_window_ns"] * 1e-9, values["bits"])
+    track_max = relations.settle_tau_max(values["sample_ns"] * 1e-9, values["bits"])
+    settle_target = settle_max / values["margin"]
+    track_target = track_max / values["margin"]
+
+    plate_table = plates(tables, array, side, values)
+    bit_table = bit_loads(array, plate_table, values)
+    inverters = inverter_widths(tables, bit_table, values, settle_target)
+    track = track_width(tables, plate_table, track_target)
+    if track["drawn"] < track["needed"]:
+        raise SizingError(f"the drawn switch is {track['drawn']} um and tracking needs {track['needed']:.3f} um at "
+                          f"{track['corner']}; redraw pecdac8_bootsw with a wider switch and a larger boost capacitor")
+    boost = boost_capacitor(tables, values)
+    if boost["drawn_ff"] < boost["needed_ff"]:
+        raise SizingError(f"the drawn boost capacitor is {boost['drawn_ff']:.0f} fF and k = {values['boost_ratio']} "
+                          f"needs {boost['needed_ff']:.0f} fF at {boost['corner']}")
+    reset = reset_study(tables, side, values, plate_table)
+    if reset["widths"]["bootsw"] < reset["needed_bootsw"]:
+        raise SizingError(f"the drawn switch is {reset['widths']['bootsw']} um and the wake needs "
+                          f"{reset['needed_bootsw']:.3f} um at {reset['needed_corner']}")
+    tg = tg_study(tables, side, values, track_target, plate_table)
+    budgets = [(item["name"], item["figure"], item["budget"], item["corner"], item["relation"], item["source"])
+               for item in found["unit"]["budgets"]]
+
+    found.update({
+        "bounds": {"settle_tau_max_ns": settle_max * 1e9, "settle_tau_target_ns": settle_target * 1e9,
+                   "track_tau_max_ns": track_max * 1e9, "track_tau_target_ns": track_target * 1e9,
+                   "settle_f3db_min_mhz": relations.settle_f3db_min(values["settle_window_ns"] * 1e-9,
+                                                                   values["bits"]) / 1e6},
+        "array": {"extracted": array["extracted"], "cell": array["cell"], "plates": plate_table,
+                  "bits": {str(bit): corners for bit, corners in bit_table.items()}},
         "inverters": inverters,
         "track": track,
         "boost": boost,
         "reset": reset,
         "tg": tg,
-        "droop": {name: dict(zip(("lsb", "leak_v", "feedthrough_v"), droop_lsb(tables, name, side, values)),
-                             leak_a=leakage(tables, name), coff_ff=tables["bootsw"]["off"][name]["coff_ff"])
-                  for name in _corners(tables)},
         "rows": rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables),
-    }
+    })
+    return found
 
 
 def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables):
@@ -388,7 +449,7 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
                 "how": "least width, clamped" if sized["clamped"] else "relation",
                 "relation": "W = R_eff·W · C_load · margin / tau_max", "source": SETTLING,
                 "inputs": f"R_eff·W {sized['reff_ohm_um'] / 1e3:.2f} kOhm·um, {row['units']} units, "
-                          f"C_load {sized['load_ff']:.0f} fF",
+                          f"C_load {sized['load_ff']:.0f} fF ({sized['net']}, extracted)",
                 "corner": sized["corner"], "run": sized["run"], "margin": settle_max * 1e9 / sized["tau_ns"]})
     found.append({
         "name": "bottom-plate length", "value": tables["inverter"]["l"], "unit": "um", "how": "shortest standard length",
@@ -430,3 +491,23 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
         "relation": "standard threshold for power-down leakage", "source": SCALING,
         "inputs": "", "corner": "tt", "run": "char_inverter_tt", "margin": None})
     return found
+
+
+# SETTLING ON THE EXTRACTED ARRAY
+
+def judge_steps(found, values):
+    """Each bit's worst residue of its two edges against the settling budget, and the MSB's settling times."""
+    edges = {}
+    for step in found["steps"]:
+        edges.setdefault(step["bit"], {})[step["edge"]] = step
+    rows = []
+    failures = []
+    for bit in sorted(edges, reverse=True):
+        edge, residue = _worst((edge, step["residue_lsb"]) for edge, step in edges[bit].items())
+        rows.append({"bit": bit, "edge": edge, "residue_lsb": residue,
+                     "settle_ns": {name: step["settle_ns"] for name, step in edges[bit].items()},
+                     "step_lsb": {name: step["step_lsb"] for name, step in edges[bit].items()}})
+        if residue > values["settle_residue_lsb"]:
+            failures.append(f"bit {bit}: {residue:.4f} LSB left {found['residue_ns']:g} ns after its {edge} edge at "
+                            f"{found['corner']}, over the budget of {values['settle_residue_lsb']:g} LSB")
+    return dict(found, rows=rows, budget_lsb=values["settle_residue_lsb"], failures=failures)

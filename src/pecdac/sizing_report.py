@@ -37,9 +37,11 @@ def markdown(result, tables, design, char):
         f"{bounds['track_tau_target_ns']:.2f} ns with the margin. A margin in the tables is the bound over the "
         "figure, so 1.4 means exactly the design margin.",
         "",
-        "Each top plate carries every unit of its side and an allowance of "
-        f"{_number(values['top_plate_extra_ff'])} fF for the switches and wiring, until the array is drawn "
-        "and extracted.",
+        "The unit is chosen before the array is drawn, on the least that a top plate holds: its units and the "
+        "output capacitance of its two switch cells. The switches and inverters are sized on pecdac8_array as "
+        f"drawn with that unit and extracted (`{result['array']['extracted']}`), with the two switch cells and "
+        f"{_number(values['top_wiring_ff'])} fF of wiring added to each top plate until the whole block is "
+        "extracted.",
         "",
         "## Chosen values",
         "",
@@ -56,7 +58,8 @@ def markdown(result, tables, design, char):
         "",
         f"The unit is cap_mim_m3_1, {_number(unit['side'])} x {_number(unit['side'])} um, the smallest candidate of "
         f"{', '.join(_number(side) for side in design_sides(result))} um within every budget. The Monte Carlo of "
-        f"{tables['mismatch']['samples']} units in the kit's {tables['mismatch']['section']} section (seed {tables['mismatch']['seed']}, run "
+        f"{tables['mismatch']['samples']} units in the kit's {tables['mismatch']['section']} section "
+        f"(seed {tables['mismatch']['seed']}, run "
         f"{tables['mismatch']['run']}) gives sigma(dC/C) = {100 * tables['mismatch']['sigma_rel']:.3f} % for the "
         f"2 um unit, so A_C = {tables['mismatch']['a_c_pct_um']:.3f} %·um.",
         "",
@@ -65,19 +68,19 @@ def markdown(result, tables, design, char):
                  _number(item["margin"])) for item in unit["budgets"]]),
         "",
         "Mismatch is 3 sigma of one side's mid-code step in its own LSB, sqrt(2^n) units of sigma(dC/C). Noise is "
-        "sqrt(2kT/C) of both top plates. Droop is the leakage of the off sampling and reset cells over the hold plus "
-        "the feedthrough of a full-scale input move, both sides adding.",
+        "sqrt(2kT/C) of both top plates, each taken as its units and two switch cells. Droop is the leakage of the "
+        "off sampling and reset cells over the hold plus the feedthrough of a full-scale input move, both sides "
+        "adding.",
         "",
         _table(("Corner", "Cap level", "Unit (fF)", "Run"),
                [(name, tables["units"]["corners"][name]["cap"], _number(unit["cap_ff"][name], 4),
                  tables["units"]["corners"][name]["run"]) for name in _corners(unit["cap_ff"])]),
         "",
+        loads_section(result),
         "## Bottom-plate inverters",
         "",
-        "Each bit's inverter runs between VREFP and VREFN and is scaled with its capacitor so that every bit has the "
-        "same tau, and the small bits keep the least width. A bit's load is its own units in series with the rest "
-        "of its side and the top-plate allowance, which the other inverters hold, so the MSB drives about half of "
-        "its own capacitance. The effective resistance is taken from a full VREF step "
+        "Each bit's inverter runs between VREFP and VREFN and is scaled with its load so that every bit has the "
+        "same tau, and the small bits keep the least width. The effective resistance is taken from a full VREF step "
         f"of a reference inverter (pfet {_number(tables['inverter']['wp'])} um, nfet "
         f"{_number(tables['inverter']['wn'])} um, L = {_number(tables['inverter']['l'])} um) into "
         f"{tables['inverter']['units']} units: R_eff = t_settle/(ln(2^{values['bits'] + 1})·C). The DC on-resistance "
@@ -91,12 +94,20 @@ def markdown(result, tables, design, char):
                 for name, entry in ((name, tables["inverter"]["corners"][name])
                                     for name in _corners(tables["inverter"]["corners"]))]),
         "",
-        _table(("Bit", "Units", "pfet W (um)", "tau (ns)", "Corner", "nfet W (um)", "tau (ns)", "Corner"),
-               [(row["bit"], row["units"], _number(row["p"]["w"], 4) + (" (least)" if row["p"]["clamped"] else ""),
-                 _number(row["p"]["tau_ns"]), row["p"]["corner"],
-                 _number(row["n"]["w"], 4) + (" (least)" if row["n"]["clamped"] else ""),
-                 _number(row["n"]["tau_ns"]), row["n"]["corner"]) for row in result["inverters"]]),
+        "Each width below is taken at the corner where it binds, from that corner's extracted load. The column "
+        "of units alone gives the width that the bit's units in series with the rest of the plate would ask for "
+        "at the same corner, and the growth is the width over it.",
         "",
+        _table(("Bit", "Units", "pfet W (um)", "Load (fF)", "tau (ns)", "Corner", "Units alone (um)", "Growth",
+                "nfet W (um)", "Load (fF)", "tau (ns)", "Corner", "Units alone (um)", "Growth"),
+               [[row["bit"], row["units"]] + [cell for device in ("p", "n") for cell in (
+                   _number(row[device]["w"], 4) + (" (least)" if row[device]["clamped"] else ""),
+                   _number(row[device]["load_ff"], 4), _number(row[device]["tau_ns"]), row[device]["corner"],
+                   _number(row[device]["w_alone"], 4), _number(row[device]["w"] / row[device]["w_alone"]))]
+                for row in result["inverters"]]),
+        "",
+        steps_section(result, tables),
+        rc_section(result),
         "## Sampling switch",
         "",
         "The on-resistance of the drawn pecdac8_bootsw comes from its extracted netlist: a transient with the output "
@@ -152,6 +163,94 @@ def markdown(result, tables, design, char):
     return "\n".join(parts)
 
 
+def loads_section(result):
+    """The extracted array's top plates and bit loads."""
+    plates = result["array"]["plates"]
+    corner = result["inverters"][0]["p"]["corner"]
+    return "\n".join([
+        "## Loads from the extracted array",
+        "",
+        "Each inverter drives its units and their fringe, which reach the floating top plate and so are in series "
+        "with the rest of that plate, and its net's parasitics to VSS and to every other net, which the other "
+        "inverters and the supplies hold. The rest of the plate is every other net's units and fringe, the plate's "
+        "parasitic to VSS and to the other plate, and the extra on the plate (two switch cells and the wiring). "
+        "The MIM units are taken at each corner's cap level. The extraction's parasitics are typical and are "
+        "scaled with the corner's unit over the typical unit, because the kit moves its field-oxide capacitances "
+        "with its cap corner too (by 1.19 and 0.81 at cap high and low). The larger of each bit's P and N nets is "
+        "taken.",
+        "",
+        _table(("Corner", "Unit (fF)", "Parasitic scale", "Plate (fF)", "Switch cells (fF)", "Wiring (fF)"),
+               [(name, _number(entry["unit_ff"], 4), _number(entry["scale"], 4), _number(entry["plate_ff"], 4),
+                 _number(entry["cells_ff"], 3), _number(entry["wiring_ff"], 3))
+                for name, entry in ((name, plates[name]) for name in _corners(plates))]),
+        "",
+        f"The switch cells are two outputs of the extracted pecdac8_bootsw (cout_ff of char_bootsw_off_*). Loads at "
+        f"{corner}, where the MSB pfet binds:",
+        "",
+        _table(("Bit", "Net", "Units and fringe (fF)", "Rest of plate (fF)", "In series (fF)", "To VSS (fF)",
+                "To other nets (fF)", "Load (fF)", "Units alone (fF)"),
+               [(bit, entry["net"], _number(entry["own_ff"], 4), _number(entry["rest_ff"], 4),
+                 _number(entry["series_ff"], 4), _number(entry["vss_ff"], 4), _number(entry["nets_ff"], 4),
+                 _number(entry["load_ff"], 4), _number(entry["alone_ff"], 4))
+                for bit, entry in ((bit, result["array"]["bits"][bit][corner])
+                                   for bit in sorted(result["array"]["bits"], key=int, reverse=True))]),
+        "",
+    ])
+
+
+def steps_section(result, tables):
+    """The step transient of the sized inverters on the extracted array."""
+    found = result["steps"]
+    values = result["settings"]
+    return "\n".join([
+        "## Settling on the extracted array",
+        "",
+        f"ngspice run {found['run']} at {found['corner']}: the extracted pecdac8_array with every sized inverter "
+        f"as kit devices (L = {_number(tables['inverter']['l'])} um) between VREFP and VREFN, "
+        f"{_number(found['top_ff'], 4)} fF on each top plate for the switch cells and the wiring, the plates at "
+        "VCM and the code at mid scale. Each bit is stepped away from mid code and back with 100 ps edges on its "
+        f"inverter inputs, one step every {found['window_ns']} ns. The residue is the distance of VTOPP - VTOPN "
+        f"from its final value {_number(found['residue_ns'])} ns after the edge, and the settling time is the last "
+        "exit from 0.5 LSB of the final value. The budget for the residue is "
+        f"{_number(values['settle_residue_lsb'])} LSB.",
+        "",
+        _table(("Bit", "Step (LSB)", "Settling, rise (ns)", "Settling, fall (ns)", "Residue (LSB)", "Edge",
+                "Status"),
+               [(row["bit"], _number(abs(row["step_lsb"]["rise"]), 4), _number(row["settle_ns"]["rise"]),
+                 _number(row["settle_ns"]["fall"]), f"{row['residue_lsb']:.4f}", row["edge"],
+                 "pass" if row["residue_lsb"] <= found["budget_lsb"] else "fail") for row in found["rows"]]),
+        "",
+    ])
+
+
+def rc_section(result):
+    """The record of the MSB settling on an extraction with the array's wiring resistance."""
+    study = result["rc_study"]
+    record = study["record"]
+    parts = ["## Wiring resistance of the array", ""]
+    if record is None:
+        return "\n".join(parts + [f"No record of `make rc-study` at `{study['path']}`: the array has not been "
+                                   "extracted with its wiring resistance.", ""])
+    widths = ("the widths of this sizing" if study["same_widths"]
+              else "other widths than this sizing's, so it must be run again")
+    parts += [
+        f"`make rc-study` extracted pecdac8_array once more with parasitics = \"rc\" ({record['resistors']} "
+        f"resistors) and ran the MSB steps of the settling run at {record['corner']} on both extractions (runs "
+        f"{record['runs']['c']} and {record['runs']['rc']}), with {widths}. The record is `{study['path']}`.",
+        "",
+        _table(("Edge", "Settling, c (ns)", "Settling, rc (ns)", "Change"),
+               [(edge, _number(entry["c_ns"], 4), _number(entry["rc_ns"], 4), f"{entry['change']:+.2%}")
+                for edge, entry in record["edges"].items()]),
+        "",
+        (f"The largest change is {record['largest_change']:.2%}, "
+         + (f"within the {record['limit']:.0%} below which the array keeps parasitics = \"c\" in "
+            "signoff/pecdac8.toml." if record["parasitics"] == "c" else
+            f"over the {record['limit']:.0%} at which the array takes parasitics = \"rc\" in signoff/pecdac8.toml.")),
+        "",
+    ]
+    return "\n".join(parts)
+
+
 def levels(tables):
     first = next(iter(tables["bootsw"]["on"].values()))
     return first["vin"]
@@ -173,8 +272,8 @@ def reset_decision(result, values):
             "window at every corner.")
 
 
-def _deviation(value):
-    return "none" if value is None else f"{value:+.1%}"
+def _deviation(value, digits=1):
+    return "none" if value is None else f"{value:+.{digits}%}"
 
 
 def checks_markdown(report, verdict):
@@ -185,15 +284,18 @@ def checks_markdown(report, verdict):
         "# Cross-checks of the sizing",
         "",
         f"Generated by `pecdac check-sizing` from `{report['inputs']['sizing']}`, the tables in "
-        f"`{report['inputs']['char']}` and `{report['inputs']['extracted']}`; do not edit. Each check holds a "
-        "figure of the sizing against an ngspice run of its own.",
+        f"`{report['inputs']['char']}`, `{report['inputs']['extracted']}` and `{report['inputs']['array']}`; do not "
+        "edit. Each check holds a figure of the sizing against an ngspice run of its own.",
         "",
         "## MSB bottom-plate path",
         "",
-        f"One side's array with every sized inverter, bit {msb['bit']} stepped both ways from mid code at "
-        f"{msb['corner']} (run {msb['run']}). The predicted tau is R_eff·W of the inverter table over the MSB width "
-        "times the MSB's units in series with the rest of the side. The measured tau is the settling time to "
-        f"{msb['band_v'] * 1e3:.3f} mV over ln(step/band). Limit {msb['tolerance']:.0%}.",
+        f"The extracted pecdac8_array with every sized inverter as kit devices, {_number(msb['extra_ff'], 4)} fF on "
+        f"each top plate for the switch cells and the wiring, bit {msb['bit']} stepped both ways from mid code at "
+        f"{msb['corner']} with 100 ps edges on its inverter inputs (run {msb['run']}). The predicted tau is R_eff·W "
+        f"of the inverter table over the MSB width times the load of {msb['net']}, "
+        f"{_number(msb['load']['load_ff'], 4)} fF with the extraction's parasitics as drawn. The measured tau is "
+        f"the settling time of VTOPP alone to {msb['band_v'] * 1e3:.3f} mV over ln(step/band). Limit "
+        f"{msb['tolerance']:.0%}.",
         "",
         _table(("Edge", "Device", "W (um)", "Predicted (ns)", "Measured (ns)", "Settling (ns)", "Deviation", "Status"),
                [(edge, row["device"], _number(row["w"], 4), _number(row["predicted"] * 1e9),
@@ -201,6 +303,28 @@ def checks_markdown(report, verdict):
                  _deviation(row["deviation"]),
                  "listed miss" if f"msb:{edge}" in listed else "fail" if row["failures"] else "pass")
                 for edge, row in msb["edges"].items()]),
+        "",
+        "The same run gives the settling of VTOPP - VTOPN to 0.5 LSB on each edge, held against the sizing's own "
+        f"prediction, ln(2^9) times the target tau of {_number(msb['target_ns'], 4)} ns.",
+        "",
+        _table(("Edge", "Step (LSB)", "Settling (ns)", "Limit (ns)", "Status"),
+               [(edge, _number(abs(entry["step_lsb"]), 4), _number(entry["settle_ns"], 4),
+                 _number(entry["limit_ns"], 4),
+                 "listed miss" if f"settle:{edge}" in listed else "fail" if entry["failures"] else "pass")
+                for edge, entry in msb["settle"].items()]),
+        "",
+        "## Loads of the bit nets",
+        "",
+        f"Each bottom net's load by the sizing's relation, with the extraction's parasitics as drawn and the "
+        f"{_number(report['load']['unit_ff'], 4)} fF unit, against an AC run of the extracted array at "
+        f"{report['load']['corner']} (run {report['load']['run']}) that drives the net with every other net and vss "
+        f"held and the top plates floating with {_number(report['load']['extra_ff'], 4)} fF each. Limit "
+        f"{report['load']['tolerance']:.0%}.",
+        "",
+        _table(("Net", "Predicted (fF)", "Measured (fF)", "Deviation", "Status"),
+               [(row["net"], _number(row["predicted"], 5), _number(row["measured"], 5), _deviation(row["deviation"], 3),
+                 "listed miss" if f"load:{report['load']['corner']}" in listed else "fail" if row["failures"]
+                 else "pass") for row in report["load"]["nets"]]),
         "",
         "## Sampling switch on-resistance",
         "",

@@ -171,11 +171,10 @@ def _mim(words, where, side):
     return words[1], words[2]
 
 
-def hand_count(extracted, cell, unit_ff, side):
-    """Per bottom net and top plate: the units, their MIM capacitance at unit_ff and the direct parasitic."""
-    unit_ff = _positive(unit_ff, "unit_ff")
+def capacitances(extracted, cell, side):
+    """The cell as numbers: the units joining each bottom net to each top plate, the parasitic in fF between
+    every pair of nets, the units with both plates on vss and the units that join anything else."""
     path, ports, body, statements = _cell_body(extracted, cell)
-    nets = bottom_nets(ports)
 
     # EVERY LINE
     # A line of any other kind, inside or outside the cell, stops the count: a device that is not read could
@@ -191,8 +190,9 @@ def hand_count(extracted, cell, unit_ff, side):
             raise WeightError(f"{path}:{number}: unparsed line {' '.join(words)}")
 
     # UNITS AND PARASITICS OF THE CELL
+    nets = bottom_nets(ports)
     units = {net: {plate: 0 for plate in TOPS} for net in nets}
-    parasitic = {net: {plate: 0.0 for plate in TOPS} for net in nets}
+    pairs = {}
     dummies = 0
     stray = []
     names = set()
@@ -209,24 +209,43 @@ def hand_count(extracted, cell, unit_ff, side):
                 dummies += 1
             else:
                 stray.append(f"{words[0]} {top} {bottom}")
-        else:
-            value = spice_value(words[3], where) * 1e15
-            first, second = words[1], words[2]
-            for net, plate in ((first, second), (second, first)):
-                if net in parasitic and plate in TOPS:
-                    parasitic[net][plate] += value
+        elif words[1] != words[2]:
+            key = pair_key(words[1], words[2])
+            pairs[key] = pairs.get(key, 0.0) + spice_value(words[3], where) * 1e15
+    return {"extracted": str(path), "cell": cell, "side": side, "ports": ports, "units": units,
+            "parasitic_ff": pairs, "dummies": dummies, "stray": stray}
 
-    if LSB_NET not in parasitic:
+
+def pair_key(first, second):
+    """The key of the parasitic between two nets, the same in either order."""
+    return " ".join(sorted((first, second)))
+
+
+def parasitic(table, first, second):
+    return table["parasitic_ff"].get(pair_key(first, second), 0.0)
+
+
+def hand_count(extracted, cell, unit_ff, side):
+    """Per bottom net and top plate: the units, their MIM capacitance at unit_ff and the direct parasitic."""
+    unit_ff = _positive(unit_ff, "unit_ff")
+    table = capacitances(extracted, cell, side)
+    path = table["extracted"]
+    nets = bottom_nets(table["ports"])
+    if LSB_NET not in nets:
         raise WeightError(f"{path}: {cell} has no net {LSB_NET} to take the fringe of one unit from")
-    if parasitic[LSB_NET]["vtopp"] <= 0:
+    fringe = parasitic(table, LSB_NET, "vtopp")
+    if fringe <= 0:
         raise WeightError(f"{path}: {cell} has no parasitic from {LSB_NET} to vtopp, so no fringe of one unit")
-    counted = {net: {"units": units[net],
-                     "mim_ff": {plate: units[net][plate] * unit_ff for plate in TOPS},
-                     "parasitic_ff": parasitic[net],
-                     "total_ff": {plate: units[net][plate] * unit_ff + parasitic[net][plate] for plate in TOPS}}
-               for net in nets}
-    return {"extracted": str(path), "cell": cell, "unit_ff": unit_ff, "fringe_ff": parasitic[LSB_NET]["vtopp"],
-            "nets": counted, "dummies": dummies, "stray": stray}
+    counted = {}
+    for net in nets:
+        units = table["units"][net]
+        direct = {plate: parasitic(table, net, plate) for plate in TOPS}
+        counted[net] = {"units": units,
+                        "mim_ff": {plate: units[plate] * unit_ff for plate in TOPS},
+                        "parasitic_ff": direct,
+                        "total_ff": {plate: units[plate] * unit_ff + direct[plate] for plate in TOPS}}
+    return {"extracted": path, "cell": cell, "unit_ff": unit_ff, "fringe_ff": fringe, "nets": counted,
+            "dummies": table["dummies"], "stray": table["stray"]}
 
 
 # NGSPICE

@@ -22,7 +22,8 @@ sample_ns = 85
 wake_ns = 100
 hold_ns = 500
 margin = 2.0
-top_plate_extra_ff = 928   # 256 x 12 fF + 928 fF = 4.0 pF a side at ss_hot
+top_wiring_ff = 20         # with two 4 fF switch cells, 28 fF on each top plate
+settle_residue_lsb = 0.05
 boost_ratio = 0.9
 min_width = 0.42
 width_step = 0.01

@@ -1,4 +1,4 @@
-* pecdac8_bootsw, extracted: off current into the output against its voltage, and off capacitance from the input
+* pecdac8_bootsw, extracted: off current into the output, off capacitance from the input, output capacitance
 {{ models }}
 .temp {{ temp }}
 .param vdd={{ vdd }} vin=0 vout=0
@@ -11,7 +11,7 @@ vss vss 0 0
 ven en 0 0
 vpd pd 0 0
 vin in 0 {vin} ac 1
-vout out 0 {vout}
+vout out 0 {vout} ac 0
 
 * CIRCUIT
 xdut in out en pd vdd vss pecdac8_bootsw
@@ -36,5 +36,11 @@ reset
 ac lin 1 1meg 1meg
 let coff_ff = abs(imag(i(vout)))/(2*pi*1e6)*1e15
 print coff_ff
+* Output capacitance to every other node, each held by its source
+alter vin acmag=0
+alter vout acmag=1
+ac lin 1 1meg 1meg
+let cout_ff = abs(imag(i(vout)))/(2*pi*1e6)*1e15
+print cout_ff
 .endc
 .end

@@ -19,16 +19,17 @@ Every target installs the package (`pip install -e '.[test]'`) on first use.
 |---|---|
 | `make` | `make build`, then `make views` |
 | `make cells` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
-| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and sizes pecdac8 (build/sizing.json, build/doc/sizing.md); then measures the array pitch by Magic's full DRC of a small array (build/doc/array_pitch.*, and the study cell pecdac8_pitch), draws pecdac8_array at the design file's pitch, extracts it and writes its bit weights (build/doc/array_weights.md) |
-| `make array` | draws pecdac8_array again from the sizing and pitch study already in build/ |
+| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and chooses the unit capacitor (build/unit.json); then measures the array pitch by Magic's full DRC of a small array (build/doc/array_pitch.*, and the study cell pecdac8_pitch), draws pecdac8_array at the design file's pitch, extracts it and writes its bit weights (build/doc/array_weights.md); last, sizes the switches and bottom-plate inverters on the extracted array and steps every bit on it at ss_cold (build/sizing.json, build/doc/sizing.md) |
+| `make array` | draws pecdac8_array again from the unit choice and pitch study already in build/ |
 | `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
 | `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
-| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of one side's array at ss_cold (20 %), the switch's on-resistance against DC operating points of the extracted cell (25 %), and kT/C against integrated .noise of the tracking pair (20 %); writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %). Writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make rc-study` | after `make build`, extracts pecdac8_array once more with wiring resistance and runs the MSB steps on both extractions; writes doc/sizing_rc.json, which doc/sizing.md reports. It takes about 8 minutes and is not part of CI |
 | `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the dummy ring and of the middle column holds a MIM unit with both plates on the guard ring's net, and the p+ tap guard ring is one closed loop around every unit |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
 
-`pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2.
+`pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2. So does an input that is older than a file it was made from, such as a characterisation older than the design file or an extraction older than its layout: the line names both files, and the stage that made the input must run again.
 
 ## Sign-off
 
