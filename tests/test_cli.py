@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import array, bootsw_bench, cells, cli, crosscheck, pitch, placement, runner, spec
+import case_arrays
+from pecdac import (array, bootsw_bench, cells, characterise, cli, crosscheck, pitch, placement, rcstudy, runner,
+                    spec, steps)
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -45,11 +47,13 @@ BOOTSW_GDS = "layout/pecdac8_bootsw.gds"
 BOOTSW_SPICE = "extracted/pecdac8_bootsw.spice"
 ARRAY_GDS = f"layout/{array.CELL}.gds"
 ARRAY_SPICE = f"extracted/{array.CELL}.spice"
+RC_SPICE = f"rc/{array.CELL}.spice"
 SIDE = '{"unit": {"side": 2.0}}\n'
 MEASURED = {"unit_side": 2.0, "pitch_x": 5.12, "pitch_y": 3.745}
 INPUTS = {"design.toml": None, BOOTSW_GDS: "not a stream\n", BOOTSW_SPICE: "* extracted\n",
           **{name: "{}\n" for name in CHARS}, "unit.json": SIDE, "array_pitch.json": json.dumps(MEASURED),
-          ARRAY_GDS: "not a stream\n", ARRAY_SPICE: "* extracted\n", "sizing.json": "{}\n"}
+          ARRAY_GDS: "not a stream\n", ARRAY_SPICE: "* extracted\n", "sizing.json": "{}\n",
+          RC_SPICE: "* extracted with resistance\nRw0 vss vss__1 0.1\n"}
 EPOCH = 1_000_000_000
 
 
@@ -103,6 +107,12 @@ def weights_argv(tmp_path, files):
     return ["weights", "--design", files["design.toml"], "--extracted", files[ARRAY_SPICE], "--layout",
             files[ARRAY_GDS], "--units", files["char/units.json"], "--unit", files["unit.json"],
             "--out", tmp_path / "made" / "w.json", "--doc", tmp_path / "made" / "w.md", "--build", tmp_path / "build"]
+
+
+def rc_study_argv(tmp_path, files):
+    return ["rc-study", "--design", files["design.toml"], "--rc", files[RC_SPICE], "--array", files[ARRAY_SPICE],
+            "--layout", files[ARRAY_GDS], "--char", tmp_path / "char", "--sizing", files["sizing.json"],
+            "--out", tmp_path / "made" / "rc.json", "--build", tmp_path / "build"]
 
 
 def check_ring_argv(tmp_path, files):
@@ -173,6 +183,62 @@ def test_unit_writes_chosen_side(tmp_path, capsys):
     assert cli.main([str(word) for word in unit_argv(tmp_path, files)]) == 0
     assert json.loads((tmp_path / "made" / "unit.json").read_text())["unit"]["side"] == 2.0
     assert "unit 2 x 2 um" in capsys.readouterr().out
+
+
+def with_ss_cold(tables):
+    """The case tables with their ss_hot entries also standing for ss_cold, where the sizing runs its steps."""
+    for holder in (tables["units"]["corners"], tables["inverter"]["corners"], tables["tg"]["corners"],
+                   tables["nvt"]["corners"], tables["bootsw"]["on"], tables["bootsw"]["off"]):
+        holder["ss_cold"] = holder["ss_hot"]
+    return tables
+
+
+@pytest.fixture
+def sizing_run(tmp_path, monkeypatch):
+    """pecdac size on the case tables and a case array, with the step run and the rc record stood in for."""
+    design = CASES / "sizing_design.toml"
+    text = design.read_text().replace('block = "pecdac8"', f'block = "pecdac8"\nlimits = "{LIMITS.as_posix()}"')
+    files = inputs(tmp_path, written(tmp_path, "with_limits.toml", text),
+                   {name: (CASES / name).read_text() for name in CHARS})
+    tables = with_ss_cold(characterise.load(CASES / "char"))
+    monkeypatch.setattr(cli.characterise, "load", lambda folder: tables)
+    monkeypatch.setattr(cli.weights, "capacitances", lambda *arguments: case_arrays.table({}))
+    calls = {}
+
+    def run_steps(extracted, cell, bits, widths, length, top_ff, corner, chosen, residue_ns, name, root=None):
+        calls.update(chosen=list(chosen), widths=widths, corner=corner.name, residue_ns=residue_ns)
+        found = [{"bit": step["bit"], "edge": step["edge"], "settle_ns": 5.0, "residue_lsb": 0.001, "step_lsb": 1.0,
+                  "side_settle_ns": 5.0, "side_step_v": 0.1} for step in steps.sequence(bits, chosen)]
+        return {"run": name, "corner": corner.name, "window_ns": 40, "residue_ns": residue_ns, "top_ff": top_ff,
+                "steps": found}
+
+    monkeypatch.setattr(cli.steps, "run", run_steps)
+
+    def record(widths):
+        monkeypatch.setattr(cli.rcstudy, "read", lambda path: {
+            "generator": rcstudy.GENERATOR, "corner": "ss_cold", "resistors": 1, "widths": widths,
+            "runs": {"c": "c", "rc": "rc"}, "edges": {}, "largest_change": 0.0, "limit": 0.02, "parasitics": "c"})
+
+    def run(widths=None):
+        record(widths or {})
+        assert cli.main([str(word) for word in size_argv(tmp_path, files)]) == 0
+        return json.loads((tmp_path / "made" / "sizing.json").read_text()), calls
+
+    return run
+
+
+def test_size_steps_every_bit_at_ss_cold(sizing_run):
+    result, calls = sizing_run()
+    assert (calls["chosen"], calls["corner"], calls["residue_ns"]) == (list(range(8)), "ss_cold", 20)
+    assert [row["bit"] for row in result["steps"]["rows"]] == list(range(7, -1, -1))
+    assert calls["widths"][7] == {"p": result["inverters"][0]["p"]["w"], "n": result["inverters"][0]["n"]["w"]}
+
+
+def test_size_compares_the_rc_record_with_its_widths(sizing_run):
+    result, calls = sizing_run()
+    assert result["rc_study"]["same_widths"] is False
+    widths = {str(bit): pair for bit, pair in sorted(calls["widths"].items())}
+    assert sizing_run(widths)[0]["rc_study"]["same_widths"] is True
 
 
 def test_design_without_sizing_key(tmp_path, capsys):
@@ -346,11 +412,13 @@ STAGES = {
                    {"array_pitch.json": json.dumps(dict(MEASURED, unit_side=2.5))}, "made for a 2.5 um unit"),
     "weights": Stage(weights_argv, ARRAY_PAIRS + [("char/units.json", ["design.toml"])], {}, "has no corner tt"),
     "check-ring": Stage(check_ring_argv, [(ARRAY_GDS, ["design.toml", "unit.json"])], {}, "is not a readable GDS"),
+    "rc-study": Stage(rc_study_argv, [(RC_SPICE, [ARRAY_GDS]), ("sizing.json", [ARRAY_SPICE])], {},
+                      "is not as pecdac writes or reads it"),
 }
 REMEDIES = {**{name: "run pecdac characterise again" for name in CHARS}, "unit.json": "run pecdac unit again",
             "array_pitch.json": "run pecdac pitch again", ARRAY_GDS: "run pecdac array again",
             ARRAY_SPICE: "run signoff extract again", BOOTSW_SPICE: "run signoff extract again",
-            "sizing.json": "run pecdac size again"}
+            "sizing.json": "run pecdac size again", RC_SPICE: "run make rc-study again"}
 PAIRS = [(name, product, source) for name, stage in STAGES.items()
          for product, sources in stage.pairs for source in sources]
 CHECKED = [(name, path) for name, stage in STAGES.items()

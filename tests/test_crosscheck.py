@@ -174,12 +174,25 @@ def test_msb_settling_miss_is_not_the_listed_tau_miss():
     assert list(verdict["listed"]) == ["msb:fall"] and list(verdict["unlisted"]) == ["settle:fall"]
 
 
+def test_msb_settling_within_rounding_of_the_limit_passes():
+    result, _ = run_msb(msb_figures(settle={"rise": LIMIT_NS * (1 + 1e-12)}))
+    assert result["failures"] == []
+
+
+def test_msb_settling_is_the_differential_figure():
+    figures = msb_figures(settle={"fall": 9.0, "rise": 11.0})
+    result, _ = run_msb(figures)
+    assert {edge: entry["settle_ns"] for edge, entry in result["settle"].items()} == {"fall": 9.0, "rise": 11.0}
+    assert result["edges"]["fall"]["settle_ns"] == pytest.approx(figures["psettle0"], rel=1e-12)
+
+
 def report_of(msb_result):
     return {"msb": msb_result, "load": {"corner": "tt", "failures": []}, "ron": {}, "noise": {}}
 
 
-def test_msb_plate_inside_the_band_gives_no_tau():
-    figures = msb_figures() | {"pstep0": BAND * 0.99}
+@pytest.mark.parametrize("factor", [0.99, 1.0])
+def test_msb_plate_inside_the_band_gives_no_tau(factor):
+    figures = msb_figures() | {"pstep0": BAND * factor}
     result, _ = run_msb(figures)
     assert result["edges"]["fall"]["measured"] is None
     assert result["worst"] == "fall"
@@ -568,6 +581,13 @@ def test_check_refuses_tables_of_another_switch(inputs):
     table = replaced(full_bootsw(), ("drawn", "ms", "w"), 3.0)
     (inputs["char_folder"] / "bootsw.json").write_text(json.dumps(table))
     with pytest.raises(CrosscheckError, match="draws"):
+        run_check(inputs)
+
+
+def test_check_refuses_an_array_with_a_unit_too_few(inputs):
+    text = inputs["array_path"].read_text()
+    inputs["array_path"].write_text("\n".join(line for line in text.splitlines() if not line.startswith("X0 ")) + "\n")
+    with pytest.raises(CrosscheckError, match="extracted array"):
         run_check(inputs)
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import case_arrays
 from pecdac import crosscheck, loads, spec, weights
 
 CASES = Path(__file__).parent / "cases"
@@ -57,9 +58,22 @@ def test_hand_units_alone():
     assert loads.units_alone(2, 2, UNIT, EXTRA) == pytest.approx(11.212859, rel=1e-6)
 
 
+# Without anything more on the plate bp1 sees 20.09 fF in series with 22.892 fF, 10.6998 fF, and 5 fF directly.
+def test_nothing_more_on_the_plate_is_a_load_too(table):
+    assert loads.bit_load(table, "bp1", "vtopp", UNIT, 1.0, 0.0)["load_ff"] == pytest.approx(15.699834, rel=1e-6)
+
+
 def test_worst_side_takes_the_larger_net(table):
     assert loads.worst_side(table, 1, 2, UNIT, 1.0, EXTRA)["net"] == "bn1"
     assert loads.worst_side(table, 0, 2, UNIT, 1.0, EXTRA)["net"] == "bp0"
+
+
+def test_worst_side_tie_keeps_p():
+    table = case_arrays.table({"bp1 vss": 3.0, "bn1 vss": 3.0, "vss vtopp": 2.8, "vss vtopn": 2.8}, bits=2)
+    loads_of = [loads.bit_load(table, net, plate, UNIT, 1.0, EXTRA)["load_ff"]
+                for net, plate in (("bp1", "vtopp"), ("bn1", "vtopn"))]
+    assert loads_of[0] == loads_of[1]
+    assert loads.worst_side(table, 1, 2, UNIT, 1.0, EXTRA)["net"] == "bp1"
 
 
 @pytest.mark.parametrize("first, second, larger", [(3.0, 3.5, "bn1"), (3.5, 3.0, "bp1")])
@@ -74,8 +88,9 @@ def test_ideal_units_pass(table):
     loads.check_units(table, 2)
 
 
-@pytest.mark.parametrize("net, held", [("bp1", {"vtopp": 1, "vtopn": 0}), ("bnd", {"vtopp": 1, "vtopn": 1})],
-                         ids=["unit missing", "unit on the other plate"])
+@pytest.mark.parametrize("net, held", [("bp1", {"vtopp": 1, "vtopn": 0}), ("bp1", {"vtopp": 3, "vtopn": 0}),
+                                       ("bnd", {"vtopp": 1, "vtopn": 1})],
+                         ids=["unit missing", "unit too many", "unit on the other plate"])
 def test_wrong_units_fail(table, net, held):
     table["units"][net] = held
     with pytest.raises(loads.LoadError, match=net):

@@ -50,14 +50,17 @@ def netlists(tmp_path, resistors=True):
     return plain, resistive
 
 
-def study(tmp_path, fall, rise, resistors=True):
-    """The study with the c run settling in 10 ns on both edges and the rc run in the given times."""
+def study(tmp_path, fall, rise, resistors=True, calls=None):
+    """The study with the c netlist settling in 10 ns on both edges and the rc netlist in the given times."""
+    plain, resistive = netlists(tmp_path, resistors)
+
     def simulate(template, params, corner, name, expect, root=None):
-        times = (10.0, 10.0) if "_c_" in name else (fall, rise)
+        if calls is not None:
+            calls.append({"name": name, "params": params})
+        times = (10.0, 10.0) if params["netlist"] == plain.resolve() else (fall, rise)
         return {f"{figure}{index}": 1.0 for index in range(2) for figure in ("residue", "step", "psettle", "pstep")} \
             | {"settle0": times[0], "settle1": times[1]}
 
-    plain, resistive = netlists(tmp_path, resistors)
     return rcstudy.study(SIZING, 0.15, plain, resistive, SS_COLD, root=tmp_path, simulate=simulate)
 
 
@@ -80,6 +83,22 @@ def test_largest_change_either_order(tmp_path, fall, rise, largest):
 def test_netlist_without_resistors_is_no_rc_extraction(tmp_path):
     with pytest.raises(rcstudy.StudyError, match="no rc extraction"):
         study(tmp_path, 10.0, 10.0, resistors=False)
+
+
+def test_each_run_steps_the_msb_of_its_own_netlist(tmp_path):
+    calls = []
+    study(tmp_path, 10.1, 10.0, calls=calls)
+    assert [(call["name"], call["params"]["netlist"].name) for call in calls] == [
+        ("rc_study_c_ss_cold", "c.spice"), ("rc_study_rc_ss_cold", "rc.spice")]
+    for call in calls:
+        assert [(step["bit"], step["edge"]) for step in call["params"]["steps"]] == [(7, "fall"), (7, "rise")]
+        assert (call["params"]["residue_ns"], call["params"]["top_ff"]) == (20, 60.0)
+
+
+def test_resistors_counted_in_either_case(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text(".subckt pecdac8_array a b\nRw0 a a__1 0.3\nrw1 b b__1 0.2\nC0 a__1 b__1 1f\n.ends\n")
+    assert rcstudy.resistors(path) == 2
 
 
 # RECORD

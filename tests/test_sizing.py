@@ -118,7 +118,7 @@ def test_hand_next_side(design, tables):
     unit = sizing.unit_stage(with_sizing(design, mismatch_3sigma_lsb=0.1), tables)["unit"]
     assert unit["side"] == 3.0
     assert unit["budgets"][0]["figure"] == pytest.approx(0.080, rel=1e-9)
-    assert unit["smaller_sides"][0]["side"] == 2.0
+    assert [entry["side"] for entry in unit["smaller_sides"]] == [2.0]
 
 
 BUDGETS = {"mismatch": "mismatch_3sigma_lsb", "noise": "noise_lsb", "droop": "droop_lsb"}
@@ -192,6 +192,23 @@ def test_hand_msb_load_parts(design, tables):
     assert result["array"]["plates"]["ss_hot"] == {"unit_ff": 12.0, "scale": pytest.approx(1.2), "cells_ff": 8.0,
                                                    "wiring_ff": 20.0, "extra_ff": 28.0,
                                                    "plate_ff": pytest.approx(4000.0, rel=1e-12)}
+
+
+# The bit 7 pfet's tau at its own width: 12 kOhm·um / 8.65 um x 1154.52 fF = 1.6017 ns; the clamped bit 2 pfet
+# at 0.42 um: 12 kOhm·um / 0.42 um x 47.424 fF = 1.3550 ns.
+def test_hand_inverter_tau(design, tables):
+    inverters = sized(design, tables)["inverters"]
+    assert inverters[0]["p"]["tau_ns"] == pytest.approx(1.60164, rel=1e-4)
+    assert inverters[5]["p"]["tau_ns"] == pytest.approx(1.35497, rel=1e-4)
+
+
+# The plates are taken at the larger: 100 fF more from vtopn to vss at tt is 120 fF more at ss_hot.
+@pytest.mark.parametrize("plate", ["vtopp", "vtopn"])
+def test_larger_plate_is_taken(design, tables, plate):
+    parasitics = dict(PARASITICS, **{f"vss {plate}": 786.0})
+    result = sized(design, tables, array_table(parasitics))
+    assert result["array"]["plates"]["ss_hot"]["plate_ff"] == pytest.approx(4120.0, rel=1e-12)
+    assert result["track"]["tau_ns"] == pytest.approx(800 * 4.12e-12 * 1e9, rel=1e-9)
 
 
 # The larger side is taken whichever side it is: bp7 with 120 fF to vss against bn7's 110 fF.
@@ -640,6 +657,14 @@ def test_residue_rows_follow_the_bits_down(design):
     judged = sizing.judge_steps(steps_found({(2, "rise"): 0.0, (7, "fall"): 0.0, (4, "rise"): 0.0}),
                                 sizing.settings(design))
     assert [row["bit"] for row in judged["rows"]] == [7, 4, 2]
+
+
+def test_residue_rows_carry_the_differential_settling(design):
+    found = steps_found({(7, "fall"): 0.0, (7, "rise"): 0.0})
+    for step, settle in zip(found["steps"], (11.4, 11.7)):
+        step["settle_ns"] = settle
+    judged = sizing.judge_steps(found, sizing.settings(design))
+    assert judged["rows"][0]["settle_ns"] == {"fall": 11.4, "rise": 11.7}
 
 
 def test_residue_not_a_number_fails(design):

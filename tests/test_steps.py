@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import case_arrays
-from pecdac import spec, steps
+from pecdac import runner, spec, steps
 
 CASES = Path(__file__).parent / "cases"
 LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
@@ -95,6 +95,15 @@ def test_run_reads_each_step_in_order():
     assert call["params"]["stop"] == 85 and call["params"]["top_ff"] == 28.0
     assert [(step["edge"], step["settle_ns"], step["residue_lsb"]) for step in found["steps"]] == [
         ("fall", 1.0, 1.0), ("rise", 2.0, 2.0)]
+
+
+def test_deck_floats_both_plates_at_vcm_with_their_extra():
+    _, calls = run_stub(answer(2))
+    lines = runner.render(steps.TEMPLATE, calls[0]["params"], SS_COLD).splitlines()
+    assert [line for line in lines if line.startswith(("rhold", "cextra"))] == [
+        "cextrap vtopp 0 28.0f", "cextran vtopn 0 28.0f", "rholdp vtopp vcm 1e12", "rholdn vtopn vcm 1e12"]
+    assert "vcm vcm 0 {vdd/2}" in lines
+    assert sum(line.startswith("xp_") for line in lines) == sum(line.startswith("xn_") for line in lines) == 18
 
 
 def test_plate_inside_the_band_settles_at_once():

@@ -129,8 +129,9 @@ def run_size(arguments):
 
     # STEP TRANSIENT OF THE SIZED ARRAY
     corners = {corner.name: corner for corner in spec.read_corners(limits_of(design, arguments.design))}
-    if STEPS_CORNER not in corners:
-        raise sizing.SizingError(f"{limits_of(design, arguments.design)} has no corner {STEPS_CORNER}")
+    if STEPS_CORNER not in corners or STEPS_CORNER not in result["array"]["plates"]:
+        raise sizing.SizingError(f"{limits_of(design, arguments.design)} and the characterisation in "
+                                 f"{arguments.char} must both hold the corner {STEPS_CORNER}")
     values = result["settings"]
     widths = {row["bit"]: {"p": row["p"]["w"], "n": row["n"]["w"]} for row in result["inverters"]}
     found = steps.run(arguments.array, array.CELL, values["bits"], widths, tables["inverter"]["l"],
@@ -162,12 +163,13 @@ def run_rc_study(arguments):
                        (arguments.sizing, [arguments.array], "run pecdac size again")])
     sizing_result = crosscheck.load_json(arguments.sizing, "sizing", rcstudy.StudyError)
     corners = {corner.name: corner for corner in spec.read_corners(limits_of(design, arguments.design))}
-    length = characterise.load(arguments.char)["inverter"]["l"]
+    tables = characterise.load(arguments.char)
     try:
-        record = rcstudy.study(sizing_result, length, arguments.array, arguments.rc, corners[STEPS_CORNER],
-                               root=arguments.build)
-    except KeyError as error:
-        raise rcstudy.StudyError(f"{arguments.sizing} is not as pecdac size writes it (KeyError {error})") from error
+        record = rcstudy.study(sizing_result, tables["inverter"]["l"], arguments.array, arguments.rc,
+                               corners[STEPS_CORNER], root=arguments.build)
+    except (KeyError, TypeError) as error:
+        raise rcstudy.StudyError(f"{arguments.sizing}, {arguments.char} or the limits file is not as pecdac writes "
+                                 f"or reads it ({type(error).__name__} {error})") from error
     write_json(arguments.out, record)
     for edge, entry in record["edges"].items():
         print(f"{edge}: {entry['c_ns']:.3f} ns with c, {entry['rc_ns']:.3f} ns with rc, {entry['change']:+.2%}")
