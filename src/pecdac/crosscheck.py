@@ -180,7 +180,7 @@ def msb(sizing, inverter, extracted, array_path, corner, root=None, simulate=run
     inverter, and the settling of VTOPP - VTOPN on both edges against ln(2^(n+1)) target taus."""
     bits = _bits(sizing)
     msb_bit = bits - 1
-    side, unit_ff = _unit(sizing, corner.name)
+    unit_ff = _unit(sizing, corner.name)[1]
     length = _positive(_field(inverter, ("l",), "inverter table"), "inverter table l")
     table = _field(inverter, ("corners", corner.name), "inverter table")
     widths = _widths(sizing, bits)
@@ -252,7 +252,7 @@ def msb(sizing, inverter, extracted, array_path, corner, root=None, simulate=run
 def load(sizing, extracted, array_path, corner, root=None, simulate=runner.run):
     """Each bottom net's load by the sizing's relation against an AC run of the extracted array."""
     bits = _bits(sizing)
-    side, unit_ff = _unit(sizing, corner.name)
+    unit_ff = _unit(sizing, corner.name)[1]
     extra = _extra(sizing, corner.name)
     nets = []
     for part, plate in loads.PLATES.items():
