@@ -496,7 +496,7 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
 # SETTLING ON THE EXTRACTED ARRAY
 
 def judge_steps(found, values):
-    """Each bit's worst residue of its two edges against the settling budget, and the MSB's settling times."""
+    """Each bit's worst residue of its two edges against the settling budget, with both edges' settling times."""
     edges = {}
     for step in found["steps"]:
         edges.setdefault(step["bit"], {})[step["edge"]] = step
