@@ -1,14 +1,20 @@
 PYTHON ?= python3
 DESIGN ?= design/pecdac8.toml
 SIGNOFF ?= signoff/pecdac8.toml
-PECDAC = PYTHONPATH=src $(PYTHON) -m pecdac.cli
-INSTALLED = build/.installed
+
+# The project's own Python runs in a virtual environment made from PYTHON, so that an externally managed system
+# interpreter (Debian's) serves as well as a user-installed one.
+VENV ?= .venv
+VENV_PYTHON = $(VENV)/bin/python
+PECDAC = PYTHONPATH=src $(VENV_PYTHON) -m pecdac.cli
+INSTALLED = $(VENV)/.installed
 
 all: build views
 
 $(INSTALLED): pyproject.toml
-	$(PYTHON) -m pip install -q -e '.[test]'
-	mkdir -p build && touch $@
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # Netlists and layouts of the drawn cells, under build/
 cells: $(INSTALLED)
@@ -39,20 +45,28 @@ views: build
 	cp build/netlist/pecdac8_array.spice build/netlist/pecdac8_pitch.spice netlist/
 	cp build/doc/sizing.md build/doc/array_* doc/
 
+# The ring check's tests edit copies of the array that `make build` drew.
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
-# The own checks read what `make build` wrote, and refuse an extraction older than its layout.
-# The report lists the cell's signoff figures when a signoff run of this layout is at hand.
+# The own checks read what `make build` wrote, refuse an extraction older than its layout, and write their reports
+# under build/doc/. The bootsw report lists the cell's signoff figures when a signoff run of this layout is at hand.
 RUN = build/signoff/pecdac8
 check-bootsw: $(INSTALLED)
-	$(PECDAC) check-bootsw --design $(DESIGN) --doc doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
+	$(PECDAC) check-bootsw --design $(DESIGN) --doc build/doc/bootsw.md $(if $(wildcard $(RUN)/report.json),--signoff $(RUN))
 
 # The sizing against independent ngspice runs; a failure listed in signoff/pending is reported and passes.
 check-sizing: $(INSTALLED)
-	$(PECDAC) check-sizing --design $(DESIGN) --doc doc/sizing_checks.md
+	$(PECDAC) check-sizing --design $(DESIGN) --doc build/doc/sizing_checks.md
 
-# Every site of the array's ring and middle column a unit on VSS, and a closed tap ring around it
+# The own checks' reports into doc/, once `make signoff` and then both checks have run on this build
+docs:
+	@grep -qs '^## Rows judged by signoff' build/doc/bootsw.md || { echo "make docs: build/doc/bootsw.md has no signoff rows; run make signoff, then make check-bootsw" >&2; exit 1; }
+	@test -f build/doc/sizing_checks.md || { echo "make docs: no build/doc/sizing_checks.md; run make check-sizing" >&2; exit 1; }
+	cp build/doc/bootsw.md build/doc/sizing_checks.md doc/
+
+# Every site of the array one unit on its centre, the dummies' plates on the vss guard ring's net, and a closed
+# tap ring around them
 check-ring: $(INSTALLED)
 	$(PECDAC) check-ring --design $(DESIGN)
 
@@ -73,4 +87,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all cells extract build array views test check-bootsw check-sizing check-ring rc-study signoff clean
+.PHONY: all cells extract build array views test check-bootsw check-sizing docs check-ring rc-study signoff clean

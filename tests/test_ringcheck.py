@@ -100,8 +100,18 @@ def draw_patch(shapes):
         box(shapes[name], -10.0, -10.0, -9.0, -9.0)
 
 
+def draw_strap(shapes, short=False):
+    """A met5 top-plate strap over the active units of row 1 in the P half, reaching over dummy (1, 0)."""
+    y = PITCH_Y
+    box(shapes["met5"], -0.5, y - 0.5, 2 * PITCH_X + 0.5, y + 0.5)
+    for column in (1, 2):
+        square(shapes["via4"], column * PITCH_X, y, 0.4)
+    if short:
+        square(shapes["via4"], 0.0, y, 0.4)
+
+
 def draw(path, empty=(), top_off=(), bottom_off=(), no_plate=(), shift=None, half=None, extra=(), ring="closed",
-         ring_met1=True, drop=(), instances=False, doubled=()):
+         ring_met1=True, drop=(), instances=False, doubled=(), strap=None, labels=None, stray_tap=False):
     """The clean synthetic array, or the array with the given faults; writes path and returns it."""
     shift, half = shift or {}, half or {}
     layout = db.Layout()
@@ -143,7 +153,17 @@ def draw(path, empty=(), top_off=(), bottom_off=(), no_plate=(), shift=None, hal
         draw_ring(shapes, implant_gap=(15.0, 16.0), met1=ring_met1)
     else:
         draw_patch(shapes)
-    top.shapes(layout.layer(*LABEL)).insert(db.DText("vss", db.DTrans(RING[0] + middle, RING[1] + middle)))
+    if stray_tap:
+        box(shapes["tap"], 40.0, 0.0, 40.5, 0.5)
+        box(shapes["psdm"], 39.9, -0.1, 40.6, 0.6)
+
+    # TOP PLATE STRAP AND LABELS
+    if strap is not None:
+        draw_strap(shapes, short=strap == "short")
+    if labels is None:
+        labels = [("vss", "met1", RING[0] + middle, RING[1] + middle)]
+    for text, name, x, y in labels:
+        top.shapes(layout.layer(*ringcheck.LABELS[name])).insert(db.DText(text, db.DTrans(x, y)))
 
     for name in drop:
         layout.clear_layer(indexes[name])
@@ -193,8 +213,19 @@ def test_empty_site_centre_by_hand(tmp_path):
     assert texts(report) == ["site (3, 6): empty dummy site, no capm near (30.000, 11.400) um"]
 
 
-def test_empty_active_site_is_not_judged(tmp_path):
-    assert check(draw(tmp_path / "array.gds", empty=[(1, 1)])).passed
+def test_empty_active_site_fails_naming_it(tmp_path):
+    report = check(draw(tmp_path / "array.gds", empty=[(1, 1)]))
+    assert texts(report) == ["site (1, 1): empty active site, no capm near (5.000, 3.800) um"]
+
+
+@pytest.mark.parametrize("offset, passes", [((0.009, 0.0), True), ((0.011, 0.0), False), ((0.0, 0.5), False)],
+                         ids=["inside", "x_past", "half_micron"])
+def test_active_unit_off_centre(tmp_path, offset, passes):
+    report = check(draw(tmp_path / "array.gds", shift={(2, 4): offset}))
+    assert report.passed is passes
+    if not passes:
+        assert report.sites() == [(2, 4)]
+        assert "from the active site's centre" in texts(report)[0]
 
 
 def test_two_empty_sites_both_reported(tmp_path):
@@ -218,7 +249,7 @@ def test_centre_tolerance(tmp_path, offset, passes):
     assert report.passed is passes
     if not passes:
         assert report.sites() == [(3, 2)]
-        assert "from the site centre" in texts(report)[0]
+        assert "from the dummy site's centre" in texts(report)[0]
 
 
 @pytest.mark.xfail(strict=True, reason="two unit instances stacked on one site merge into one capm once flattened, "
@@ -279,6 +310,14 @@ def test_gap_in_ring_fails(tmp_path, ring):
                              "(hole counts [0])"]
 
 
+@pytest.mark.parametrize("ring", ["gap", "implant_gap"])
+def test_gap_in_ring_beside_a_smaller_tap_is_one_finding(tmp_path, ring):
+    # The open ring is the larger p+ tap polygon; judging the plates against the stray tap would fail every dummy
+    report = check(draw(tmp_path / "array.gds", ring=ring, stray_tap=True))
+    assert texts(report) == ["layer tap 65/44: the guard ring is not closed: no p+ tap polygon has exactly one hole "
+                             "(hole counts [0])"]
+
+
 def test_no_ring_fails(tmp_path):
     report = check(draw(tmp_path / "array.gds", ring="none"))
     assert not report.passed
@@ -293,8 +332,9 @@ def test_ring_without_met1_fails(tmp_path):
 
 def test_capm_outside_ring_fails(tmp_path):
     report = check(draw(tmp_path / "array.gds", extra=[(45.0, 5.0, 2.0)]))
-    assert texts(report) == ["layer capm 89/44: capm at (45.000, 5.000) um off the site grid: capm is not inside the "
-                             "guard ring's hole"]
+    assert texts(report) == [
+        "layer capm 89/44: capm at (45.000, 5.000) um off the site grid: capm is on no site of the array",
+        "layer capm 89/44: capm at (45.000, 5.000) um off the site grid: capm is not inside the guard ring's hole"]
 
 
 def test_no_p_tap_fails(tmp_path):
@@ -308,6 +348,49 @@ def test_no_p_tap_fails(tmp_path):
     report = check(path)
     assert texts(report)[0] == "layer tap 65/44: no p+ tap (tap AND psdm) in the cell, so no guard ring"
     assert texts(report)[1] == "plates not judged: there is no guard ring net"
+
+
+# PORTS AND TOP PLATES
+
+VSS_LABEL = ("vss", "met1", RING[0] + RING_WIDTH / 2, RING[1] + RING_WIDTH / 2)
+VTOPP_LABEL = ("vtopp", "met5", 7.5, PITCH_Y)
+
+
+def test_strap_with_labels_passes(tmp_path):
+    report = check(draw(tmp_path / "array.gds", strap="clean", labels=[VSS_LABEL, VTOPP_LABEL]))
+    assert texts(report) == []
+
+
+def test_via4_from_dummy_to_strap_fails(tmp_path):
+    report = check(draw(tmp_path / "array.gds", strap="short", labels=[VSS_LABEL, VTOPP_LABEL]))
+    assert texts(report) == [
+        "2 active units with a plate on the guard ring's net: sites (1, 1), (1, 2)",
+        "layer met5 72/20: label vtopp on met5 at (7.500, 3.800) um is on the guard ring's net, shorted to vss"]
+
+
+def test_missing_vss_label_fails(tmp_path):
+    report = check(draw(tmp_path / "array.gds", strap="clean", labels=[VTOPP_LABEL]))
+    assert texts(report) == ["no vss label, so the guard ring's net is tied to no port"]
+
+
+def test_vss_label_on_another_net_fails(tmp_path):
+    report = check(draw(tmp_path / "array.gds", strap="clean", labels=[("vss", "met5", 7.5, PITCH_Y)]))
+    assert texts(report) == ["layer met5 72/20: label vss on met5 at (7.500, 3.800) um is not on the guard ring's "
+                             "net"]
+
+
+@pytest.mark.parametrize("order", ["ring_first", "ring_last"])
+def test_second_vss_label_off_the_ring_fails(tmp_path, order):
+    labels = [VSS_LABEL, ("vss", "met5", 7.5, PITCH_Y)]
+    report = check(draw(tmp_path / "array.gds", strap="clean",
+                        labels=labels if order == "ring_first" else labels[::-1]))
+    assert texts(report) == ["layer met5 72/20: label vss on met5 at (7.500, 3.800) um is not on the guard ring's "
+                             "net"]
+
+
+def test_label_on_no_shape_fails(tmp_path):
+    report = check(draw(tmp_path / "array.gds", labels=[VSS_LABEL, ("vtopp", "met5", 7.5, PITCH_Y)]))
+    assert texts(report) == ["layer met5 72/20: label vtopp on met5 at (7.500, 3.800) um touches no met5 shape"]
 
 
 # INPUTS
@@ -338,7 +421,7 @@ def test_missing_cell_raises(tmp_path):
         ringcheck.check(path, "nocell", ROWS, HALF_COLUMNS, PITCH_X, PITCH_Y)
 
 
-@pytest.mark.parametrize("name", sorted(ringcheck.LAYERS))
+@pytest.mark.parametrize("name", sorted(set(ringcheck.LAYERS) - set(ringcheck.OPTIONAL)))
 def test_missing_layer_raises(tmp_path, name):
     layer, datatype = ringcheck.LAYERS[name]
     with pytest.raises(RingCheckError, match=f"has no shapes on {name} {layer}/{datatype}$"):
@@ -357,8 +440,8 @@ def test_bad_grid_raises(tmp_path, arguments):
 def test_run_passes_with_one_line(tmp_path, capsys):
     assert ringcheck.run(draw(tmp_path / "array.gds"), CELL, ROWS, HALF_COLUMNS, PITCH_X, PITCH_Y) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "ring check PASS: pecdac8_array, 20 dummy sites with both plates on the guard ring's net, 28 capm inside a "
-        "closed p+ tap ring"]
+        "ring check PASS: pecdac8_array, 28 units each on its own site, 20 dummy sites with both plates on the vss "
+        "guard ring's net, inside a closed p+ tap ring"]
 
 
 def test_run_fails_with_findings(tmp_path, capsys):

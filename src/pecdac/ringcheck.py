@@ -21,7 +21,21 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "via4": (71, 44),
+    "met5": (72, 20),
 }
+OPTIONAL = ("via4", "met5")        # an array may end its wiring at met4
+
+# Text labels, each on the label purpose of its conductor
+LABELS = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+VSS = "vss"
 CENTRE_TOLERANCE = 0.01     # um
 ROUNDING = 1e-9             # um
 
@@ -41,6 +55,8 @@ STACK = (
     ("via3_met3", "met4"),
     ("capm", "via3_capm"),
     ("via3_capm", "met4"),
+    ("met4", "via4"),
+    ("via4", "met5"),
 )
 
 
@@ -79,8 +95,8 @@ class Report:
 
     def verdict(self):
         if self.passed:
-            return (f"ring check PASS: {self.cell}, {self.dummy_sites} dummy sites with both plates on the guard "
-                    f"ring's net, {self.units} capm inside a closed p+ tap ring")
+            return (f"ring check PASS: {self.cell}, {self.units} units each on its own site, {self.dummy_sites} dummy "
+                    f"sites with both plates on the vss guard ring's net, inside a closed p+ tap ring")
         return f"ring check FAIL: {self.cell}, {len(self.findings)} finding{'s' if len(self.findings) != 1 else ''}"
 
 
@@ -94,8 +110,18 @@ class Unit:
 
 # INPUT
 
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    point: db.Point
+
+    def where(self, dbu):
+        return f"label {self.text} on {self.layer} at ({self.point.x * dbu:.3f}, {self.point.y * dbu:.3f}) um"
+
+
 def read_layers(gds, cell_name):
-    """Flat regions of every layer of the stack in the cell, its subcells flattened in."""
+    """Flat regions of every layer of the stack in the cell, its subcells flattened in, and its text labels."""
     path = Path(gds)
     if not path.is_file():
         raise RingCheckError(f"no GDS at {path}")
@@ -118,10 +144,25 @@ def read_layers(gds, cell_name):
         index = layout.find_layer(layer, datatype)
         if index is not None:
             regions[name].insert(cell.begin_shapes_rec(index))
-    missing = [f"{name} {layer}/{datatype}" for name, (layer, datatype) in LAYERS.items() if regions[name].is_empty()]
+    missing = [f"{name} {layer}/{datatype}" for name, (layer, datatype) in LAYERS.items()
+               if regions[name].is_empty() and name not in OPTIONAL]
     if missing:
         raise RingCheckError(f"{path}: cell {cell_name} has no shapes on {', '.join(missing)}")
-    return layout.dbu, regions
+
+    # LABELS
+    labels = []
+    for name, (layer, datatype) in LABELS.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                text = shape.text.transformed(shapes.trans())
+                labels.append(Label(text.string, name, db.Point(text.x, text.y)))
+            shapes.next()
+    return layout.dbu, regions, labels
 
 
 def grid_of(rows, half_columns, pitch_x, pitch_y):
@@ -158,27 +199,30 @@ def where(unit):
 
 
 def check_sites(grid, units, pitch_x, pitch_y):
-    held = {site: [] for site in grid.dummy_sites()}
+    """Every site of the grid, active or dummy, holds exactly one capm centred on it."""
+    held = {(row, column): [] for row in range(grid.total_rows) for column in range(grid.total_columns)}
     for unit in units:
         if unit.site in held:
             held[unit.site].append(unit)
 
     findings = []
     for site, found in held.items():
+        kind = "dummy" if grid.is_dummy(*site) else "active"
         expected = site_centre(*site, pitch_x, pitch_y)
         if not found:
-            findings.append(Finding(f"empty dummy site, no capm near ({expected[0]:.3f}, {expected[1]:.3f}) um",
+            findings.append(Finding(f"empty {kind} site, no capm near ({expected[0]:.3f}, {expected[1]:.3f}) um",
                                     site=site))
         elif len(found) > 1:
-            findings.append(Finding(f"{len(found)} capm shapes at one dummy site: "
+            findings.append(Finding(f"{len(found)} capm shapes at one {kind} site: "
                                     + "; ".join(where(unit) for unit in found), site=site))
         else:
             offset = math.dist(found[0].centre, expected)
             if offset > CENTRE_TOLERANCE + ROUNDING:
-                findings.append(Finding(f"{where(found[0])} is {offset:.3f} um from the site centre "
+                findings.append(Finding(f"{where(found[0])} is {offset:.3f} um from the {kind} site's centre "
                                         f"({expected[0]:.3f}, {expected[1]:.3f}) um, more than "
                                         f"{CENTRE_TOLERANCE} um", site=site))
-    return held, findings
+    dummies = {site: found for site, found in held.items() if grid.is_dummy(*site)}
+    return dummies, findings
 
 
 def check_sizes(units, dbu):
@@ -285,17 +329,58 @@ def check_plates(held, layers, l2n, net):
     return findings
 
 
+def check_labels(labels, layers, l2n, net, dbu):
+    """The ring's net is the vss port's, and no other port's."""
+    findings = []
+    ports = [label for label in labels if label.text == VSS]
+    if not ports:
+        findings.append(Finding(f"no {VSS} label, so the guard ring's net is tied to no port"))
+    for label in labels:
+        found = l2n.probe_net(layers[label.layer], label.point)
+        if found is None:
+            findings.append(Finding(f"{label.where(dbu)} touches no {label.layer} shape", layer=label.layer))
+        elif label.text == VSS and found.cluster_id != net.cluster_id:
+            findings.append(Finding(f"{label.where(dbu)} is not on the guard ring's net", layer=label.layer))
+        elif label.text != VSS and found.cluster_id == net.cluster_id:
+            findings.append(Finding(f"{label.where(dbu)} is on the guard ring's net, shorted to {VSS}",
+                                    layer=label.layer))
+    return findings
+
+
+def check_active(units, grid, layers, l2n, net):
+    """No active unit's plate on the ring's net."""
+    on_ring = {name: l2n.shapes_of_net(net, layers[name], True) for name in ("capm", "met3")}
+    shorted = []
+    for unit in units:
+        if unit.site is None or grid.is_dummy(*unit.site):
+            continue
+        top = db.Region(unit.polygon)
+        if not (top & on_ring["capm"]).is_empty() or not (layers["met3"].overlapping(top) & on_ring["met3"]).is_empty():
+            shorted.append(unit.site)
+    if not shorted:
+        return []
+    listed = ", ".join(f"({row}, {column})" for row, column in sorted(shorted)[:8])
+    more = f" and {len(shorted) - 8} more" if len(shorted) > 8 else ""
+    return [Finding(f"{len(shorted)} active unit{'s' if len(shorted) != 1 else ''} with a plate on the guard "
+                    f"ring's net: site{'s' if len(shorted) != 1 else ''} {listed}{more}")]
+
+
+def off_grid(units):
+    return [unit_finding(unit, "capm is on no site of the array") for unit in units if unit.site is None]
+
+
 # CHECK
 
 def check(gds, cell, rows, half_columns, pitch_x, pitch_y):
     grid = grid_of(rows, half_columns, pitch_x, pitch_y)
-    dbu, regions = read_layers(gds, cell)
+    dbu, regions, labels = read_layers(gds, cell)
     units = units_of(regions["capm"], dbu, grid, pitch_x, pitch_y)
     report = Report(cell, len(grid.dummy_sites()), len(units))
 
-    # DUMMY SITES
+    # SITES
     held, findings = check_sites(grid, units, pitch_x, pitch_y)
     report.findings += findings
+    report.findings += off_grid(units)
     report.findings += check_sizes(units, dbu)
 
     # GUARD RING
@@ -311,8 +396,10 @@ def check(gds, cell, rows, half_columns, pitch_x, pitch_y):
     if l2n.shapes_of_net(net, layers["met1"], True).is_empty():
         report.findings.append(Finding("the guard ring's p+ tap does not reach met1", layer="met1"))
 
-    # PLATES
+    # PLATES AND PORTS
     report.findings += check_plates(held, layers, l2n, net)
+    report.findings += check_active(units, grid, layers, l2n, net)
+    report.findings += check_labels(labels, layers, l2n, net, dbu)
     return report
 
 

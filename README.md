@@ -4,16 +4,16 @@ pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR conv
 
 ## Set-up
 
-The tool needs Python 3.11 with Jinja2, NumPy and the klayout module, and pytest for the tests. ngspice, Magic, Netgen and KLayout must be on PATH, with the sky130A kit under `$PDK_ROOT`.
+The tool needs Python 3.11 or newer, ngspice, Magic, Netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`. On first use `make` makes a virtual environment in .venv from `python3` (or from `PYTHON=...`) and installs the package there with Jinja2, NumPy, the klayout module and pytest (`pip install -e '.[test]'`), so an externally managed system interpreter such as Debian's serves as well as a user-installed one. On Debian the venv module comes with the python3-venv package. The kit's own KLayout scripts keep the interpreter that `$PYTHON_EXE` names.
 
 Each ngspice run uses one thread, and the benches run them in a pool of as many workers as this process has cores; `PECDAC_JOBS=N` lowers the pool to N.
 
 ```
 make          # sizes pecdac8 from design/pecdac8.toml and renders netlist/ and doc/sizing.md
-make test     # the unit tests and the short ngspice tests
+make test     # the unit tests, the short ngspice tests and the ring check's tests on the drawn array
 ```
 
-Every target installs the package (`pip install -e '.[test]'`) on first use.
+`make test` runs after `make build`, because the ring check's tests edit copies of the array that the build drew, and fail without it.
 
 | Target | Does |
 |---|---|
@@ -23,11 +23,21 @@ Every target installs the package (`pip install -e '.[test]'`) on first use.
 | `make array` | draws pecdac8_array again from the unit choice and pitch study already in build/ |
 | `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
-| `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio; writes doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
-| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %). Writes doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio; writes build/doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
+| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %). Writes build/doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
 | `make rc-study` | after `make build`, extracts pecdac8_array once more with wiring resistance and runs the MSB steps on both extractions; writes doc/sizing_rc.json, which doc/sizing.md reports. It takes about 8 minutes and is not part of CI |
-| `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the dummy ring and of the middle column holds a MIM unit with both plates on the guard ring's net, and the p+ tap guard ring is one closed loop around every unit |
+| `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the array holds exactly one MIM unit on its centre, both plates of every dummy (the ring and the middle column) are on the guard ring's net, that net is the one under the vss label and carries no other label and no active unit's plate, and the p+ tap guard ring is one closed loop around every unit. The connectivity runs from the tap through met5 |
+| `make docs` | copies build/doc/bootsw.md and build/doc/sizing_checks.md into doc/; it refuses a bootsw report without the cell's signoff rows |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
+
+The committed reports doc/bootsw.md and doc/sizing_checks.md change only in this order, so that the bootsw report carries the signoff run of the same layout:
+
+```
+make
+make signoff
+make check-bootsw check-sizing
+make docs
+```
 
 `pecdac --help` lists the commands behind these targets. A user error (a garbled file, a missing key, tool or kit) ends a command with one line and exit status 2. So does an input that is older than a file it was made from, such as a characterisation older than the design file or an extraction older than its layout: the line names both files, and the stage that made the input must run again.
 
