@@ -190,6 +190,18 @@ def test_turnoff_gate_back_on_counts_to_the_end(tmp_path):
     assert figures["turnoff_ns"] == approx(43.5, abs=0.01)
 
 
+# A gate that turns off at 0.5 ns, is on again from 2 ns and turns off for good
+# at 3 ns is off from the last crossing; the other cells turn off at 0.4 ns.
+@pytest.mark.parametrize("cell", [0, 1, 2])
+def test_turnoff_counts_the_last_crossing(tmp_path, cell):
+    steps = [[(0.4, DOWN)]] * 3
+    steps[cell] = [(0.5, DOWN), (2.0, VDD), (3.0, DOWN)]
+    figures = run(tmp_path, TURNOFF, turnoff_stub(steps), [*TURNOFF_FIGURES, "turnoff_ns"])
+    expected = [3.0 if index == cell else 0.4 for index in range(3)]
+    assert [figures[name] for name in TURNOFF_FIGURES] == approx(expected, abs=0.005)
+    assert figures["turnoff_ns"] == approx(3.0, abs=0.005)
+
+
 # Each held top plate takes a set charge between the two bottom-plate steps,
 # so that it ends that far from its late twin; 3.2 pF takes 1 LSB from 60 uA in
 # 0.5 ns.

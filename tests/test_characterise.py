@@ -261,6 +261,20 @@ def test_nvt_switch_at_tt(tmp_path, values):
     assert abs(table["off"]["current_a_per_um"][1][0]) > 1e-6
 
 
+# A second deck holds the off switch alone and reads Coff over three decades, each point divided by its own
+# frequency; the figure is flat over them, so the characterisation's one-point figure must be that value.
+@pytest.mark.parametrize("kind", ["tg", "nvt"])
+def test_switch_coff_against_a_sweep(tmp_path, values, kind):
+    table = characterise.run_switch(kind, CORNERS["tt"], values, tmp_path)
+    figures = runner.run(TABLES / "coff_sweep.sp.j2", {"devices": characterise.switch_devices(kind, values)},
+                         CORNERS["tt"], f"coff_sweep_{kind}", ["f_low", "f_high", "c_100k", "c_100meg"],
+                         root=tmp_path)
+    assert (figures["f_low"], figures["f_high"]) == (pytest.approx(1e5, rel=1e-9), pytest.approx(1e8, rel=1e-9))
+    assert figures["c_100k"] > 0
+    assert figures["c_100meg"] == pytest.approx(figures["c_100k"], rel=0.01)
+    assert table["coff_ff_per_um"] == pytest.approx(figures["c_100k"], rel=0.05)
+
+
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
     root = tmp_path_factory.mktemp("inverter")
@@ -358,3 +372,25 @@ def test_bootsw_off_capacitances_of_known_cell(values, tmp_path):
     table = characterise.run_bootsw_off(CASES / "off_cell.spice", CORNERS["tt"], values, tmp_path)
     assert table["coff_ff"] == pytest.approx(1.0, rel=1e-3)
     assert table["cout_ff"] == pytest.approx(8.0, rel=1e-3)
+
+
+# Five output levels against the three inputs, so that the table's axes can't stand for each other; each printed
+# current carries its input and output index.
+def test_bootsw_off_table_axes(values, tmp_path, monkeypatch):
+    values = dict(values, levels=5)
+    figures = {"coff_ff": 1.0, "cout_ff": 8.0}
+    figures.update({f"ioff{vin}_{vout}": 1e-12 * (10 * vin + vout) for vin in range(3) for vout in range(5)})
+    seen = {}
+
+    def run(template, params, corner, name, expect, root=None):
+        seen.update(params)
+        return dict(figures)
+
+    monkeypatch.setattr(runner, "run", run)
+    table = characterise.run_bootsw_off(CASES / "off_cell.spice", CORNERS["tt"], values, tmp_path)
+    assert sorted(table) == ["coff_ff", "cout_ff", "current_a", "deck", "run", "vin", "vout"]
+    assert table["vin"] == seen["inputs"] == [0.0, 0.6, 1.2]
+    assert table["vout"] == seen["outputs"] == [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert table["current_a"][2][3] == pytest.approx(23e-12, rel=1e-12)
+    assert [len(row) for row in table["current_a"]] == [5, 5, 5]
+    assert (table["coff_ff"], table["cout_ff"]) == (1.0, 8.0)

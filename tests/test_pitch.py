@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import cells, pitch, placement
+from pecdac import array, cells, layout, pitch, placement
+from test_array import UNIT
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -232,3 +233,63 @@ def test_study_fails_when_both_pitches_together_are_not_clean(tmp_path, monkeypa
                         [run_one(table, unit, x, y, root) for x, y in points])
     with pytest.raises(pitch.PitchError, match="5.0 x 3.7 um"):
         pitch.study(2.0, tmp_path)
+
+
+# BISECTION
+# With the extent stubbed to 800 x 600 internal units the sweeps start at 4.3 and 3.3 um. The fake runs are clean
+# from 5.035 um in x and 3.745 um in y, both off the 0.1 um grid, so only the bisection finds them.
+
+def fine_runs(table, unit, pitch_x, pitch_y, root):
+    x, y = round(pitch_x * layout.UNIT, 3), round(pitch_y * layout.UNIT, 3)
+    clean = x >= 5.035 and y >= 3.745
+    return {"pitch_x": x, "pitch_y": y, "run": f"{x}_{y}", "errors": 0 if clean else 1, "rules": {}}
+
+
+def test_bisection_finds_pitch_on_fine_grid(tmp_path, monkeypatch):
+    monkeypatch.setattr(pitch.array, "probe_unit", lambda side, folder: None)
+    monkeypatch.setattr(pitch, "extent", lambda unit: (800, 600))
+    monkeypatch.setattr(pitch, "run_one", fine_runs)
+    monkeypatch.setattr(pitch, "sweep", lambda table, unit, points, root, workers:
+                        [fine_runs(table, unit, x, y, root) for x, y in points])
+    result = pitch.study(2.0, tmp_path)
+    assert (result["pitch_x"], result["pitch_y"]) == (5.035, 3.745)
+    assert (result["both"]["pitch_x"], result["both"]["pitch_y"], result["both"]["errors"]) == (5.035, 3.745, 0)
+    for axis, low, high in (("pitch_x", 5.0, 5.1), ("pitch_y", 3.7, 3.8)):
+        fine = [run[axis] for run in result["runs"][axis] if round(run[axis] * 10, 6) % 1]
+        assert fine and all(low < value < high for value in fine), axis
+
+
+# ONE STUDY RUN
+# Magic is replaced by a stub that writes a stream of one ENDLIB record where the run's drawing puts its GDS and
+# prints the set lines; the rest of the drawing is the generator's own.
+
+def one_run(tmp_path, monkeypatch, lines):
+    calls = []
+
+    def magic(script, folder):
+        calls.append(Path(folder))
+        (Path(folder).parent / f"{array.PITCH_CELL}.gds").write_bytes(bytes((0, 4, 4, 0)))
+        return "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(layout, "magic_command", magic)
+    result = pitch.run_one(placement.place(*pitch.STUDY), UNIT, 1024, 749, tmp_path)
+    return result, calls
+
+
+def test_run_one_reads_the_drc_of_its_drawing(tmp_path, monkeypatch):
+    lines = ["DRCCOUNT 3", "DRCRULE 3 Metal3 spacing < 0.3um (met3.2)"]
+    result, calls = one_run(tmp_path, monkeypatch, lines)
+    assert result == {"pitch_x": 5.12, "pitch_y": 3.745, "run": "x5.120_y3.745", "errors": 3,
+                      "rules": {"Metal3 spacing < 0.3um (met3.2)": 3}}
+    assert calls == [tmp_path / "x5.120_y3.745" / "draw"]
+
+
+def test_run_one_clean_drawing(tmp_path, monkeypatch):
+    result, _ = one_run(tmp_path, monkeypatch, ["DRCCOUNT 0"])
+    assert (result["errors"], result["rules"]) == (0, {})
+
+
+def test_run_one_undrawn_pitch_counts_as_failing(tmp_path, monkeypatch):
+    result, _ = one_run(tmp_path, monkeypatch, ["DRCRULE 3 Metal3 spacing < 0.3um (met3.2)"])
+    assert result["errors"] is None
+    assert list(result["rules"]) == [f"Magic printed no DRC count in {tmp_path / 'x5.120_y3.745' / 'draw'}"]

@@ -323,6 +323,8 @@ def test_boost_ratio_outside_zero_and_one_fails(design, tables, k):
 #   wake 3 ns + 700 Ohm x 4.0 pF x 4.8520 = 16.59 ns
 # nvt at ss_hot: 5 kOhm·um x 4.0 pF = 20 ns·um; 50 ns / 4.8520 = 10.305 ns; 1.941 um, up to 1.95 um
 #   (tt 3 kOhm·um x 3.338 pF = 10.01 ns·um, 0.972 um)
+#   wake at 1.95 um: 5 kOhm·um / 1.95 um x 4.0 pF x 4.8520 = 49.764 ns, just inside the 50 ns window
+#   (tt 3 kOhm·um / 1.95 um x 3.338 pF x 4.8520 = 24.917 ns)
 # nvt droop at ss_hot, on the least plate: 1 uA/um in the VCM row x 1.95 um x 500 ns / 3.080 pF = 0.31656 V, with
 #   the sampling cell's 200 pA (32.5 uV) and the feedthrough 1.14 V x 0.8 fF / 3.080 pF = 296.1 uV,
 #   x 2 / 8.906 mV = 71.161 LSB
@@ -340,6 +342,12 @@ def test_hand_reset_study(design, tables):
     assert reset["options"]["nvt"]["tt"]["droop_lsb"] == pytest.approx(16.270, rel=1e-4)
     assert reset["options"]["bootsw"]["ss_hot"]["droop_lsb"] == pytest.approx(0.07743, rel=1e-3)
     assert reset["choice"] == "bootsw"
+
+
+def test_hand_nvt_wake(design, tables):
+    options = sized(design, tables)["reset"]["options"]["nvt"]
+    assert options["ss_hot"]["wake_ns"] == pytest.approx(49.764, rel=1e-4)
+    assert options["tt"]["wake_ns"] == pytest.approx(24.917, rel=1e-4)
 
 
 def wake_need(design, tables, ron):

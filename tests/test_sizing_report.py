@@ -184,3 +184,21 @@ def test_rc_section_says_what_the_record_holds(sized, record, same, words):
     if record:
         assert ("with the widths of this sizing" in text) == same
         assert "| fall | 11 | " in text
+
+
+# DROOP TABLE
+# Feedthrough is VDD x Coff over the least plate: tt 1.2 V x 0.7 fF / 2.568 pF = 0.327 mV, ss_hot
+# 1.14 V x 0.8 fF / 3.080 pF = 0.296 mV. Each row's droop is twice its leakage and feedthrough over the LSB of
+# 9.375 mV at tt and 8.906 mV at ss_hot, to the three digits the table prints.
+
+def test_droop_table_agrees_with_its_own_columns(sized):
+    result, tables = sized
+    table = section(sizing_report.markdown(result, tables, "d", "c"), "Droop of the chosen switches")
+    rows = {cells_of_row[0]: [float(cell) for cell in cells_of_row[1:]]
+            for cells_of_row in (line.strip("| ").split(" | ") for line in table.splitlines()
+                                 if line.startswith("| tt ") or line.startswith("| ss_hot "))}
+    assert sorted(rows) == ["ss_hot", "tt"]
+    assert rows["tt"][3] == 0.327 and rows["ss_hot"][3] == 0.296
+    for name, lsb_mv in (("tt", 9.375), ("ss_hot", 8.90625)):
+        _, _, leak_mv, feedthrough_mv, droop = rows[name]
+        assert droop == pytest.approx(2 * (leak_mv + feedthrough_mv) / lsb_mv, rel=0.01), name
