@@ -4,6 +4,7 @@ from functools import cache
 
 import pytest
 
+import case_gds
 from pecdac import array, layout, placement
 
 # 2 X 2 UM UNIT
@@ -745,19 +746,16 @@ def test_ports_order():
 
 
 # DRC OUTPUT OF DRAW
-# Magic is replaced by a stub that writes a stream of one ENDLIB record and prints the set lines.
-ENDLIB = bytes((0, 4, 4, 0))
+# Magic is replaced by a stub that writes a stream of one met2 box and prints the set lines.
 
-
-def drawn(lines, tmp_path, monkeypatch, stream=ENDLIB):
+def drawn(lines, tmp_path, monkeypatch, stream=True):
     gds = tmp_path / "array.gds"
+    magic = case_gds.Magic(array.CELL, {case_gds.MET2: [(0.0, 0.0, 1.0, 1.0)]}, output="\n".join(lines) + "\n")
 
-    def magic(script, folder):
-        if stream:
-            gds.write_bytes(stream)
-        return "\n".join(lines) + "\n"
+    def first(script, folder, stage=None):
+        return magic(script, folder, stage) if stream else "\n".join(lines) + "\n"
 
-    monkeypatch.setattr(layout, "magic_command", magic)
+    monkeypatch.setattr(layout, "magic_command", first)
     return array.draw(SMALL, 2.0, 5.12, 3.75, tmp_path / "draw", gds, drc=True, unit=UNIT)
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import case_arrays
+import case_gds
 from pecdac import (array, bootsw_bench, cells, characterise, cli, crosscheck, pitch, placement, rcstudy, runner,
                     spec, steps)
 
@@ -290,9 +291,15 @@ def test_characterise_without_extraction(tmp_path, capsys):
 
 @pytest.fixture
 def no_magic(monkeypatch):
-    """Calls of array.draw and pitch.study, which would run Magic."""
+    """Calls of array.draw and pitch.study, which would run Magic. The drawing writes one met2 box inside its
+    boundary."""
     calls = []
-    monkeypatch.setattr(array, "draw", lambda *arguments, **options: calls.append(("draw", arguments)))
+
+    def draw(*arguments, **options):
+        calls.append(("draw", arguments))
+        case_gds.write(arguments[5], array.CELL, {case_gds.MET2: [(0.0, 0.0, 1.0, 1.0)]}, (0.0, 0.0, 1.0, 1.0))
+
+    monkeypatch.setattr(array, "draw", draw)
     monkeypatch.setattr(pitch, "study", lambda *arguments, **options: calls.append(("study", arguments)))
     return calls
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import case_gds
 from pecdac import layout
 from pecdac.cells import Cell, Device
 from pecdac.layout import LayoutError
@@ -208,17 +209,14 @@ def test_columns_do_not_follow_the_order_of_the_nets():
 
 def test_write_gds_stamps_the_stream(tmp_path, monkeypatch):
     gds = tmp_path / "cell.gds"
-
-    def magic(script, folder):
-        gds.write_bytes(stream(2026))
-        return "out"
-
-    monkeypatch.setattr(layout, "magic_command", magic)
-    assert layout.write_gds("", tmp_path / "draw", gds) == "out"
-    assert gds.read_bytes() == layout.fixed_dates(stream(2027))
+    monkeypatch.setattr(layout, "magic_command", case_gds.Magic("cell", {case_gds.MET2: [(0, 0, 1, 1)]}, output="out"))
+    assert layout.write_gds(f"gds write {gds}\n", tmp_path / "draw", gds, "cell") == "out"
+    data = gds.read_bytes()
+    assert data == layout.fixed_dates(data)
+    assert data.count(layout.EPOCH) == 2
 
 
 def test_write_gds_without_stream_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(layout, "magic_command", lambda script, folder: "")
+    monkeypatch.setattr(layout, "magic_command", lambda script, folder, stage=None: "")
     with pytest.raises(layout.LayoutError, match="Magic wrote no"):
-        layout.write_gds("", tmp_path / "draw", tmp_path / "cell.gds")
+        layout.write_gds("", tmp_path / "draw", tmp_path / "cell.gds", "cell")

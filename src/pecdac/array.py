@@ -363,7 +363,7 @@ def draw(table, side, pitch_x, pitch_y, folder, gds, name=CELL, drc=False, unit=
     script = templates.render("array.tcl.j2", cell=name, side=side, first=first, others=others,
                               shapes=layout_plan.shapes, contacts=CONTACTS, labels=layout_plan.labels,
                               gds=str(gds.resolve()), drc=drc)
-    out = layout.write_gds(script, folder / "draw", gds)
+    out = layout.write_gds(script, folder / "draw", gds, name)
     if not drc:
         return None
     counts = re.findall(r"^DRCCOUNT (\d+)$", out, re.M)

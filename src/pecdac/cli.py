@@ -5,6 +5,7 @@ from pathlib import Path
 
 from pecdac import (array, benches, bootsw_bench, cells, characterise, crosscheck, fresh, layout, models, netlist,
                     pitch, placement, rcstudy, report, ringcheck, runner, sizing, sizing_report, spec, steps, weights)
+from pecdac import boundary
 
 DESIGN = "design/pecdac8.toml"
 
@@ -38,12 +39,18 @@ def write_netlists(arguments):
     return 0
 
 
+def check_boundary(gds, cell):
+    result = boundary.check(gds, cell)
+    print(result.verdict())
+    return 0 if result.passed else 1
+
+
 def draw_layouts(arguments):
     design = cells.load_design(arguments.design)
     cell = cells.bootsw(design)
     gds = layout.draw(cell, Path(arguments.build) / "layout" / cell.name, Path(arguments.build) / "layout" / f"{cell.name}.gds")
     print(f"wrote {gds}")
-    return 0
+    return check_boundary(gds, cell.name)
 
 
 def build(arguments):
@@ -215,7 +222,7 @@ def run_pitch(arguments):
     cell = array.schematic(placement.place(*pitch.STUDY), side, array.PITCH_CELL)
     print(f"wrote {netlist.write_cell(cell, arguments.netlist, array_source(arguments), 'pecdac pitch')}")
     print(f"pitch {result['pitch_x']:.3f} x {result['pitch_y']:.3f} um")
-    return 0
+    return check_boundary(gds, array.PITCH_CELL)
 
 
 def draw_array(arguments):
@@ -230,7 +237,7 @@ def draw_array(arguments):
     print(f"wrote {gds}")
     cell = array.schematic(table, side, array.CELL)
     print(f"wrote {netlist.write_cell(cell, arguments.netlist, array_source(arguments), 'pecdac array')}")
-    return 0
+    return check_boundary(gds, array.CELL)
 
 
 def run_weights(arguments):

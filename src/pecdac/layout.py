@@ -1,6 +1,7 @@
 """Magic layout of the drawn cells: kit device generators placed in a row and
 wired through a met2 channel above and below the row."""
 
+import math
 import re
 import shutil
 import struct
@@ -8,7 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import models, templates
+from . import boundary, models, templates
 
 UNIT = 0.005  # um per Magic internal unit (magscale 1 2)
 
@@ -47,23 +48,28 @@ class Geometry:
     metal: dict = field(default_factory=dict)
 
 
-def magic_command(script, folder):
-    """Runs Magic in batch on one Tcl script in its own folder; fails on any error line."""
+def magic_command(script, folder, stage=None):
+    """Runs Magic in batch on one Tcl script in its own folder; fails on any error line. A named stage runs in the
+    folder of an earlier run, among the cells that it saved there."""
     rc = models.kit_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rc.is_file():
         raise LayoutError(f"no Magic start-up file at {rc}")
     if shutil.which("magic") is None:
         raise LayoutError("magic is not on PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "run.tcl").write_text(script)
+    if stage is None:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+    elif not folder.is_dir():
+        raise LayoutError(f"no folder {folder} for the {stage} stage")
+    name, log = ("run.tcl", "magic.txt") if stage is None else (f"{stage}.tcl", f"{stage}.txt")
+    (folder / name).write_text(script)
     try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"],
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), name],
                                 cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=1800)
     except subprocess.TimeoutExpired as error:
         raise LayoutError(f"Magic did not finish within {error.timeout:g} s in {folder}") from error
-    (folder / "magic.txt").write_text(result.stdout + result.stderr)
+    (folder / log).write_text(result.stdout + result.stderr)
     bad = [line for line in (result.stdout + result.stderr).splitlines()
            if re.match(r"\s*(Error|error while|can't|couldn't|invalid command)", line)]
     if result.returncode != 0 or bad:
@@ -317,12 +323,46 @@ def clear_gds(gds):
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
 
 
-def write_gds(script, folder, gds):
-    """Runs a drawing script that writes gds, and stamps the stream with fixed dates; returns Magic's output."""
+def outward(box):
+    """A box in um on the internal grid, each edge moved outward to the nearest grid line."""
+    left, bottom, right, top = (round(value / UNIT, 6) for value in box)
+    return math.floor(left), math.floor(bottom), math.ceil(right), math.ceil(top)
+
+
+def write_gds(script, folder, gds, cell):
+    """Runs a drawing script that saves cell and its subcells and writes gds, then gives the cell a FIXED_BBOX
+    around every shape of that stream, writes it again and stamps it with fixed dates; returns the drawing
+    script's output.
+
+    The implants that Magic grows as it writes a stream reach past the cell's paint, so the boundary is measured on
+    the first stream. The second one must hold the same shapes and the boundary asked for, else it is removed.
+    """
+    folder, gds = Path(folder), Path(gds)
     out = magic_command(script, folder)
-    if not Path(gds).is_file():
+    if not gds.is_file():
         raise LayoutError(f"Magic wrote no {gds}")
-    Path(gds).write_bytes(fixed_dates(Path(gds).read_bytes()))
+    drawn = folder / f"{cell}.drawn.gds"
+    gds.replace(drawn)
+    box = outward(boundary.extent(drawn, cell))
+    magic_command(templates.render("boundary.tcl.j2", cell=cell, box=box, gds=str(gds.resolve())), folder,
+                  "boundary")
+    if not gds.is_file():
+        raise LayoutError(f"Magic wrote no {gds} with the boundary of {cell}")
+    try:
+        differ = boundary.same_shapes(drawn, gds, cell)
+        if differ:
+            raise LayoutError(f"{gds}: the stream with the boundary of {cell} differs from the drawn one on "
+                              f"{', '.join(boundary.layer_name(layer) for layer in differ)}")
+        stamped = boundary.read(gds, cell)
+        asked = tuple(round(value * UNIT, 6) for value in box)
+        found = [tuple(round(value * stamped.dbu, 6) for value in (own.left, own.bottom, own.right, own.top))
+                 for own in stamped.boundaries]
+        if found != [asked]:
+            raise LayoutError(f"{gds}: {cell} has the boundary {found or 'none'}, not {asked} um")
+    except (LayoutError, boundary.BoundaryError):
+        gds.unlink(missing_ok=True)
+        raise
+    gds.write_bytes(fixed_dates(gds.read_bytes()))
     return out
 
 
@@ -339,5 +379,5 @@ def draw(cell, folder, gds):
         placements.append((device, generator_parameters(device), ox + geo.fixed[0], oy + geo.fixed[1]))
     script = templates.render("layout.tcl.j2", cell=cell, placements=placements, shapes=shapes, labels=labels,
                               gds=str(Path(gds).resolve()))
-    write_gds(script, folder / "draw", gds)
+    write_gds(script, folder / "draw", gds, cell.name)
     return Path(gds)
