@@ -360,3 +360,31 @@ doc/sizing_checks.md).
        ``pitch``, ``array``, ``weights``, ``size``, ``check-sizing`` and
        ``check-ring`` made older than each of its sources, as old as them,
        and missing.
+   * - 15
+     - The ring check stopped at met4, so a via4 from the VSS met4 of the
+       dummy at site (5, 0) up to the vtopp met5 strap passed. It never tied
+       the ring's net to the vss port, so the array passed without its vss
+       label or with the label moved onto bp7. It judged only the dummy
+       sites, so it passed with the active unit at (8, 8) removed (629
+       capm) or moved by 0.5 um. A missing MSB unit is 0.8 % of its bit,
+       inside LVS's 1 % and the weight check's 1 %.
+     - moderate
+     - via4 and met5 are in the check's stack. The ring's net must be the
+       net under every vss label, and no other label and no active unit's
+       plate may be on it. Every site of the grid, active or dummy, must
+       hold exactly one capm within 0.01 um of its centre.
+     - tests/test_ringcheck_drawn.py edits copies of the array that
+       ``make build`` drew, one case each: the via4 short, the vss label
+       removed and moved onto bp7, the unit at (8, 8) removed and moved by
+       0.5 um. tests/test_ringcheck.py holds the same cases on a small
+       synthetic array.
+   * - 16
+     - ``python3 -m pip install -e .`` under Debian's /usr/bin/python3
+       stopped with "externally-managed-environment", so ``make`` stopped
+       at its first step on a machine without a user-installed Python.
+     - moderate
+     - ``make`` makes a virtual environment in .venv from ``python3`` (or
+       ``PYTHON``) and runs every command of the project's own Python in
+       it.
+     - .ci/run makes the environment from /usr/bin/python3 and runs every
+       target through it.

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import case_gds
 from pecdac import array, cells, layout, pitch, placement
 from test_array import UNIT
 
@@ -260,20 +261,21 @@ def test_bisection_finds_pitch_on_fine_grid(tmp_path, monkeypatch):
 
 
 # ONE STUDY RUN
-# Magic is replaced by a stub that writes a stream of one ENDLIB record where the run's drawing puts its GDS and
-# prints the set lines; the rest of the drawing is the generator's own.
+# Magic is replaced by the stub of tests/case_gds.py, which writes a one-box stream where the run's drawing puts
+# its GDS, prints the set lines, and writes the stream again in the boundary stage; the rest of the drawing is the
+# generator's own.
 
 def one_run(tmp_path, monkeypatch, lines):
+    magic = case_gds.Magic(array.PITCH_CELL, {case_gds.MET2: [(0.0, 0.0, 1.0, 1.0)]}, output="\n".join(lines) + "\n")
     calls = []
 
-    def magic(script, folder):
-        calls.append(Path(folder))
-        (Path(folder).parent / f"{array.PITCH_CELL}.gds").write_bytes(bytes((0, 4, 4, 0)))
-        return "\n".join(lines) + "\n"
+    def recorded(script, folder, stage=None):
+        calls.append((Path(folder), stage))
+        return magic(script, folder, stage)
 
-    monkeypatch.setattr(layout, "magic_command", magic)
+    monkeypatch.setattr(layout, "magic_command", recorded)
     result = pitch.run_one(placement.place(*pitch.STUDY), UNIT, 1024, 749, tmp_path)
-    return result, calls
+    return result, [folder for folder, stage in calls if stage is None]
 
 
 def test_run_one_reads_the_drc_of_its_drawing(tmp_path, monkeypatch):
