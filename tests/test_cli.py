@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 import case_arrays
-from pecdac import (array, bootsw_bench, cells, characterise, cli, crosscheck, pitch, placement, rcstudy, runner,
-                    spec, steps)
+from pecdac import (array, bootsw_bench, cells, characterise, cli, crosscheck, models, pitch, placement, rcstudy,
+                    runner, spec, steps)
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -517,6 +517,10 @@ def test_pdk_root_empty(tmp_path, capsys, monkeypatch):
 
 
 def test_kit_without_magic_start_up_file(tmp_path, capsys, monkeypatch):
+    # The design file's bounds come from the kit's generator and models, so the kit keeps those two files.
+    for name in (cells.MAGIC_TCL, cells.MODELS_FET):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).symlink_to(models.kit_root() / name)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     line = user_error(capsys, layout(tmp_path))
     assert str(tmp_path / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc") in line

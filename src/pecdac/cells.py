@@ -1,9 +1,13 @@
 """Device tables of the drawn cells, shared by the schematic and the layout."""
 
+import functools
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import models
 
 PREFIX = "sky130_fd_pr__"
 
@@ -44,47 +48,213 @@ class DesignError(ValueError):
     """A design file that cannot be read or holds an unusable value."""
 
 
+# DESIGN FILE
+TOP_KEYS = ("block", "limits")
+SECTIONS = ("bootsw", "characterise", "sizing", "array")
+BLOCK = "pecdac8"
+BOOTSW_KEYS = ("switch_w", "switch_l", "boost_side", "bottom_w", "transfer_w")
+
+
 def load_design(path):
+    """The design file, checked whole: every key known and every value within its bounds."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"design file {path} is missing")
+    data = path.read_bytes()
     try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise DesignError(f"design file {path} is not UTF-8 text: byte 0x{data[error.start]:02x} at offset "
+                          f"{error.start}") from error
+    try:
+        design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path}: {error}") from error
+    try:
+        check_design(design)
+    except DesignError as error:
+        raise DesignError(f"design file {path}: {error}") from error
+    return design
 
 
-def number(section, key, least):
+def check_design(design):
+    """Every section present, read as its stage reads it. A section that is absent is refused by the stage that
+    needs it."""
+    unknown = sorted(set(design) - set(TOP_KEYS) - set(SECTIONS))
+    if unknown:
+        raise DesignError(f"the top level has unknown keys {', '.join(unknown)}")
+    if "block" in design and design["block"] != BLOCK:
+        raise DesignError(f"block = {design['block']!r} is not {BLOCK!r}, the only block whose cells the tool draws")
+    if "limits" in design and (not isinstance(design["limits"], str) or not design["limits"].strip()):
+        raise DesignError(f"limits = {design['limits']!r} is not the path of a limits file")
+    for name in SECTIONS:
+        if name in design and not isinstance(design[name], dict):
+            raise DesignError(f"{name} = {design[name]!r} is not a [{name}] section")
+
+    # The readers of the other sections import this module, so they are imported here.
+    from . import characterise, placement, sizing
+
+    if "bootsw" in design:
+        bootsw(design)
+    if "characterise" in design:
+        characterise.settings(design)
+    if "sizing" in design:
+        sizing.settings(design)
+        sizing.candidate_sides(design)
+    if "array" in design:
+        grid = placement.settings(design)
+        if "sizing" in design:
+            bits, units = design["sizing"]["bits"], grid["rows"] * grid["half_columns"]
+            if units != 2 ** bits:
+                raise DesignError(f"sizing.bits = {bits} needs 2^{bits} units in each half of the array, and "
+                                  f"array.rows x array.half_columns is {units}")
+
+
+@dataclass(frozen=True)
+class Most:
+    """The largest value a setting may take, or with open the least value it may not reach, and where that limit
+    comes from."""
+    value: float
+    unit: str
+    source: str
+    open: bool = False
+
+    def refuses(self, value):
+        return value >= self.value if self.open else value > self.value
+
+    def __str__(self):
+        unit = f" {self.unit}" if self.unit else ""
+        return f"{'not under' if self.open else 'over'} {self.value:.10g}{unit}, {self.source}"
+
+
+def number(name, section, key, least, most=None, whole=False):
+    """One value of a section: a finite number (a whole one with whole) of least or more, within most. A least
+    of 0 means positive."""
     if key not in section:
-        raise DesignError(f"bootsw.{key} is missing from the design file")
+        raise DesignError(f"{name}.{key} is missing from the design file")
     value = section[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(f"bootsw.{key} must be a finite number, got {value!r}")
-    if value < least:
-        raise DesignError(f"bootsw.{key} = {value} is under {least}")
-    return float(value)
+    garbled = isinstance(value, bool) or not isinstance(value, int if whole else (int, float))
+    if garbled or (isinstance(value, float) and not math.isfinite(value)):
+        raise DesignError(f"{name}.{key} must be a {'whole' if whole else 'finite'} number, got {value!r}")
+    if value < least or (least == 0 and value == 0):
+        raise DesignError(f"{name}.{key} = {value} is {'under ' + str(least) if least else 'not positive'}")
+    if most is not None and most.refuses(value):
+        raise DesignError(f"{name}.{key} = {value} is {most}")
+    return value
 
 
-def section_numbers(design, name, limits, others=()):
-    """The numbers of one design-file section, each (least, whole) in limits; a least of 0 means positive."""
+def section_numbers(design, name, limits, others=(), most=None):
+    """The numbers of one design-file section, each (least, whole) in limits and within its bound in most."""
     section = design.get(name)
     if not isinstance(section, dict):
         raise DesignError(f"design file has no [{name}] section")
-    values = {}
-    for key, (least, whole) in limits.items():
-        if key not in section:
-            raise DesignError(f"{name}.{key} is missing from the design file")
-        value = section[key]
-        if isinstance(value, bool) or not isinstance(value, int if whole else (int, float)):
-            raise DesignError(f"{name}.{key} must be a {'whole ' if whole else ''}number, got {value!r}")
-        if not math.isfinite(value) or value < least or (least == 0 and value == 0):
-            raise DesignError(f"{name}.{key} = {value} is {'under ' + str(least) if least else 'not positive'}")
-        values[key] = value
-    unknown = sorted(set(section) - set(limits) - set(others))
-    if unknown:
-        raise DesignError(f"{name} has unknown keys {', '.join(unknown)}")
+    most = most or {}
+    values = {key: number(name, section, key, least, most.get(key), whole) for key, (least, whole) in limits.items()}
+    refuse_unknown(name, section, list(limits) + list(others))
     return values
+
+
+def refuse_unknown(name, section, known):
+    unknown = sorted(set(section) - set(known))
+    if unknown:
+        raise DesignError(f"[{name}] has unknown keys {', '.join(unknown)}")
+
+
+# KIT LIMITS
+# The layout draws each device with the kit's Magic generator and the schematic simulates it with the kit's
+# ngspice models, so a device size is bounded by both. A value past the generator's limit is clamped in the
+# layout and not in the netlist; one past the models' bins stops ngspice.
+MAGIC_TCL = Path("sky130A", "libs.tech", "magic", "sky130A.tcl")
+MODELS_FET = Path("sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_text(path):
+    if not path.is_file():
+        raise models.ModelError(f"{path}: no such kit file")
+    return path.read_text()
+
+
+def _kit_number(text, pattern, what, path):
+    match = re.search(pattern, text)
+    if not match:
+        raise models.ModelError(f"{path}: no {what}")
+    return float(match.group(1))
+
+
+def generator_most(model, dimension):
+    """The largest w or l that the kit's Magic generator draws for model as the layout places it, with nf = 1."""
+    return _generator_most(models.kit_root() / MAGIC_TCL, model, dimension)
+
+
+@functools.lru_cache(maxsize=None)
+def _generator_most(path, model, dimension):
+    text = _kit_text(path)
+    where = f"$PDK_ROOT/{MAGIC_TCL.as_posix()}"
+    if model.startswith("cap_"):
+        name = f"sky130::{PREFIX}{model}_defaults"
+        body = _proc(text, name, path)
+        side = min(_kit_number(body, rf"\b{key}\s+([0-9.]+)", f"{key} in {name}", path) for key in ("wmax", "lmax"))
+        return Most(side, "um", f"the largest side that sky130::cap_check draws for {model} and clamps a larger one "
+                                f"to (wmax and lmax of {name} in {where})")
+
+    # mos_check holds a device and its clearance within a guard ring of twice the 15 um tap distance across. Its
+    # code acts only when both sides pass that span, and then never returns (Magic hangs at w = l = 29.5 um), so
+    # each side is held to the span here, as the comment in mos_check states.
+    body = _proc(text, "sky130::mos_check", path)
+    clearance = _kit_number(body, r"set clearance\s+([0-9.]+)", "guard ring clearance in sky130::mos_check", path)
+    span = _kit_number(body, r"min\(\$xext, \$yext\)\]\s*>\s*([0-9.]+)", "guard ring span in sky130::mos_check",
+                       path)
+    return Most(round(span - 2 * clearance, 6), "um",
+                f"the {'widest' if dimension == 'w' else 'longest'} one-finger device whose guard ring keeps within "
+                f"{span:g} um with {clearance:g} um of clearance each side (sky130::mos_check in {where})")
+
+
+def generator_least(model, dimension):
+    """The least w or l that the kit's Magic generator draws for model."""
+    path = models.kit_root() / MAGIC_TCL
+    name = f"sky130::{PREFIX}{model}_defaults"
+    body = _proc(_kit_text(path), name, path)
+    return _kit_number(body, rf"\b{dimension}min\s+([0-9.]+)", f"{dimension}min in {name}", path)
+
+
+def _proc(text, name, path):
+    start = text.find(f"\nproc {name} ")
+    if start < 0:
+        raise models.ModelError(f"{path}: no proc {name}")
+    end = text.find("\nproc ", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+def model_most(names, dimension):
+    """The value that w or l must stay under for every model in names: the top of each model's last bin."""
+    return _model_most(models.kit_root() / MODELS_FET, tuple(names), dimension)
+
+
+@functools.lru_cache(maxsize=None)
+def _model_most(path, names, dimension):
+    text = _kit_text(path)
+    tops = []
+    for name in names:
+        start = re.search(rf"^\.subckt\s+{PREFIX}{name}\s", text, re.M)
+        end = start and re.compile(rf"^\.ends\s+{PREFIX}{name}\s", re.M).search(text, start.end())
+        if not end:
+            raise models.ModelError(f"{path}: no subcircuit {PREFIX}{name}")
+        edges = re.findall(rf"\b{dimension}max\s*=\s*([-+0-9.eE]+)", text[start.start():end.start()])
+        if not edges:
+            raise models.ModelError(f"{path}: {PREFIX}{name} has no {dimension}max")
+        tops.append((round(max(float(edge) for edge in edges) * 1e6, 6), name))
+    top, name = min(tops)
+    return Most(top, "um", f"the top of the last {dimension} bin of {PREFIX}{name}, which ngspice leaves out "
+                           f"($PDK_ROOT/{MODELS_FET.as_posix()})", open=True)
+
+
+def device_most(model, dimension):
+    """The tighter of the generator's and the models' limits on one device's w or l."""
+    found = [generator_most(model, dimension)]
+    if not model.startswith("cap_"):
+        found.append(model_most((model,), dimension))
+    return min(found, key=lambda most: (most.value, not most.open))
 
 
 def bootsw(design):
@@ -96,14 +266,15 @@ def bootsw(design):
     MGR. With ENI high MXE ties X to P, so MT passes Q to G, and G drives MBIN,
     which lets P follow IN so that Q and G ride at IN + VDD.
     """
-    if "bootsw" not in design:
+    section = design.get("bootsw")
+    if not isinstance(section, dict):
         raise DesignError("design file has no [bootsw] section")
-    section = design["bootsw"]
-    switch_w = number(section, "switch_w", 0.42)
-    switch_l = number(section, "switch_l", 0.35)
-    side = number(section, "boost_side", 2.0)
-    bottom_w = number(section, "bottom_w", 0.42)
-    transfer_w = number(section, "transfer_w", 0.42)
+    switch_w = float(number("bootsw", section, "switch_w", 0.42, device_most("nfet_01v8_lvt", "w")))
+    switch_l = float(number("bootsw", section, "switch_l", 0.35, device_most("nfet_01v8_lvt", "l")))
+    side = float(number("bootsw", section, "boost_side", 2.0, device_most("cap_mim_m3_1", "w")))
+    bottom_w = float(number("bootsw", section, "bottom_w", 0.42, device_most("nfet_01v8_lvt", "w")))
+    transfer_w = float(number("bootsw", section, "transfer_w", 0.42, device_most("pfet_01v8", "w")))
+    refuse_unknown("bootsw", section, BOOTSW_KEYS)
 
     # A pfet with VDD across it in power-down is a standard pfet_01v8 at
     # L = 0.18 um. At 0.15 um it leaks 76 pA/um at tt, and an lvt pfet at

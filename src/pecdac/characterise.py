@@ -26,14 +26,25 @@ SETTINGS = {
     "mismatch_seed": (1, True),
 }
 
+# ngspice reads the seed into a C int and skips a larger one with a warning, so the run draws from another seed.
+SEED_MOST = cells.Most(2 ** 31 - 1, "", "the largest seed that ngspice takes from .option seed, a C int")
+
+# The reference devices of each length and width setting, which the sweeps simulate with the kit's models
+DEVICES = {"gate_l": (("nfet_01v8_lvt", "pfet_01v8_lvt"), "l"), "nvt_l": (("nfet_03v3_nvt",), "l"),
+           "inverter_l": (("nfet_01v8", "pfet_01v8"), "l"), "inverter_wp": (("pfet_01v8",), "w"),
+           "inverter_wn": (("nfet_01v8",), "w")}
+
 
 class CharacteriseError(RuntimeError):
     pass
 
 
 def settings(design):
-    """The [characterise] section: reference devices and sweep sizes, each checked against its least value."""
-    values = cells.section_numbers(design, "characterise", SETTINGS)
+    """The [characterise] section: reference devices and sweep sizes, each checked against its least value and
+    the kit's model bins or ngspice's seed range."""
+    most = {key: cells.model_most(names, dimension) for key, (names, dimension) in DEVICES.items()}
+    most["mismatch_seed"] = SEED_MOST
+    values = cells.section_numbers(design, "characterise", SETTINGS, most=most)
     if values["levels"] % 2 == 0:
         raise cells.DesignError(f"characterise.levels = {values['levels']} is even, so no level lies at VCM")
     return values

@@ -11,13 +11,28 @@ SETTINGS = {
 VSS = "vss"
 PREFIXES = {"p": "bp", "n": "bn"}
 
+# A GDS stream holds coordinates up to 2^31 - 1 database units, and Magic writes sky130 in units of 1 nm.
+GDS_MOST_UM = (2 ** 31 - 1) / 1000
+
 
 class PlacementError(ValueError):
     pass
 
 
 def settings(design):
-    return cells.section_numbers(design, "array", SETTINGS)
+    values = cells.section_numbers(design, "array", SETTINGS)
+
+    # The last site's centre lies one pitch inside the count of columns or rows times the pitch, and at the measured
+    # pitch or more the unit's outline and the ring fit in that last pitch.
+    for axis, count, held in (("pitch_x", 2 * values["half_columns"] + 3, "columns (2 x array.half_columns + 3)"),
+                              ("pitch_y", values["rows"] + 2, "rows (array.rows + 2)")):
+        most = GDS_MOST_UM / count
+        if values[axis] > most:
+            raise cells.DesignError(
+                f"array.{axis} = {values[axis]} is over {most:.10g} um, the largest pitch at which the {count} "
+                f"{held} of the array stay within {GDS_MOST_UM} um, the largest coordinate of a GDS stream in "
+                "the 1 nm unit that Magic writes")
+    return values
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,6 @@
 import math
 
-from . import cells, loads, relations
+from . import cells, loads, placement, relations, steps
 
 SETTINGS = {
     "bits": (1, True),
@@ -18,6 +18,12 @@ SETTINGS = {
     "noise_lsb": (0, False),
     "droop_lsb": (0, False),
 }
+
+# The residue of each step is read settle_window_ns after the middle of its edge, inside the step transient's window.
+SETTLE_WINDOW_MOST = cells.Most(steps.WINDOW_NS - steps.EDGE_NS / 2, "ns",
+                                f"the last time after an edge's middle within the {steps.WINDOW_NS} ns window of "
+                                "each step in the step transient (steps.WINDOW_NS)")
+
 SETTLING = "time-interleaved SAR thesis, 3.2.1"
 MISMATCH = "pipeline optimisation thesis, 2-2-3"
 NOISE = "pipeline optimisation thesis, 2-2-1"
@@ -30,8 +36,24 @@ class SizingError(ValueError):
     pass
 
 
+def bits_most():
+    """The most bits that an array can hold. Each site takes at least the kit's least unit side on both axes, and
+    the array's coordinates stay within those of a GDS stream. The bound keeps 2^bits, which the decks write and
+    the sizing takes as a float, far from the float's range."""
+    side = cells.generator_least("cap_mim_m3_1", "w")
+    sites = math.floor(placement.GDS_MOST_UM / side)
+    units = (sites - 2) * ((sites - 3) // 2)
+    return cells.Most(units.bit_length() - 1, "",
+                      f"the most bits whose 2^bits units fit one half of an array within {placement.GDS_MOST_UM} um, "
+                      f"the largest coordinate of a GDS stream, at the kit's least cap_mim_m3_1 side of {side:g} um "
+                      "a site")
+
+
 def settings(design):
-    values = cells.section_numbers(design, "sizing", SETTINGS, others=("unit_sides",))
+    # The step transient simulates every bottom-plate inverter with the kit's models.
+    most = {"bits": bits_most(), "settle_window_ns": SETTLE_WINDOW_MOST,
+            "min_width": cells.model_most(("nfet_01v8", "pfet_01v8"), "w")}
+    values = cells.section_numbers(design, "sizing", SETTINGS, others=("unit_sides",), most=most)
     if values["boost_ratio"] >= 1:
         raise cells.DesignError(f"sizing.boost_ratio = {values['boost_ratio']} must lie under 1")
     return values
@@ -92,13 +114,17 @@ def _vcm_index(vin, vdd):
 
 
 def candidate_sides(design):
-    """The unit sides the sizing may choose from, each a number of 2 um or more."""
+    """The unit sides the sizing may choose from, each a number of 2 um or more that the kit's generator draws."""
     candidates = design.get("sizing", {}).get("unit_sides")
     if not isinstance(candidates, list) or not candidates:
         raise cells.DesignError(f"sizing.unit_sides must be a list of unit sides in um, got {candidates!r}")
     for side in candidates:
         if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) or side < 2:
             raise cells.DesignError(f"sizing.unit_sides holds {side!r}, which is not a side of 2 um or more")
+    most = cells.device_most("cap_mim_m3_1", "w")
+    for side in candidates:
+        if most.refuses(side):
+            raise cells.DesignError(f"sizing.unit_sides holds {side}, which is {most}")
     return [float(side) for side in candidates]
 
 

@@ -1,0 +1,270 @@
+"""The design file is checked whole when a command reads it: a value past its bound, an unknown key or a file that
+is not text ends the command with one line and exit status 2, before it writes anything."""
+
+import copy
+import json
+import math
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pecdac import cells, characterise, cli, placement, sizing
+
+REPO = Path(__file__).parents[1]
+DESIGN = REPO / "design" / "pecdac8.toml"
+CASES = Path(__file__).parent / "cases"
+CHARS = ("units", "mismatch", "tg", "nvt", "inverter", "bootsw")
+EPOCH = 1_000_000_000
+
+
+def edited(tmp_path, old, new):
+    """A copy of the design file with one edit."""
+    text = DESIGN.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def files_under(folder):
+    return sorted(path for path in Path(folder).rglob("*") if path.is_file())
+
+
+def refused(capsys, tmp_path, argv):
+    """The one stderr line of a command that must fail with status 2 and leave tmp_path as it found it."""
+    before = files_under(tmp_path)
+    status = cli.main([str(word) for word in argv])
+    captured = capsys.readouterr()
+    lines = captured.err.splitlines()
+    assert status == 2, captured
+    assert len(lines) == 1, captured.err
+    assert "Traceback" not in captured.err
+    assert files_under(tmp_path) == before
+    return lines[0]
+
+
+def build_argv(tmp_path, design):
+    return ["build", "--design", design, "--out", tmp_path / "netlist", "--benches", tmp_path / "benches",
+            "--build", tmp_path / "build"]
+
+
+def netlist_argv(tmp_path, design):
+    return ["netlist", "--design", design, "--out", tmp_path / "netlist", "--benches", tmp_path / "benches"]
+
+
+def array_argv(tmp_path, design):
+    return ["array", "--design", design, "--unit", tmp_path / "unit.json", "--char", tmp_path / "char",
+            "--pitch", tmp_path / "array_pitch.json", "--build", tmp_path / "build", "--netlist", tmp_path / "netlist"]
+
+
+# THE REVIEW'S CASES
+
+def test_boost_side_past_the_generator_writes_no_netlist(tmp_path, capsys):
+    design = edited(tmp_path, "boost_side = 20.0", "boost_side = 1e6")
+    line = refused(capsys, tmp_path, build_argv(tmp_path, design))
+    assert str(design) in line
+    assert "bootsw.boost_side = 1000000.0 is over 30 um" in line
+    assert "sky130::cap_check" in line and "sky130A.tcl" in line
+
+
+def test_switch_width_past_the_generator_never_reaches_magic(tmp_path, capsys):
+    design = edited(tmp_path, "switch_w = 2.0", "switch_w = 1e30")
+    line = refused(capsys, tmp_path, build_argv(tmp_path, design))
+    assert "bootsw.switch_w = 1e+30 is over 28 um" in line and "sky130::mos_check" in line
+
+
+def test_pitch_past_the_gds_range_never_reaches_magic(tmp_path, capsys):
+    design = edited(tmp_path, "pitch_x = 5.12", "pitch_x = 1e30")
+    line = refused(capsys, tmp_path, array_argv(tmp_path, design))
+    assert "array.pitch_x = 1e+30 is over" in line and "GDS" in line and "35 columns" in line
+
+
+def test_bit_count_past_the_array_with_a_matching_table(tmp_path, capsys):
+    design = edited(tmp_path, "bits = 8", "bits = 2000")
+    names = [design]
+    for kind in CHARS:
+        table = json.loads((CASES / "char" / f"{kind}.json").read_text())
+        if kind == "inverter":
+            table["bits"] = 2000
+        path = tmp_path / "char" / f"{kind}.json"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(json.dumps(table))
+        names.append(path)
+    extracted = tmp_path / "pecdac8_bootsw.spice"
+    extracted.write_text("* extracted\n")
+    names.insert(1, extracted)
+    for index, path in enumerate(names):
+        os.utime(path, (EPOCH + 10 * index, EPOCH + 10 * index))
+    line = refused(capsys, tmp_path, ["unit", "--design", design, "--char", tmp_path / "char", "--extracted",
+                                      extracted, "--out", tmp_path / "made" / "unit.json"])
+    assert "sizing.bits = 2000 is over 39" in line and "GDS" in line and "cap_mim_m3_1" in line
+
+
+def test_unknown_bootsw_key_is_refused(tmp_path, capsys):
+    design = edited(tmp_path, "switch_l = 0.35", "switch_l = 0.35\nswich_l = 0.5")
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert "[bootsw] has unknown keys swich_l" in line
+
+
+@pytest.mark.parametrize("data", [b"\xff\xd8\xff\xe0\x00\x10JFIF\x00", b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"],
+                         ids=["not_utf8", "control_bytes"])
+def test_binary_design_file_names_itself(tmp_path, capsys, data):
+    design = tmp_path / "design.toml"
+    design.write_bytes(data)
+    line = refused(capsys, tmp_path, build_argv(tmp_path, design))
+    assert f"design file {design}" in line
+    assert "codec" not in line
+
+
+def test_not_utf8_is_said(tmp_path, capsys):
+    design = tmp_path / "design.toml"
+    design.write_bytes(DESIGN.read_bytes().replace(b"pecdac8 design file", b"pecdac8 design \xff file"))
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert f"design file {design} is not UTF-8 text: byte 0xff" in line
+
+
+# UNKNOWN KEYS
+
+@pytest.mark.parametrize("anchor, where", [
+    ('limits = "signoff/pecdac8.limits.toml"\n', "the top level"),
+    ("[bootsw]\n", "[bootsw]"),
+    ("[characterise]\n", "[characterise]"),
+    ("[sizing]\n", "[sizing]"),
+    ("[array]\n", "[array]"),
+])
+def test_unknown_key_in_each_section(tmp_path, capsys, anchor, where):
+    design = edited(tmp_path, anchor, anchor + "stray_key = 1\n")
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert f"{where} has unknown keys stray_key" in line
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('block = "pecdac8"', 'block = "trimdac5"', "block = 'trimdac5' is not 'pecdac8'"),
+    ('limits = "signoff/pecdac8.limits.toml"', "limits = 3", "limits = 3 is not the path"),
+], ids=["block", "limits"])
+def test_top_level_values(tmp_path, capsys, old, new, words):
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, edited(tmp_path, old, new)))
+    assert words in line
+
+
+def test_section_that_is_no_table():
+    with pytest.raises(cells.DesignError, match=r"array = 3 is not a \[array\] section"):
+        cells.check_design({"block": "pecdac8", "array": 3})
+
+
+def test_bit_count_must_fill_the_array(tmp_path, capsys):
+    design = edited(tmp_path, "bits = 8", "bits = 9")
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert "sizing.bits = 9 needs 2^9 units" in line and "is 256" in line
+
+
+def test_valid_design_reads_as_toml():
+    assert cells.load_design(DESIGN) == tomllib.loads(DESIGN.read_text())
+
+
+# BOUNDS AT AND JUST PAST
+
+@pytest.fixture
+def design():
+    return copy.deepcopy(cells.load_design(DESIGN))
+
+
+def past(bound):
+    return math.nextafter(bound, math.inf)
+
+
+# The generator's limits are inclusive and the model bins' tops are not: a value on the top of the last bin finds
+# no model in ngspice.
+BOOTSW = [("switch_w", 28.0, True, "mos_check"), ("switch_l", 20.2, False, "models_fet.spice"),
+          ("boost_side", 30.0, True, "cap_check"), ("bottom_w", 28.0, True, "mos_check"),
+          ("transfer_w", 28.0, True, "mos_check")]
+
+
+@pytest.mark.parametrize("key, bound, inclusive, source", BOOTSW, ids=[row[0] for row in BOOTSW])
+def test_bootsw_bound(design, key, bound, inclusive, source):
+    design["bootsw"][key] = bound if inclusive else round(bound - 0.001, 6)
+    cells.bootsw(design)
+    design["bootsw"][key] = past(bound) if inclusive else bound
+    with pytest.raises(cells.DesignError, match=rf"bootsw\.{key} = .* is (over|not under) {bound:g} um.*{source}"):
+        cells.bootsw(design)
+
+
+def test_boost_side_at_bound_is_drawn_as_written(design):
+    design["bootsw"]["boost_side"] = 30.0
+    cap = next(device for device in cells.bootsw(design).devices if device.is_cap)
+    assert (cap.w, cap.l) == (30.0, 30.0)
+
+
+CHARACTERISE = [("gate_l", 20.2), ("nvt_l", 0.908), ("inverter_l", 20.2), ("inverter_wp", 1010.0),
+                ("inverter_wn", 1010.0)]
+
+
+@pytest.mark.parametrize("key, bound", CHARACTERISE, ids=[row[0] for row in CHARACTERISE])
+def test_characterise_model_bin_bound(design, key, bound):
+    design["characterise"][key] = round(bound - 0.001, 6)
+    characterise.settings(design)
+    design["characterise"][key] = bound
+    with pytest.raises(cells.DesignError, match=rf"characterise\.{key} = {bound} is not under {bound:g} um.*bin"):
+        characterise.settings(design)
+
+
+def test_mismatch_seed_bound(design):
+    design["characterise"]["mismatch_seed"] = 2 ** 31 - 1
+    assert characterise.settings(design)["mismatch_seed"] == 2 ** 31 - 1
+    design["characterise"]["mismatch_seed"] = 2 ** 31
+    with pytest.raises(cells.DesignError, match=r"mismatch_seed = 2147483648 is over 2147483647.*ngspice"):
+        characterise.settings(design)
+
+
+SIZING = [("bits", 39, 40, r"over 39, .*GDS"), ("settle_window_ns", 39.95, 39.951, r"over 39.95 ns, .*window"),
+          ("min_width", 1009.999, 1010.0, r"not under 1010 um, .*nfet_01v8")]
+
+
+@pytest.mark.parametrize("key, at, beyond, words", SIZING, ids=[row[0] for row in SIZING])
+def test_sizing_bound(design, key, at, beyond, words):
+    design["sizing"][key] = at
+    assert sizing.settings(design)[key] == at
+    design["sizing"][key] = beyond
+    with pytest.raises(cells.DesignError, match=rf"sizing\.{key} = {beyond} is {words}"):
+        sizing.settings(design)
+
+
+def test_unit_side_bound(design):
+    design["sizing"]["unit_sides"] = [2.0, 30.0]
+    assert sizing.candidate_sides(design) == [2.0, 30.0]
+    design["sizing"]["unit_sides"] = [2.0, 30.001]
+    with pytest.raises(cells.DesignError, match=r"unit_sides holds 30.001, which is over 30 um.*cap_check"):
+        sizing.candidate_sides(design)
+
+
+@pytest.mark.parametrize("axis, count", [("pitch_x", 35), ("pitch_y", 18)])
+def test_pitch_bound(design, axis, count):
+    bound = placement.GDS_MOST_UM / count
+    design["array"][axis] = bound
+    assert placement.settings(design)[axis] == bound
+    design["array"][axis] = past(bound)
+    with pytest.raises(cells.DesignError, match=rf"array\.{axis} = .* is over {bound:.10g} um.*GDS"):
+        placement.settings(design)
+
+
+@pytest.mark.parametrize("key, pitch, span", [("half_columns", "pitch_x", lambda count: 2 * count + 3),
+                                              ("rows", "pitch_y", lambda count: count + 2)])
+def test_count_bound(design, key, pitch, span):
+    most = next(count for count in range(int(placement.GDS_MOST_UM / design["array"][pitch]), 0, -1)
+                if design["array"][pitch] <= placement.GDS_MOST_UM / span(count))
+    design["array"][key] = most
+    placement.settings(design)
+    design["array"][key] = most + 1
+    with pytest.raises(cells.DesignError, match=rf"array\.{pitch} = .* is over"):
+        placement.settings(design)
+
+
+# At the kit's least unit side of 2 um a site, 2^39 units fit one half and 2^40 do not.
+def test_bits_bound_fits_an_array_at_the_least_side():
+    rows, half_columns = 2 ** 20, 2 ** 19
+    assert rows * half_columns == 2 ** sizing.bits_most().value
+    assert (rows + 2) * 2.0 <= placement.GDS_MOST_UM and (2 * half_columns + 3) * 2.0 <= placement.GDS_MOST_UM
+    sites = math.floor(placement.GDS_MOST_UM / 2.0)
+    assert (sites - 2) * ((sites - 3) // 2) < 2 ** 40
