@@ -99,7 +99,7 @@ def test_bit_count_past_the_array_with_a_matching_table(tmp_path, capsys):
         os.utime(path, (EPOCH + 10 * index, EPOCH + 10 * index))
     line = refused(capsys, tmp_path, ["unit", "--design", design, "--char", tmp_path / "char", "--extracted",
                                       extracted, "--out", tmp_path / "made" / "unit.json"])
-    assert "sizing.bits = 2000 is over 39" in line and "GDS" in line and "cap_mim_m3_1" in line
+    assert "sizing.bits = 2000 is over 12, the most bits whose halves (4096 units each) the tool places" in line
 
 
 def test_unknown_bootsw_key_is_refused(tmp_path, capsys):
@@ -218,7 +218,7 @@ def test_mismatch_seed_bound(design):
         characterise.settings(design)
 
 
-SIZING = [("bits", 39, 40, r"over 39, .*GDS"), ("settle_window_ns", 39.95, 39.951, r"over 39.95 ns, .*window"),
+SIZING = [("bits", 12, 13, r"over 12, .*places"), ("settle_window_ns", 39.95, 39.951, r"over 39.95 ns, .*window"),
           ("min_width", 1009.999, 1010.0, r"not under 1010 um, .*nfet_01v8")]
 
 
@@ -261,10 +261,24 @@ def test_count_bound(design, key, pitch, span):
         placement.settings(design)
 
 
-# At the kit's least unit side of 2 um a site, 2^39 units fit one half and 2^40 do not.
-def test_bits_bound_fits_an_array_at_the_least_side():
-    rows, half_columns = 2 ** 20, 2 ** 19
-    assert rows * half_columns == 2 ** sizing.bits_most().value
-    assert (rows + 2) * 2.0 <= placement.GDS_MOST_UM and (2 * half_columns + 3) * 2.0 <= placement.GDS_MOST_UM
-    sites = math.floor(placement.GDS_MOST_UM / 2.0)
-    assert (sites - 2) * ((sites - 3) // 2) < 2 ** 40
+# TRACK POSITIONS
+# A half of 9 bits fits the generator's 8 bit track positions as 32 x 16 and crowds a column with 9 nets as
+# 64 x 8; 12 bits fits as 32 x 128 and crowds as 64 x 64.
+
+@pytest.mark.parametrize("bits, rows, half_columns, crowded", [(9, 32, 16, None), (9, 64, 8, 9), (12, 32, 128, None),
+                                                               (12, 64, 64, 10)],
+                         ids=["9_bits_fit", "9_bits_crowded", "12_bits_fit", "12_bits_crowded"])
+def test_track_positions_at_load(design, bits, rows, half_columns, crowded):
+    design["sizing"]["bits"] = bits
+    design["array"].update(rows=rows, half_columns=half_columns)
+    if crowded is None:
+        cells.check_design(design)
+        return
+    with pytest.raises(cells.DesignError, match=rf"puts {crowded} nets in column \d+, more than the 8 bit track"):
+        cells.check_design(design)
+
+
+def test_odd_rows_refused_at_load(design):
+    design["array"].update(rows=1, half_columns=256)
+    with pytest.raises(cells.DesignError, match=r"\[array\]: rows = 1 is odd"):
+        cells.check_design(design)

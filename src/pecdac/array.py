@@ -109,6 +109,18 @@ def track_order(frame):
     return sorted(free, key=lambda k: (abs(frame.tracks[k] - middle), k))
 
 
+def crowded_columns(table):
+    """Active columns that hold more nets than a plate has free track positions, as {column: nets}."""
+    free = TRACKS - 1
+    crowded = {}
+    for side in placement.PREFIXES:
+        for column in half_columns(table.grid, side):
+            present = {table.sites[(row, column)] for row in range(table.grid.total_rows)} - {placement.VSS}
+            if len(present) > free:
+                crowded[column] = len(present)
+    return crowded
+
+
 def track_positions(table, frame):
     """Track position of each net in each active column, {(column, net): position}. The nets with the fewest
     units, whose tracks are longest for each unit, take the middle positions."""

@@ -104,10 +104,27 @@ def check_design(design):
     if "array" in design:
         grid = placement.settings(design)
         if "sizing" in design:
-            bits, units = design["sizing"]["bits"], grid["rows"] * grid["half_columns"]
-            if units != 2 ** bits:
-                raise DesignError(f"sizing.bits = {bits} needs 2^{bits} units in each half of the array, and "
-                                  f"array.rows x array.half_columns is {units}")
+            check_tracks(design["sizing"]["bits"], grid["rows"], grid["half_columns"])
+
+
+def check_tracks(bits, rows, half_columns):
+    """The placement of the array's halves, whose columns the generator routes on its track positions."""
+    from . import array, placement
+
+    units = rows * half_columns
+    if units != 2 ** bits:
+        raise DesignError(f"sizing.bits = {bits} needs 2^{bits} units in each half of the array, and "
+                          f"array.rows x array.half_columns is {units}")
+    try:
+        table = placement.place(bits, rows, half_columns)
+    except placement.PlacementError as error:
+        raise DesignError(f"[array]: {error}") from error
+    crowded = array.crowded_columns(table)
+    if crowded:
+        column, nets = max(crowded.items(), key=lambda item: (item[1], -item[0]))
+        raise DesignError(f"a {rows} x {half_columns} half of {bits} bits puts {nets} nets in column {column}, "
+                          f"more than the {array.TRACKS - 1} bit track positions under a plate of the array "
+                          "generator")
 
 
 @dataclass(frozen=True)

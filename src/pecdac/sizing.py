@@ -20,6 +20,7 @@ SETTINGS = {
 }
 
 # The residue of each step is read settle_window_ns after the middle of its edge, inside the step transient's window.
+BITS_MOST = 12
 SETTLE_WINDOW_MOST = cells.Most(steps.WINDOW_NS - steps.EDGE_NS / 2, "ns",
                                 f"the last time after an edge's middle within the {steps.WINDOW_NS} ns window of "
                                 "each step in the step transient (steps.WINDOW_NS)")
@@ -37,16 +38,11 @@ class SizingError(ValueError):
 
 
 def bits_most():
-    """The most bits that an array can hold. Each site takes at least the kit's least unit side on both axes, and
-    the array's coordinates stay within those of a GDS stream. The bound keeps 2^bits, which the decks write and
-    the sizing takes as a float, far from the float's range."""
-    side = cells.generator_least("cap_mim_m3_1", "w")
-    sites = math.floor(placement.GDS_MOST_UM / side)
-    units = (sites - 2) * ((sites - 3) // 2)
-    return cells.Most(units.bit_length() - 1, "",
-                      f"the most bits whose 2^bits units fit one half of an array within {placement.GDS_MOST_UM} um, "
-                      f"the largest coordinate of a GDS stream, at the kit's least cap_mim_m3_1 side of {side:g} um "
-                      "a site")
+    """The most bits that the tool places. Every read of the design file places both halves to hold each column's
+    nets to the array generator's track positions, and the placement's search grows with the square of a half's
+    units."""
+    return cells.Most(BITS_MOST, "", f"the most bits whose halves ({2 ** BITS_MOST} units each) the tool places "
+                                     "when it reads the design file")
 
 
 def settings(design):
