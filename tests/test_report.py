@@ -6,8 +6,23 @@ import pytest
 from pecdac import report
 from pecdac.report import ReportError
 
+HOLD_DEVICES = ("mep", "mop", "mbp", "map", "mxp", "mgu", "mch")
+
+
+def hold_row(corner, vin, supply, mop):
+    """A hold row whose MOP carries mop of supply and whose other devices share half the rest."""
+    devices = {device: mop if device == "mop" else (supply - mop) / 2 / (len(HOLD_DEVICES) - 1)
+               for device in HOLD_DEVICES}
+    return {"corner": corner, "vin": vin, "supply_na": supply, "devices_na": devices}
+
+
+HOLD = [hold_row(corner, vin, supply * scale, mop * scale)
+        for corner, scale in (("tt", 1.0), ("ss_cold", 0.001), ("ss_hot", 20.0), ("ff_hot", 545.0), ("ff_cold", 0.01))
+        for vin, supply, mop in ((0.0, 2.86, 2.85), (0.6, 2.87, 2.86), (1.2, 2.865, 2.855))]
+
 RESULT = {
     "tolerance": 0.10,
+    "hold": HOLD,
     "ron": [
         {"corner": "ss_hot", "vin": 1.14, "k_min": 0.911, "k_end": 0.933, "ron_extracted": 2800.0,
          "ron_schematic": 2750.0, "failures": []},
@@ -54,6 +69,77 @@ def test_judged_rows_by_corner():
     rows = rows_of(report.bootsw_markdown(RESULT, "cell.spice", judged), "Rows judged by signoff")
     assert rows == [["bootsw_pdleak", "0.0167", "-", "-", "-", "-"], ["bootsw_wake", "1.75", "3.98", "-", "-", "-"]]
     assert "Rows judged by signoff" not in report.bootsw_markdown(RESULT, "cell.spice")
+
+
+# HOLD CURRENT
+
+def hold_rows_of(rows):
+    return rows_of(report.bootsw_markdown(dict(RESULT, hold=rows), "cell.spice"), "Hold current")
+
+
+def test_hold_table_at_every_corner():
+    rows = hold_rows_of(HOLD)
+    assert [row[0] for row in rows] == ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+    assert rows[0] == ["tt", "0.60", "2.87", "0.000833", "2.86", "0.000833", "0.000833", "0.000833", "0.000833",
+                       "0.000833", "0.00500"]
+    assert rows[3][:5] == ["ff_hot", "0.60", "1564", "0.454", "1559"]
+    assert rows[1][2] == "0.00287"
+
+
+def test_hold_table_heads_every_device():
+    text = report.bootsw_markdown(RESULT, "cell.spice")
+    assert ("| Corner | VIN (V) | I(VDD) (nA) | MEP (nA) | MOP (nA) | MBP (nA) | MAP (nA) | MXP (nA) | MGU (nA) | "
+            "MCH (nA) | Rest (nA) |") in text
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)], ids=["forward", "reversed"])
+def test_hold_table_takes_the_level_that_draws_most(order):
+    rows = [hold_row(corner, vin, supply, 1.0) for corner in report.CORNERS
+            for vin, supply in ((0.0, 3.0), (0.6, 3.2), (1.2, 3.5))]
+    table = hold_rows_of(rows[order])
+    assert {row[1] for row in table} == {"1.20"} and {row[2] for row in table} == {"3.50"}
+    assert "the least lies within 14.3% of it" in report.bootsw_markdown(dict(RESULT, hold=rows[order]),
+                                                                        "cell.spice")
+
+
+def test_hold_names_the_device_that_carries_most():
+    text = report.bootsw_markdown(RESULT, "cell.spice")
+    assert "The device that carries the most is MOP at tt, ss_cold, ss_hot, ff_hot and ff_cold (99.7%)." \
+        in text
+    rows = [dict(row, devices_na=dict(row["devices_na"], mgu=row["supply_na"] * 0.6, mop=row["supply_na"] * 0.3))
+            if row["corner"] in ("ss_hot", "ff_hot") else row for row in HOLD]
+    text = report.bootsw_markdown(dict(RESULT, hold=rows), "cell.spice")
+    assert "is MOP at tt, ss_cold and ff_cold (99.7%) and MGU at ss_hot and ff_hot (60.0%)." in text
+    for shares in ((0.7, 0.9), (0.9, 0.7)):
+        rows = [dict(row, devices_na=dict(row["devices_na"], mgu=row["supply_na"] * shares[row["corner"] == "ff_hot"],
+                                          mop=row["supply_na"] * 0.05))
+                if row["corner"] in ("ss_hot", "ff_hot") else row for row in HOLD]
+        text = report.bootsw_markdown(dict(RESULT, hold=rows), "cell.spice")
+        assert "and MGU at ss_hot and ff_hot (70.0% to 90.0%)." in text
+
+
+def test_hold_needs_every_corner():
+    with pytest.raises(ReportError, match="no hold current at ss_hot"):
+        report.bootsw_markdown(dict(RESULT, hold=[row for row in HOLD if row["corner"] != "ss_hot"]), "cell.spice")
+    with pytest.raises(ReportError, match="no hold current"):
+        report.bootsw_markdown(dict(RESULT, hold=[]), "cell.spice")
+
+
+@pytest.mark.parametrize("change", [
+    {"supply_na": float("nan")}, {"supply_na": "2.8"}, {"supply_na": None}, {"vin": None}, {"corner": "ss_warm"},
+    {"devices_na": {}}, {"devices_na": dict(HOLD[4]["devices_na"], mop=float("inf"))}, {"supply_na": 0.0},
+    {"supply_na": True},
+], ids=["nan", "text", "none", "no_vin", "corner", "no_devices", "inf_device", "zero", "bool"])
+def test_hold_refuses_a_garbled_row(change):
+    rows = [dict(row, **change) if index == 4 else row for index, row in enumerate(HOLD)]
+    with pytest.raises(ReportError):
+        report.bootsw_markdown(dict(RESULT, hold=rows), "cell.spice")
+
+
+def test_hold_refuses_rows_of_other_devices():
+    rows = [dict(row, devices_na={"mop": 1.0}) if row["corner"] == "ff_cold" else row for row in HOLD]
+    with pytest.raises(ReportError, match="other devices"):
+        report.bootsw_markdown(dict(RESULT, hold=rows), "cell.spice")
 
 
 # SIGNOFF_ROWS

@@ -105,17 +105,19 @@ def bootsw(design):
     bottom_w = number(section, "bottom_w", 0.42)
     transfer_w = number(section, "transfer_w", 0.42)
 
-    # A pfet with VDD across it in power-down is a standard pfet_01v8 at
-    # L = 0.18 um. At 0.15 um it leaks 76 pA/um at tt, and an lvt pfet at
-    # 0.35 um leaks 2.4 nA/um. pfets that only conduct or sit at Vds = 0 in
-    # power-down use the stronger short or lvt devices.
+    # A pfet with VDD across it in power-down, or while the switch is off
+    # between conversions, is a standard pfet_01v8 at L = 0.18 um. At 0.15 um
+    # it leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um.
+    # An lvt MOP drew 1.56 uA a cell from VDD at ff_hot with EN and PD low.
+    # pfets that only conduct or sit at Vds = 0 in both states use the
+    # stronger short or lvt devices.
     devices = (
         # EN INVERTER AND NOR
         Device("men", "nfet_01v8", 0.5, 0.15, "enn", "en", "vss", "vss"),
         Device("mon", "nfet_01v8", 1.0, 0.15, "eni", "enn", "vss", "vss"),
         Device("mdn", "nfet_01v8", 1.0, 0.15, "eni", "pd", "vss", "vss"),
         Device("mep", "pfet_01v8", 4.0, 0.18, "enn", "en", "vdd", "vdd"),
-        Device("mop", "pfet_01v8_lvt", 6.0, 0.35, "mid", "enn", "vdd", "vdd"),
+        Device("mop", "pfet_01v8", 6.0, 0.18, "mid", "enn", "vdd", "vdd"),
         Device("mdp", "pfet_01v8", 6.0, 0.18, "eni", "pd", "mid", "vdd"),
         # NAND AND HELPER PFETS
         Device("mbp", "pfet_01v8", 2.0, 0.15, "enb", "eni", "vdd", "vdd"),

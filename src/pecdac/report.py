@@ -1,6 +1,7 @@
 import csv
 import hashlib
 import json
+import math
 from pathlib import Path
 
 CELL_ROWS = ("bootsw_boost", "bootsw_pdleak", "bootsw_turnoff", "bootsw_wake", "bootsw_stress", "acquire")
@@ -49,6 +50,76 @@ def signoff_rows(folder, current, rows=CELL_ROWS):
     return found
 
 
+def _nanoamperes(value):
+    return f"{value:.0f}" if abs(value) >= 100 else f"{value:#.3g}"
+
+
+def _listed(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def _percent(share):
+    return f"{share:.1%}"
+
+
+def hold_markdown(rows):
+    """The hold-current section: at each corner the input level that draws the most, split by device."""
+    if not rows:
+        raise ReportError("the bootsw report holds no hold current")
+    for row in rows:
+        values = [row.get("vin"), row.get("supply_na")] + list((row.get("devices_na") or {None: None}).values())
+        if row.get("corner") not in CORNERS or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                                       and math.isfinite(v) for v in values):
+            raise ReportError(f"unreadable hold row {row}")
+        if row["supply_na"] <= 0:
+            raise ReportError(f"hold row {row} draws no current from VDD")
+
+    # WORST INPUT LEVEL OF EACH CORNER
+    devices = list(rows[0]["devices_na"])
+    worst, spread = [], 0.0
+    for corner in CORNERS:
+        levels = [row for row in rows if row["corner"] == corner]
+        if not levels:
+            raise ReportError(f"the bootsw report holds no hold current at {corner}")
+        if any(list(row["devices_na"]) != devices for row in levels):
+            raise ReportError(f"the hold rows at {corner} name other devices than {', '.join(devices)}")
+        most = max(levels, key=lambda row: row["supply_na"])
+        least = min(row["supply_na"] for row in levels)
+        worst.append(most)
+        spread = max(spread, 1 - least / most["supply_na"])
+
+    # DEVICE THAT CARRIES THE MOST
+    carriers = {}
+    for row in worst:
+        name = max(devices, key=lambda device: row["devices_na"][device])
+        carriers.setdefault(name, []).append((row["corner"], row["devices_na"][name] / row["supply_na"]))
+    words = []
+    for name, shares in carriers.items():
+        least, most = _percent(min(share for _, share in shares)), _percent(max(share for _, share in shares))
+        span = least if least == most else f"{least} to {most}"
+        words.append(f"{name.upper()} at {_listed([corner for corner, _ in shares])} ({span})")
+
+    return [
+        "## Hold current",
+        "",
+        "The current that one cell draws from VDD with the switch off (EN low) and PD low, as through each "
+        "conversion: a DC operating point of the extracted cell with its output at VDD/2 and its input at 0, VDD/2 "
+        "and VDD. The table gives the input level that draws the most, and the least lies within "
+        f"{spread:.1%} of it at every corner. Beside the total stands the drain current of each pfet with a channel "
+        "end on VDD, through which all of it flows but what the wells' junctions take (Rest).",
+        "",
+        _table(["Corner", "VIN (V)", "I(VDD) (nA)"] + [f"{device.upper()} (nA)" for device in devices]
+               + ["Rest (nA)"],
+               [[row["corner"], f"{row['vin']:.2f}", _nanoamperes(row["supply_na"])]
+                + [_nanoamperes(row["devices_na"][device]) for device in devices]
+                + [_nanoamperes(row["supply_na"] - sum(row["devices_na"].values()))] for row in worst]),
+        "",
+        "The device that carries the most is " + _listed(words) + ". A pfet that is on carries the leakage of "
+        "the off devices that it feeds.",
+        "",
+    ]
+
+
 def bootsw_markdown(result, extracted, judged=None):
     ron = sorted(result["ron"], key=lambda r: (CORNERS.index(r["corner"]), r["vin"]))
     parts = [
@@ -88,6 +159,7 @@ def bootsw_markdown(result, extracted, judged=None):
                 for r in ron]),
         "",
     ]
+    parts += hold_markdown(result["hold"])
     spread = [row["plain"] / row["combined"] - 1 for row in result["plain"]]
     parts += [
         "## Model set",

@@ -8,12 +8,12 @@ The cell's rows of signoff/pecdac8.toml, as the signoff run in build/signoff/pec
 
 | Row | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| bootsw_boost | 0.9342 | 0.9449 | 0.9392 | 0.9223 | 0.9279 |
+| bootsw_boost | 0.934 | 0.9445 | 0.9392 | 0.9225 | 0.9276 |
 | bootsw_pdleak | 0.01669 | - | - | - | - |
-| bootsw_turnoff | 1.017 | 1.064 | 1.348 | 0.8493 | 0.6841 |
-| bootsw_wake | 1.747 | 3.982 | 2.011 | 1.232 | 1.441 |
-| bootsw_stress | 1.719 | 1.742 | 1.609 | 1.735 | 1.776 |
-| acquire | 0.03531 | 0.03481 | 0.04143 | 0.03789 | 0.03556 |
+| bootsw_turnoff | 0.9785 | 1.063 | 1.298 | 0.797 | 0.696 |
+| bootsw_wake | 1.808 | 4.645 | 2.03 | 1.233 | 1.51 |
+| bootsw_stress | 1.719 | 1.743 | 1.61 | 1.736 | 1.776 |
+| acquire | 0.03541 | 0.03481 | 0.04143 | 0.03779 | 0.03566 |
 
 ## On-resistance
 
@@ -23,19 +23,33 @@ Extracted: the enabled cell in an 85 ns transient with its output held 1 mV from
 |---|---|---|---|---|---|---|---|
 | tt | 0.00 | 0.960 | 0.960 | 1203 | 1203 | +0.0% | pass |
 | tt | 0.60 | 0.947 | 0.947 | 1449 | 1449 | +0.0% | pass |
-| tt | 1.20 | 0.934 | 0.934 | 1722 | 1722 | -0.0% | pass |
-| ss_cold | 0.00 | 0.968 | 0.968 | 1110 | 1110 | +0.0% | pass |
-| ss_cold | 0.57 | 0.956 | 0.956 | 1388 | 1388 | +0.0% | pass |
-| ss_cold | 1.14 | 0.945 | 0.945 | 1726 | 1726 | -0.0% | pass |
-| ss_hot | 0.00 | 0.963 | 0.963 | 1931 | 1931 | +0.0% | pass |
+| tt | 1.20 | 0.934 | 0.934 | 1723 | 1723 | -0.0% | pass |
+| ss_cold | 0.00 | 0.968 | 0.968 | 1111 | 1111 | +0.0% | pass |
+| ss_cold | 0.57 | 0.956 | 0.956 | 1389 | 1389 | +0.0% | pass |
+| ss_cold | 1.14 | 0.944 | 0.944 | 1728 | 1728 | +0.0% | pass |
+| ss_hot | 0.00 | 0.963 | 0.963 | 1931 | 1931 | -0.0% | pass |
 | ss_hot | 0.57 | 0.951 | 0.951 | 2340 | 2340 | -0.0% | pass |
 | ss_hot | 1.14 | 0.939 | 0.939 | 2812 | 2812 | +0.0% | pass |
-| ff_hot | 0.00 | 0.951 | 0.951 | 1400 | 1400 | +0.0% | pass |
+| ff_hot | 0.00 | 0.951 | 0.951 | 1399 | 1399 | +0.0% | pass |
 | ff_hot | 0.63 | 0.936 | 0.936 | 1647 | 1647 | -0.0% | pass |
-| ff_hot | 1.26 | 0.922 | 0.922 | 1908 | 1907 | +0.0% | pass |
-| ff_cold | 0.00 | 0.956 | 0.956 | 779 | 779 | +0.0% | pass |
-| ff_cold | 0.63 | 0.942 | 0.942 | 925 | 925 | +0.0% | pass |
-| ff_cold | 1.26 | 0.927 | 0.927 | 1083 | 1083 | -0.0% | pass |
+| ff_hot | 1.26 | 0.922 | 0.922 | 1907 | 1907 | +0.0% | pass |
+| ff_cold | 0.00 | 0.956 | 0.956 | 779 | 779 | -0.0% | pass |
+| ff_cold | 0.63 | 0.942 | 0.942 | 926 | 926 | -0.0% | pass |
+| ff_cold | 1.26 | 0.927 | 0.927 | 1083 | 1083 | +0.0% | pass |
+
+## Hold current
+
+The current that one cell draws from VDD with the switch off (EN low) and PD low, as through each conversion: a DC operating point of the extracted cell with its output at VDD/2 and its input at 0, VDD/2 and VDD. The table gives the input level that draws the most, and the least lies within 1.0% of it at every corner. Beside the total stands the drain current of each pfet with a channel end on VDD, through which all of it flows but what the wells' junctions take (Rest).
+
+| Corner | VIN (V) | I(VDD) (nA) | MEP (nA) | MOP (nA) | MBP (nA) | MAP (nA) | MXP (nA) | MGU (nA) | MCH (nA) | Rest (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | 0.00284 | 3.94e-05 | 0.000235 | 3.39e-05 | 5.07e-05 | 0.00174 | 0.000361 | 0.000366 | 1.94e-05 |
+| ss_cold | 0.57 | 1.05e-05 | 1.14e-06 | 2.94e-09 | 3.32e-07 | 8.63e-07 | 3.08e-06 | 6.73e-09 | 1.20e-06 | 3.88e-06 |
+| ss_hot | 0.57 | 0.788 | 0.00949 | 0.112 | 0.0192 | 0.0227 | 0.0746 | 0.162 | 0.203 | 0.185 |
+| ff_hot | 0.00 | 7.00 | 0.0389 | 1.86 | 0.0505 | 0.0542 | 0.916 | 1.93 | 1.97 | 0.185 |
+| ff_cold | 0.00 | 0.000117 | 1.59e-06 | 5.67e-07 | 8.52e-07 | 1.51e-06 | 8.75e-05 | 7.10e-07 | 1.05e-05 | 1.35e-05 |
+
+The device that carries the most is MXP at tt, ss_cold and ff_cold (29.3% to 74.9%) and MCH at ss_hot and ff_hot (25.7% to 28.1%). A pfet that is on carries the leakage of the off devices that it feeds.
 
 ## Model set
 

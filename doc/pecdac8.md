@@ -58,13 +58,14 @@ Three control signals order these moves. ENN is the complement of EN, ENI = NOR(
 | mgu | pfet_01v8 | 5 / 0.18 | lifts Y at turn-on and wake |
 | mxe, mxg | nfet_01v8_lvt | 1 / 0.15, 0.42 / 1 | tie X to P; MXG only holds, so it is long |
 | mxp | pfet_01v8 | 1 / 0.15 | lifts X to turn MT off |
-| NOR, NAND, inverter | pfet_01v8, pfet_01v8_lvt, nfet_01v8 | 0.5 to 6 wide | the logic above |
+| mop, mdp | pfet_01v8 | 6 / 0.18 | NOR pull-up; VDD across it while the switch is off, so standard threshold at 0.18 um |
+| NOR pull-down, NAND, inverter | pfet_01v8, pfet_01v8_lvt, nfet_01v8 | 0.5 to 4 wide | the logic above |
 
 In the wiring channel the VSS track runs between the IN and OUT tracks. With IN and OUT side by side the extracted coupling from IN to OUT was 4.9 fF, and the sizing's droop estimate at ff_hot was 0.60 LSB, nearly all of it the feedthrough of a full-scale input move over the hold. With VSS between them the coupling is 0.7 fF and the estimate 0.11 LSB (doc/sizing.md).
 
 The row acquire reads the held plates 20 ns after SAMPLE falls, so its figure holds the charge injection and the turn-off (0.041 LSB at worst, ss_hot). The same bench samples a third time with both inputs ramping at the slope of a full-scale 1 MHz sine (3.8 mV/ns per side at 1.2 V) through the fall of SAMPLE. There the held difference lags the input at the edge by 2.6 ns (ff_cold) to 7.0 ns (ss_hot), which is −2.1 to −5.6 LSB (figures ramp_delay_ns and ramp_lsb, reported only). That is the tracking time constant of switch and plate less the turn-off delay. A fixed delay only moves the sampling instant, and the part of it that changes with the input belongs to the sizing of the switch.
 
-A pfet that holds VDD across its channel in power-down is a standard pfet_01v8 at L = 0.18 um. At 0.15 um that device leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um, which made the first drawing of the cell draw 2.55 nA in power-down. The two lvt pfets in the NOR and NAND never hold VDD across them in power-down, so they keep their drive. doc/bootsw.md gives the rows that signoff judges on the extracted cell at every corner, and the on-resistance of the extracted cell against the schematic's.
+A pfet that holds VDD across its channel in power-down, or while the switch is off with PD low, is a standard pfet_01v8 at L = 0.18 um. At 0.15 um that device leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um, which made the first drawing of the cell draw 2.55 nA in power-down. The NOR pull-up MOP was such an lvt pfet. With EN and PD low, as through each conversion, it held about half of VDD across it and the extracted cell drew 1564 nA from VDD at ff_hot and 2.86 nA at tt (hold bench of `pecdac check-bootsw`, runs bootsw_ff_hot_hold and bootsw_tt_hold on that extraction). As a standard pfet the cell draws 7.0 nA at ff_hot, of which MOP, MGU and MT (through MCH) take about 1.9 nA each and MXE with MXG (through MXP) 0.9 nA, and the wake at ss_cold grows from 3.98 ns to 4.64 ns (row bootsw_wake). The lvt pfet in the NAND, MAP, never holds VDD across it, so it keeps its drive. doc/bootsw.md gives the rows that signoff judges on the extracted cell at every corner, the on-resistance of the extracted cell against the schematic's, and the hold current at every corner.
 
 ## The capacitor array
 

@@ -30,7 +30,7 @@ The unit is chosen before the array is drawn, on the least that a top plate hold
 | bottom-plate length | 0.15 um | shortest standard length | R_eff·W measured at this length |  |  | char_inverter_* |  | time-interleaved SAR thesis, 5.1.2 |
 | sampling switch width | 2 um | drawn, checked | W >= Ron·W · C_side · margin / tau_max(85 ns) | Ron 2812 Ohm at 2.0 um, VIN 1.14 V | ss_hot | char_bootsw_on_ss_hot | 1.44 | time-interleaved SAR thesis, 3.2.1 |
 | sampling switch length | 0.35 um | drawn, checked | off current within the droop budget |  | ff_hot | char_bootsw_off_ff_hot | 2 | own relation |
-| boost capacitor | 715.9 fF | drawn, checked | Cb >= k/(1-k)·Cp, k = 0.9 | k_min 0.922, Cp 60.5 fF | ff_hot | char_bootsw_on_ff_hot | 1.31 | own relation |
+| boost capacitor | 715.9 fF | drawn, checked | Cb >= k/(1-k)·Cp, k = 0.9 | k_min 0.922, Cp 60.5 fF | ff_hot | char_bootsw_on_ff_hot | 1.32 | own relation |
 | reset switch width | 2 um | drawn, checked | t_start + Ron·C·ln(VDD/2 / 0.5 LSB) <= wake window / margin | Ron at VCM | ss_hot | char_bootsw_on_ss_hot | 1.81 | own relation |
 | sampling switch flavour | nfet_01v8_lvt, boosted | study | TG width for tracking, then its droop | TG 314 um a device droops 1.16e+04 LSB | ff_hot | char_tg_ff_hot |  | time-interleaved SAR thesis, 4.2 |
 | reset switch flavour | nfet_01v8_lvt, boosted | study | nvt kept only if its droop holds | nvt 1.15 um droops 1.83e+03 LSB | ff_hot | char_nvt_ff_hot |  | own relation |
@@ -67,8 +67,8 @@ Each inverter drives its units and their fringe, which reach the floating top pl
 | tt | 9.245 | 1 | 2777 | 21.6 | 50 |
 | ss_cold | 11.24 | 1.216 | 3361 | 21.8 | 50 |
 | ss_hot | 11.24 | 1.216 | 3361 | 22 | 50 |
-| ff_hot | 7.517 | 0.8131 | 2272 | 21.5 | 50 |
-| ff_cold | 7.517 | 0.8131 | 2271 | 21.4 | 50 |
+| ff_hot | 7.517 | 0.8131 | 2271 | 21.4 | 50 |
+| ff_cold | 7.517 | 0.8131 | 2271 | 21.3 | 50 |
 
 The switch cells are two outputs of the extracted pecdac8_bootsw (cout_ff of char_bootsw_off_*). Loads at ss_cold, where the MSB pfet binds:
 
@@ -110,15 +110,15 @@ Each width below is taken at the corner where it binds, from that corner's extra
 
 ## Settling on the extracted array
 
-ngspice run size_steps_ss_cold at ss_cold: the extracted pecdac8_array with every sized inverter as kit devices (L = 0.15 um) between VREFP and VREFN, 71.84 fF on each top plate for the switch cells and the wiring, the plates at VCM and the code at mid scale. Each bit is stepped away from mid code and back with 100 ps edges on its inverter inputs, one step every 40 ns. The residue is the distance of VTOPP - VTOPN from its final value 20 ns after the edge, and the settling time is the last exit from 0.5 LSB of the final value. The budget for the residue is 0.05 LSB.
+ngspice run size_steps_ss_cold at ss_cold: the extracted pecdac8_array with every sized inverter as kit devices (L = 0.15 um) between VREFP and VREFN, 71.79 fF on each top plate for the switch cells and the wiring, the plates at VCM and the code at mid scale. Each bit is stepped away from mid code and back with 100 ps edges on its inverter inputs, one step every 40 ns. The residue is the distance of VTOPP - VTOPN from its final value 20 ns after the edge, and the settling time is the last exit from 0.5 LSB of the final value. The budget for the residue is 0.05 LSB.
 
 | Bit | Step (LSB) | Settling, rise (ns) | Settling, fall (ns) | Residue (LSB) | Edge | Status |
 |---|---|---|---|---|---|---|
-| 7 | 122.6 | 11.7 | 11.4 | 0.0026 | fall | pass |
+| 7 | 122.6 | 11.7 | 11.4 | 0.0025 | fall | pass |
 | 6 | 61.31 | 8.99 | 9.33 | 0.0015 | rise | pass |
 | 5 | 30.65 | 7.34 | 7.15 | 0.0010 | rise | pass |
 | 4 | 15.33 | 6.5 | 6.38 | 0.0002 | rise | pass |
-| 3 | 7.661 | 5.41 | 5.43 | 0.0001 | rise | pass |
+| 3 | 7.662 | 5.41 | 5.43 | 0.0001 | rise | pass |
 | 2 | 3.839 | 3.47 | 3.46 | 0.0000 | rise | pass |
 | 1 | 1.921 | 1.14 | 1.31 | 0.0000 | rise | pass |
 | 0 | 0.9607 | 0.158 | 0.168 | 0.0000 | rise | pass |
@@ -140,13 +140,13 @@ The on-resistance of the drawn pecdac8_bootsw comes from its extracted netlist: 
 
 | Corner | VIN 0/8 VDD | VIN 1/8 VDD | VIN 2/8 VDD | VIN 3/8 VDD | VIN 4/8 VDD | VIN 5/8 VDD | VIN 6/8 VDD | VIN 7/8 VDD | VIN 8/8 VDD | k least | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1203 | 1263 | 1324 | 1385 | 1449 | 1511 | 1578 | 1649 | 1722 | 0.934 | char_bootsw_on_tt |
-| ss_cold | 1110 | 1176 | 1243 | 1314 | 1388 | 1461 | 1544 | 1632 | 1726 | 0.945 | char_bootsw_on_ss_cold |
+| tt | 1203 | 1263 | 1324 | 1386 | 1449 | 1511 | 1579 | 1649 | 1723 | 0.934 | char_bootsw_on_tt |
+| ss_cold | 1111 | 1177 | 1244 | 1315 | 1389 | 1463 | 1546 | 1634 | 1728 | 0.944 | char_bootsw_on_ss_cold |
 | ss_hot | 1931 | 2029 | 2130 | 2233 | 2340 | 2446 | 2562 | 2684 | 2812 | 0.939 | char_bootsw_on_ss_hot |
-| ff_hot | 1400 | 1461 | 1523 | 1584 | 1647 | 1708 | 1773 | 1839 | 1908 | 0.922 | char_bootsw_on_ff_hot |
-| ff_cold | 779.2 | 815.4 | 851.6 | 888.2 | 925.4 | 961.7 | 1001 | 1041 | 1083 | 0.927 | char_bootsw_on_ff_cold |
+| ff_hot | 1399 | 1461 | 1522 | 1584 | 1647 | 1707 | 1772 | 1839 | 1907 | 0.922 | char_bootsw_on_ff_hot |
+| ff_cold | 779.5 | 815.7 | 851.9 | 888.6 | 925.9 | 962.2 | 1001 | 1042 | 1083 | 0.927 | char_bootsw_on_ff_cold |
 
-Tracking binds at ss_hot with VIN = 1.14 V: 2812 Ohm at 2 um gives tau = 9.45 ns, and the relation asks for 1.94 um. The boost capacitor of 716 fF at ff_hot sees 60.5 fF of gate-side capacitance at k = 0.922, and k = 0.9 would need 545 fF (a side of 17.4 um).
+Tracking binds at ss_hot with VIN = 1.14 V: 2812 Ohm at 2 um gives tau = 9.45 ns, and the relation asks for 1.94 um. The boost capacitor of 716 fF at ff_hot sees 60.5 fF of gate-side capacitance at k = 0.922, and k = 0.9 would need 544 fF (a side of 17.4 um).
 
 The lvt transmission gate was swept as well. It needs 314 um of each device to track at ss_cold with VIN = 0.57 V, where it has 910 kOhm·um. At that width its off current of 707 nA/um at ff_hot would droop 1.16e+04 LSB over the hold, so it fails.
 
@@ -157,9 +157,9 @@ The reset switch must bring a top plate from either rail to within 0.5 LSB of VC
 | Option | Width (um) | Corner | Wake (ns) | Droop (LSB) | Own leakage (A) |
 |---|---|---|---|---|---|
 | bootsw | 2 | ff_hot | 19.5 | 0.125 | 2.63e-10 |
-| bootsw | 2 | ss_cold | 26.9 | 0.0598 | 1.14e-12 |
+| bootsw | 2 | ss_cold | 27.8 | 0.0598 | 1.14e-12 |
 | nvt | 1.15 | ff_hot | 34.6 | 1.83e+03 | 3.5e-05 |
-| nvt | 1.15 | ss_cold | 40.6 | 163 | 4.19e-06 |
+| nvt | 1.15 | ss_cold | 40.5 | 163 | 4.19e-06 |
 
 The boosted lvt cell is kept. nfet_03v3_nvt at 1.15 um would droop 1.83e+03 LSB at ff_hot against a budget of 0.25 LSB, because its off current with the gate at 0 V is microamperes, and the boosted cell wakes within the window at every corner.
 
