@@ -383,8 +383,8 @@ def main(argv=None):
                 gds=ARRAY_GDS, cell=array.CELL, unit="build/unit.json")
 
     # BOOTSW BENCHES
-    add_command(commands, "check-bootsw", check_bootsw, "on-resistance of the extracted cell against the schematic's, and its hold current",
-                extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
+    add_command(commands, "check-bootsw", check_bootsw,
+                "on-resistance of the extracted cell against the schematic's, and its hold current", extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
 
     try:
         arguments = parser.parse_args(argv)
