@@ -388,3 +388,78 @@ doc/sizing_checks.md).
        it.
      - .ci/run makes the environment from /usr/bin/python3 and runs every
        target through it.
+   * - 17
+     - boost_side = 1e6 wrote a netlist with a 1e6 um capacitor and a GDS
+       whose capacitor the kit's generator clamped at 30 um, both with exit
+       status 0. switch_w = 1e30 and pitch_x = 1e30 crashed Magic with -11,
+       bits = 2000 ended in an OverflowError, an unknown key in [bootsw]
+       was dropped, and a binary design file gave a decode error that did
+       not name the file.
+     - moderate
+     - The design file is checked whole when it is read, before anything
+       is written. Each size is bounded by the kit: the MIM side by wmax and
+       lmax of the generator's defaults (30 um), a device width by the
+       generator's guard-ring check (28 um), a length or width by the top of
+       the models' last bin. The array's extent stays within a GDS
+       coordinate, the bit count within the placement the tool computes at
+       load (12 bits), and each column of the placed halves within the 8
+       bit track positions of the array generator. Unknown keys are refused
+       in every section and at the top level, and a file that is not UTF-8
+       names itself.
+     - tests/test_design_file.py: the five cases through the command line,
+       each with exit 2, one line and no file written; each bound at its
+       value and just past it; the track positions of 9 and 12 bit halves
+       that fit and that crowd a column.
+   * - 18
+     - With the switch off and PD low the boost cell drew 1.5 uA from VDD
+       at ff_hot (2.9 nA at tt) through its 6 um lvt pfet MOP, which held
+       about half of VDD while MDP passed its current. No row covered it.
+     - moderate
+     - MOP is a standard pfet_01v8 at 6/0.18 um, the device of MDP. The
+       extracted cell draws 7.0 nA at ff_hot, spread over MOP, MGU, MT and
+       MXP. The wake at ss_cold grows from 3.98 to 4.64 ns against 5 ns, and
+       every other cell row moves by under 0.06 ns or 0.001 of k. A 12 um
+       MOP gave back only 0.12 ns of wake and lost 0.005 of k, so it was not
+       taken.
+     - ``pecdac check-bootsw`` measures the hold current of the extracted
+       cell at every corner and gives it by device in doc/bootsw.md. The
+       figure has no limit in the specification and is reported only.
+
+Third review, further cases
+---------------------------
+
+Two more cases came out of the same review, from trying the flow on a fresh
+clone and from reading the cells' streams.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ``make check-bootsw`` without a signoff run rewrote the committed
+       doc/bootsw.md without its signoff section, so a plain check left the
+       work tree dirty, and CI always did.
+     - minor
+     - ``check-bootsw`` and ``check-sizing`` write under build/doc/.
+       ``make docs`` copies both reports into doc/ and refuses a bootsw
+       report without the cell's signoff rows. The README gives the order.
+     - .ci/run runs both checks and leaves doc/ as committed.
+   * - 2
+     - Magic wrote a boundary (235/4) only for the kit's device subcells, so
+       pecdac8_bootsw had shapes down to y = -8.7 um under a boundary from
+       0.265 um, and pecdac8_array down to -12.7 um under -1.2 um. A placer
+       that trusts the boundary would overlap the cells in pecdac8.
+     - moderate
+     - Each drawn cell gets a FIXED_BBOX around every shape of its stream,
+       subcells and the implants of the stream included, in a second short
+       Magic run. The boundaries are now (-1.055, -8.700) to (72.070,
+       21.400) um for pecdac8_bootsw and (-2.425, -12.705) to (177.965,
+       66.175) um for pecdac8_array.
+     - ``pecdac layout``, ``pitch`` and ``array`` fail a cell whose shapes
+       stick out of its boundary (src/pecdac/boundary.py);
+       tests/test_boundary.py holds a shape 0.005 um past each edge.

@@ -294,7 +294,7 @@ def bootsw(design):
     refuse_unknown("bootsw", section, BOOTSW_KEYS)
 
     # A pfet with VDD across it in power-down, or while the switch is off
-    # between conversions, is a standard pfet_01v8 at L = 0.18 um. At 0.15 um
+    # with PD low, is a standard pfet_01v8 at L = 0.18 um. At 0.15 um
     # it leaks 76 pA/um at tt, and an lvt pfet at 0.35 um leaks 2.4 nA/um.
     # An lvt MOP drew 1.56 uA a cell from VDD at ff_hot with EN and PD low.
     # pfets that only conduct or sit at Vds = 0 in both states use the

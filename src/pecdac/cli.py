@@ -384,7 +384,8 @@ def main(argv=None):
 
     # BOOTSW BENCHES
     add_command(commands, "check-bootsw", check_bootsw,
-                "on-resistance of the extracted cell against the schematic's, and its hold current", extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
+                "on-resistance of the extracted cell against the schematic's, and its hold current",
+                extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
 
     try:
         arguments = parser.parse_args(argv)
