@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells, models, runner, spec
+from . import netlist as netlists
 from . import fresh as fresh_inputs
 
 RON_TOLERANCE = 0.10
@@ -82,23 +83,13 @@ def hold_devices(cell):
 
 def netlist_devices(path, name):
     """(instance, nets, model, {parameter: value}) of each device line of subcircuit name in a SPICE netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
     found = inside = False
     devices = []
-    for line in lines:
-        words = line.split()
+    for _, words in netlists.statements(path, BenchError):
         if not words:
             continue
-        key = words[0].lower()
+        key = words[0]
+        line = " ".join(words)
         if key == ".subckt" and len(words) > 1 and words[1] == name:
             found = inside = True
         elif key == ".ends":
@@ -106,13 +97,13 @@ def netlist_devices(path, name):
         elif inside and key.startswith("x"):
             at = [index for index, word in enumerate(words) if word.startswith(cells.PREFIX)]
             if len(at) != 1:
-                raise BenchError(f"{path}: no single kit model in the device line {line.strip()!r}")
+                raise BenchError(f"{path}: no single kit model in the device line {line!r}")
             parameters = {}
             for word in words[at[0] + 1:]:
                 parameter, equals, value = word.partition("=")
-                if not equals or not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?", value, re.I):
-                    raise BenchError(f"{path}: unreadable parameter {word!r} in {line.strip()!r}")
-                parameters[parameter.lower()] = float(value)
+                if not equals or not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?", value):
+                    raise BenchError(f"{path}: unreadable parameter {word!r} in {line!r}")
+                parameters[parameter] = float(value)
             devices.append((words[0], tuple(words[1:at[0]]), words[at[0]][len(cells.PREFIX):], parameters))
     if not found:
         raise BenchError(f"{path} has no subcircuit {name}")

@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import array, bootsw_bench, cells, loads, placement, relations, runner, spec, steps, weights
+from . import netlist as netlists
 
 CORNERS = bootsw_bench.CORNERS
 MSB_CORNER = "ss_cold"
@@ -96,19 +97,8 @@ def load_json(path, what, error=None):
 def gate_net(netlist):
     """Refuses a netlist whose pecdac8_bootsw has no net g, where a bench source on the gate net would drive a
     node of its own and leave the switch at whatever level the operating point gives it."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise CrosscheckError(f"netlist {path} is missing")
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-
     inside = False
-    for line in lines:
-        words = line.lower().split()
+    for _, words in netlists.statements(netlist, CrosscheckError):
         if not words or words[0].startswith("*"):
             continue
         if words[0] == ".subckt":
@@ -117,7 +107,7 @@ def gate_net(netlist):
             inside = False
         elif inside and GATE_NET in [word for word in words[1:] if "=" not in word]:
             return
-    raise CrosscheckError(f"{path} has no {CELL} with a net {GATE_NET} for the bench source to hold")
+    raise CrosscheckError(f"{netlist} has no {CELL} with a net {GATE_NET} for the bench source to hold")
 
 
 # JUDGING

@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from . import array, crosscheck, placement, runner, spec
+from . import array, crosscheck, netlist, placement, runner, spec
 
 CORNER = "tt"
 UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -94,20 +94,7 @@ def spice_value(text, what):
 # NETLIST TEXT
 
 def _lines(extracted):
-    """(line number, lower-case words) of each statement, continuation lines joined."""
-    path = Path(extracted)
-    if not path.is_file():
-        raise WeightError(f"extracted netlist {path} is missing")
-    statements = []
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        text = raw.strip()
-        if text.startswith("+"):
-            if not statements:
-                raise WeightError(f"{path}:{number}: a continuation line with nothing to continue")
-            statements[-1][1].extend(text[1:].lower().split())
-        else:
-            statements.append((number, text.lower().split()))
-    return path, statements
+    return Path(extracted), netlist.statements(extracted, WeightError, "extracted netlist")
 
 
 def _cell_body(extracted, cell):
