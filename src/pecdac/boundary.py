@@ -40,19 +40,20 @@ class Drawn:
     odd: int = 0            # own boundary shapes that are no rectangle
 
 
-def load(gds, cell_name):
+def load(gds, cell_name, error=BoundaryError):
+    """The layout of a GDS and its cell of that name; a missing or unreadable stream or cell raises error."""
     path = Path(gds)
     if not path.is_file():
-        raise BoundaryError(f"no GDS at {path}")
+        raise error(f"no GDS at {path}")
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise BoundaryError(f"{path} is not a readable GDS: {' '.join(str(error).split())}") from error
+    except RuntimeError as problem:
+        raise error(f"{path} is not a readable GDS: {' '.join(str(problem).split())}") from problem
     cell = layout.cell(cell_name)
     if cell is None:
         tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise BoundaryError(f"{path} has no cell {cell_name} (top cells: {tops})")
+        raise error(f"{path} has no cell {cell_name} (top cells: {tops})")
     return layout, cell
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import boundary
 from .placement import Grid, site_centre
 
 LAYERS = {
@@ -123,17 +124,7 @@ class Label:
 def read_layers(gds, cell_name):
     """Flat regions of every layer of the stack in the cell, its subcells flattened in, and its text labels."""
     path = Path(gds)
-    if not path.is_file():
-        raise RingCheckError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"{path} is not a readable GDS: {' '.join(str(error).split())}") from error
-    cell = layout.cell(cell_name)
-    if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise RingCheckError(f"{path} has no cell {cell_name} (top cells: {tops})")
+    layout, cell = boundary.load(path, cell_name, RingCheckError)
 
     # FLAT COPIES
     # Each region is filled by insert, which copies the shapes. A region made on the iterator itself reads the
