@@ -10,6 +10,7 @@ import pytest
 
 import case_arrays
 import case_gds
+from case_cli import user_error
 from pecdac import (array, bootsw_bench, cells, characterise, cli, crosscheck, models, pitch, placement, rcstudy,
                     runner, spec, steps)
 
@@ -17,17 +18,6 @@ REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
 CASES = Path(__file__).parent / "cases"
 LIMITS = Path(__file__).parent / "fixtures" / "pecdac8.limits.toml"
-
-
-def user_error(capsys, argv):
-    """The one stderr line of a pecdac command that must fail with status 2."""
-    status = cli.main([str(word) for word in argv])
-    captured = capsys.readouterr()
-    lines = captured.err.splitlines()
-    assert status == 2, captured
-    assert len(lines) == 1, captured.err
-    assert "Traceback" not in captured.err
-    return lines[0]
 
 
 def design_without(tmp_path, text):

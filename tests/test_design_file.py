@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from pecdac import cells, characterise, cli, placement, sizing
+from case_cli import user_error
+from pecdac import cells, characterise, placement, sizing
 
 REPO = Path(__file__).parents[1]
 DESIGN = REPO / "design" / "pecdac8.toml"
@@ -35,14 +36,9 @@ def files_under(folder):
 def refused(capsys, tmp_path, argv):
     """The one stderr line of a command that must fail with status 2 and leave tmp_path as it found it."""
     before = files_under(tmp_path)
-    status = cli.main([str(word) for word in argv])
-    captured = capsys.readouterr()
-    lines = captured.err.splitlines()
-    assert status == 2, captured
-    assert len(lines) == 1, captured.err
-    assert "Traceback" not in captured.err
+    line = user_error(capsys, argv)
     assert files_under(tmp_path) == before
-    return lines[0]
+    return line
 
 
 def build_argv(tmp_path, design):
