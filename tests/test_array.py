@@ -798,3 +798,18 @@ def test_drc_garbled_rule_line_fails(tmp_path, monkeypatch):
 def test_draw_without_stream_fails(tmp_path, monkeypatch):
     with pytest.raises(layout.LayoutError, match="Magic wrote no"):
         drawn(["DRCCOUNT 0"], tmp_path, monkeypatch, stream=None)
+
+
+# TRACK POSITIONS
+# Eight nets in a column fill the eight bit track positions; a ninth is one too many.
+
+@pytest.mark.parametrize("nets, crowded", [(8, {}), (9, {3: 9})], ids=["eight", "nine"])
+def test_crowded_columns_at_the_track_count(nets, crowded):
+    grid = placement.Grid(16, 4)
+    sites = dict.fromkeys(((row, column) for row in range(grid.total_rows) for column in range(grid.total_columns)),
+                          placement.VSS)
+    for row in range(nets):
+        sites[(row + 1, 3)] = f"bp{row}"
+    table = placement.Placement(8, grid, sites)
+    assert array.TRACKS - 1 == 8
+    assert array.crowded_columns(table) == crowded

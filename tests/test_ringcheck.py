@@ -111,7 +111,8 @@ def draw_strap(shapes, short=False):
 
 
 def draw(path, empty=(), top_off=(), bottom_off=(), no_plate=(), shift=None, half=None, extra=(), ring="closed",
-         ring_met1=True, drop=(), instances=False, doubled=(), strap=None, labels=None, stray_tap=False):
+         ring_met1=True, drop=(), instances=False, doubled=(), strap=None, labels=None, stray_tap=False,
+         tied_bottoms=()):
     """The clean synthetic array, or the array with the given faults; writes path and returns it."""
     shift, half = shift or {}, half or {}
     layout = db.Layout()
@@ -137,6 +138,8 @@ def draw(path, empty=(), top_off=(), bottom_off=(), no_plate=(), shift=None, hal
                 draw_unit(shapes, x, y, half.get(site, 1.0), shift.get(site, (0.0, 0.0)), site not in no_plate)
             if GRID.is_dummy(row, column):
                 draw_ties(shapes, x, y, site not in top_off, site not in bottom_off)
+            elif site in tied_bottoms:
+                draw_ties(shapes, x, y, top=False)
     for x, y, side in extra:
         square(shapes["capm"], x, y, side)
 
@@ -366,6 +369,11 @@ def test_via4_from_dummy_to_strap_fails(tmp_path):
     assert texts(report) == [
         "2 active units with a plate on the guard ring's net: sites (1, 1), (1, 2)",
         "layer met5 72/20: label vtopp on met5 at (7.500, 3.800) um is on the guard ring's net, shorted to vss"]
+
+
+def test_active_bottom_plate_on_the_ring_fails(tmp_path):
+    report = check(draw(tmp_path / "array.gds", tied_bottoms=[(2, 4)]))
+    assert texts(report) == ["1 active unit with a plate on the guard ring's net: site (2, 4)"]
 
 
 def test_missing_vss_label_fails(tmp_path):
