@@ -24,8 +24,8 @@ extract: cells
 	signoff extract $(SIGNOFF) pecdac8_bootsw
 
 # Characterisation of every candidate at every corner and the unit choice, then the capacitor array at its
-# measured pitch with its extracted bit weights, then the switches and inverters sized on that extraction, all
-# under build/
+# measured pitch with its extracted bit weights, then the switches and inverters sized on that extraction, then
+# the gating and drive cells and the whole pecdac8 drawn and extracted, all under build/
 build: extract
 	$(PECDAC) characterise --design $(DESIGN)
 	$(PECDAC) unit --design $(DESIGN)
@@ -34,6 +34,8 @@ build: extract
 	signoff extract $(SIGNOFF) pecdac8_array
 	$(PECDAC) weights --design $(DESIGN)
 	$(PECDAC) size --design $(DESIGN)
+	$(PECDAC) block --design $(DESIGN)
+	signoff extract $(SIGNOFF) pecdac8
 
 # The array alone, from the unit choice and pitch study already in build/
 array: $(INSTALLED)

@@ -3,8 +3,9 @@ import json
 import sys
 from pathlib import Path
 
-from pecdac import (array, benches, bootsw_bench, cells, characterise, crosscheck, fresh, layout, models, netlist,
-                    pitch, placement, rcstudy, report, ringcheck, runner, sizing, sizing_report, spec, steps, weights)
+from pecdac import (array, benches, block, blocklayout, bootsw_bench, cells, characterise, crosscheck, fresh, layout,
+                    models, netlist, pitch, placement, rcstudy, report, ringcheck, runner, sizing, sizing_report, spec,
+                    steps, weights)
 from pecdac import boundary
 
 DESIGN = "design/pecdac8.toml"
@@ -63,6 +64,26 @@ def limits_of(design, path):
     if not limits:
         raise cells.DesignError(f"{path} names no limits file")
     return limits
+
+
+def draw_block(arguments):
+    """The gating and drive cells from the sizing, then pecdac8 from every drawn cell."""
+    cells.load_design(arguments.design)
+    fresh.require_all([(arguments.sizing, [arguments.array_layout, arguments.design], "run pecdac size again"),
+                       (BOOTSW_GDS, [arguments.design], "run pecdac build again")])
+    sizing = block.read_sizing(arguments.sizing)
+    print(f"wrote {block.write_netlist(sizing, arguments.netlist, Path(arguments.sizing).as_posix())}")
+    folder = Path(arguments.build) / "layout"
+    gds = {name: folder / f"{name}.gds" for name in (array.CELL, block.BOOTSW, block.CTRL, block.DRIVE)}
+    layout.draw(block.ctrl(sizing), folder / block.CTRL, gds[block.CTRL])
+    plan, _ = blocklayout.draw_drive(sizing, gds[array.CELL], folder / block.DRIVE, gds[block.DRIVE])
+    top = folder / f"{block.TOP}.gds"
+    blocklayout.draw_top(plan, {name: str(path) for name, path in gds.items()}, folder / block.TOP, top)
+    status = 0
+    for name, path in [(block.CTRL, gds[block.CTRL]), (block.DRIVE, gds[block.DRIVE]), (block.TOP, top)]:
+        print(f"wrote {path}")
+        status |= check_boundary(path, name)
+    return status
 
 
 def write_doc(path, text):
@@ -381,6 +402,10 @@ def main(argv=None):
                 out="build/array_weights.json", doc="build/doc/array_weights.md", build="build")
     add_command(commands, "check-ring", check_ring, "the array's dummy ring, middle column and guard ring",
                 gds=ARRAY_GDS, cell=array.CELL, unit="build/unit.json")
+
+    # THE WHOLE BLOCK
+    add_command(commands, "block", draw_block, "draw the gating and drive cells and pecdac8 from the sizing",
+                sizing="build/sizing.json", array_layout=ARRAY_GDS, netlist="build/netlist", build="build")
 
     # BOOTSW BENCHES
     add_command(commands, "check-bootsw", check_bootsw,

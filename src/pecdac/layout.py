@@ -138,9 +138,10 @@ def geometry(device, mag):
     return geo
 
 
-def probe(cell, folder):
-    """Generates every device once and reads back its geometry."""
-    script = templates.render("probe.tcl.j2", devices=[(d, generator_parameters(d)) for d in cell.devices])
+def probe(cell, folder, parameters=generator_parameters):
+    """Generates every device once, with the generator parameters that parameters gives it, and reads back its
+    geometry."""
+    script = templates.render("probe.tcl.j2", devices=[(d, parameters(d)) for d in cell.devices])
     out = magic_command(script, folder)
     names = dict(re.findall(r"^CELLDEF (\S+) (\S+)$", out, re.M))
     missing = [d.name for d in cell.devices if d.name not in names]
@@ -184,14 +185,14 @@ def plan(cell, geos):
 
     top_edge = max(_shift(geos[d.name].extent, origins[d.name])[3] for d in row)
     caps = [d for d in cell.devices if d.is_cap]
-    if len(caps) != 1:
-        raise LayoutError(f"{cell.name} needs exactly one boost capacitor, has {len(caps)}")
-    cap = caps[0]
+    if len(caps) > 1:
+        raise LayoutError(f"{cell.name} has {len(caps)} capacitors; the row takes one boost capacitor at most")
+    cap_nets = [n for d in caps for n in (d.d, d.s)]
     unranked = [n for side in terminals.values() for n in side if n not in cell.order]
-    unranked += [n for n in (cap.d, cap.s) if n not in cell.order]
+    unranked += [n for n in cap_nets if n not in cell.order]
     if unranked:
         raise LayoutError(f"nets missing from the channel order of {cell.name}: {sorted(set(unranked))}")
-    bottom_nets = _spaced(set(terminals["bottom"]) | {cap.d, cap.s}, cell.order)
+    bottom_nets = _spaced(set(terminals["bottom"]) | set(cap_nets), cell.order)
     top_nets = _spaced(set(terminals["top"]), cell.order)
     track_y = {("bottom", n): -CHANNEL_GAP - i * TRACK_PITCH for i, n in enumerate(bottom_nets)}
     track_y.update({("top", n): top_edge + CHANNEL_GAP + i * TRACK_PITCH for i, n in enumerate(top_nets)})
@@ -224,24 +225,25 @@ def plan(cell, geos):
             spans[(side, net)] += [x - COLUMN_WIDTH, x + COLUMN_WIDTH]
 
     # BOOST CAPACITOR
-    cap_geo = geos[cap.name]
-    link_right = max([row_right] + list(column_x.values())) + COLUMN_WIDTH
-    cap_origin = (link_right + CAP_GAP - cap_geo.metal["met3"][0], CHANNEL_GAP - cap_geo.metal["met3"][1])
-    origins[cap.name] = cap_origin
-    top_plate = _shift(cap_geo.metal["top"], cap_origin)
-    plate = _shift(cap_geo.metal["met3"], cap_origin)
-    y = track_y[("bottom", cap.d)]
-    x = top_plate[0] + STRAP
-    shapes.append(Shape("metal4", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, top_plate[1] + STRAP)))
-    shapes.append(Shape("metal3", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y + STRAP // 2)))
-    shapes.append(Shape("via3", (x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)))
-    shapes.append(Shape("via2", (x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)))
-    spans[("bottom", cap.d)] += [x - STRAP, x + STRAP]
-    y = track_y[("bottom", cap.s)]
-    x = plate[2] - STRAP
-    shapes.append(Shape("metal3", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, plate[1] + 10)))
-    shapes.append(Shape("via2", (x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)))
-    spans[("bottom", cap.s)] += [x - STRAP, x + STRAP]
+    for cap in caps:
+        cap_geo = geos[cap.name]
+        link_right = max([row_right] + list(column_x.values())) + COLUMN_WIDTH
+        cap_origin = (link_right + CAP_GAP - cap_geo.metal["met3"][0], CHANNEL_GAP - cap_geo.metal["met3"][1])
+        origins[cap.name] = cap_origin
+        top_plate = _shift(cap_geo.metal["top"], cap_origin)
+        plate = _shift(cap_geo.metal["met3"], cap_origin)
+        y = track_y[("bottom", cap.d)]
+        x = top_plate[0] + STRAP
+        shapes.append(Shape("metal4", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, top_plate[1] + STRAP)))
+        shapes.append(Shape("metal3", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, y + STRAP // 2)))
+        shapes.append(Shape("via3", (x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)))
+        shapes.append(Shape("via2", (x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)))
+        spans[("bottom", cap.d)] += [x - STRAP, x + STRAP]
+        y = track_y[("bottom", cap.s)]
+        x = plate[2] - STRAP
+        shapes.append(Shape("metal3", (x - STRAP // 2, y - STRAP // 2, x + STRAP // 2, plate[1] + 10)))
+        shapes.append(Shape("via2", (x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)))
+        spans[("bottom", cap.s)] += [x - STRAP, x + STRAP]
 
     # TRACKS AND PORTS
     left = min(min(v) for v in spans.values() if v) - 2 * TRACK_PITCH

@@ -17,6 +17,8 @@ SETTINGS = {
     "mismatch_3sigma_lsb": (0, False),
     "noise_lsb": (0, False),
     "droop_lsb": (0, False),
+    "driver_fanout": (1, False),
+    "driver_ratio": (0, False),
 }
 
 # The residue of each step is read settle_window_ns after the middle of its edge, inside the step transient's window.
@@ -256,6 +258,46 @@ def inverter_widths(tables, bit_table, values, tau_target):
     return rows
 
 
+# DRIVERS AND GATING
+
+def driver_stage(load_um, values):
+    """An inverter that drives load_um of gate width at the design file's fan-out: its pfet and nfet together are
+    load/F wide, split r:1, each rounded up and held at the least width."""
+    total = load_um / values["driver_fanout"]
+    n = total / (1 + values["driver_ratio"])
+    widths = {"p": max(round_up(total - n, values["width_step"]), values["min_width"]),
+              "n": max(round_up(n, values["width_step"]), values["min_width"])}
+    return {**widths, "load_um": load_um, "needed_um": total}
+
+
+def driver_widths(inverters, values):
+    """The code drivers of each bit. The P side's inverter takes B and gives its complement to the bottom-plate
+    inverter, so that the plate goes to VREFP for B = 1. The N side takes the complement of the code, so a smaller
+    inverter comes first and the same last stage follows it."""
+    found = []
+    for row in inverters:
+        last = driver_stage(row["p"]["w"] + row["n"]["w"], values)
+        first = driver_stage(last["p"] + last["n"], values)
+        found.append({"bit": row["bit"], "p_side": [last], "n_side": [first, last]})
+    return found
+
+
+def gating_widths(cell, values):
+    """The PD gating of the four boost cells: EN of each pair is SAMPLE or RESET AND NOT PD, a NAND and an
+    inverter, and PD reaches the cells through two inverters. Each stage drives the gates that follow it at the
+    design file's fan-out; a NAND's nfets are in series, so each is twice the inverter's."""
+    en = sum(d.w for d in cell.devices if not d.is_cap and d.g == "en")
+    pd = sum(d.w for d in cell.devices if not d.is_cap and d.g == "pd")
+    if not en or not pd:
+        raise SizingError(f"{cell.name} has no gate on en or on pd to drive")
+    enable = driver_stage(2 * en, values)
+    nand = driver_stage(enable["p"] + enable["n"], values)
+    nand = {**nand, "n": round_up(2 * nand["n"], values["width_step"])}
+    pdi = driver_stage(4 * pd, values)
+    pdb = driver_stage(pdi["p"] + pdi["n"] + 2 * (nand["p"] + nand["n"]), values)
+    return {"en_load_um": en, "pd_load_um": pd, "enable": enable, "nand": nand, "pdi": pdi, "pdb": pdb}
+
+
 # BOOST SWITCH
 
 def track_width(tables, plate_table, tau_target):
@@ -431,6 +473,8 @@ def size(design, tables, array):
         raise SizingError(f"the drawn switch is {reset['widths']['bootsw']} um and the wake needs "
                           f"{reset['needed_bootsw']:.3f} um at {reset['needed_corner']}")
     tg = tg_study(tables, side, values, track_target, plate_table)
+    drivers = driver_widths(inverters, values)
+    gating = gating_widths(cells.bootsw(design), values)
     budgets = [(item["name"], item["figure"], item["budget"], item["corner"], item["relation"], item["source"])
                for item in found["unit"]["budgets"]]
 
@@ -446,7 +490,10 @@ def size(design, tables, array):
         "boost": boost,
         "reset": reset,
         "tg": tg,
-        "rows": rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables),
+        "drivers": drivers,
+        "gating": gating,
+        "rows": rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables)
+        + driver_rows(drivers, gating, values),
     })
     return found
 
@@ -512,6 +559,29 @@ def rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, 
         "name": "bottom-plate flavour", "value": "nfet_01v8, pfet_01v8", "unit": "", "how": "plan",
         "relation": "standard threshold for power-down leakage", "source": SCALING,
         "inputs": "", "corner": "tt", "run": "char_inverter_tt", "margin": None})
+    return found
+
+
+def driver_rows(drivers, gating, values):
+    """One row a driver and gating device: its width from the gate width that the stage drives."""
+    relation = f"W_p + W_n = W_load / F, W_p = r·W_n, F = {values['driver_fanout']:g}, r = {values['driver_ratio']:g}"
+    found = []
+
+    def add(name, stage, inputs):
+        for device, model in (("p", "pfet_01v8"), ("n", "nfet_01v8")):
+            found.append({"name": f"{name} {model} width", "value": stage[device], "unit": "um",
+                          "how": "least width, clamped" if stage[device] == values["min_width"] else "relation",
+                          "relation": relation, "source": OWN, "inputs": inputs, "corner": "", "run": "",
+                          "margin": None})
+
+    for row in drivers:
+        last, first = row["p_side"][0], row["n_side"][0]
+        add(f"bit {row['bit']} driver", last, f"bottom-plate inverter gates {last['load_um']:.2f} um")
+        add(f"bit {row['bit']} N-side complement", first, f"driver gates {first['load_um']:.2f} um")
+    add("EN driver", gating["enable"], f"EN gates of two boost cells, {gating['enable']['load_um']:.2f} um")
+    add("EN NAND", gating["nand"], f"EN driver gates {gating['nand']['load_um']:.2f} um; series nfets doubled")
+    add("PD driver", gating["pdi"], f"PD gates of four boost cells, {gating['pdi']['load_um']:.2f} um")
+    add("PD inverter", gating["pdb"], f"PD driver and NAND gates {gating['pdb']['load_um']:.2f} um")
     return found
 
 

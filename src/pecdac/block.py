@@ -1,0 +1,142 @@
+"""The whole pecdac8: the PD gating, the bottom-plate inverters with their code drivers, and the top cell that
+joins them to the array and the four boost cells. Every width comes from build/sizing.json."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import array, cells
+
+TOP = "pecdac8"
+CTRL = "pecdac8_ctrl"
+DRIVE = "pecdac8_drive"
+BOOTSW = "pecdac8_bootsw"
+LENGTH = 0.15           # every driver, gate and bottom-plate inverter (characterise.inverter_l)
+
+
+class BlockError(ValueError):
+    pass
+
+
+def top_ports(bits):
+    """The ports of ../shared/architecture.md, in its order, with B from the top bit down."""
+    return ("vdd", "vss", "vrefp", "vrefn", "vcm", "vinp", "vinn", "vtopp", "vtopn", "sample", "reset", "pd") \
+        + tuple(f"b{bit}" for bit in range(bits - 1, -1, -1))
+
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"sizing {path} is missing; run pecdac size")
+    try:
+        table = json.loads(path.read_text())
+        inverters = {row["bit"]: row for row in table["inverters"]}
+        drivers = {row["bit"]: row for row in table["drivers"]}
+        gating = table["gating"]
+        bits = table["settings"]["bits"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise BlockError(f"{path} is not as pecdac size writes it ({type(error).__name__} {error})") from error
+    if sorted(inverters) != list(range(bits)) or sorted(drivers) != list(range(bits)):
+        raise BlockError(f"{path} does not size every one of {bits} bits")
+    return {"inverters": inverters, "drivers": drivers, "gating": gating, "bits": bits, "path": path}
+
+
+def _inverter(name, stage, a, y, p_source="vdd", n_source="vss"):
+    return (cells.Device(f"{name}p", "pfet_01v8", stage["p"], LENGTH, y, a, p_source, "vdd"),
+            cells.Device(f"{name}n", "nfet_01v8", stage["n"], LENGTH, y, a, n_source, "vss"))
+
+
+def ctrl(sizing):
+    """pecdac8_ctrl: SEN = SAMPLE AND NOT PD, REN = RESET AND NOT PD, PDI = PD through two inverters. With PD high
+    both enables are low and every boost cell sees PD, so all four are off whatever SAMPLE and RESET do."""
+    g = sizing["gating"]
+    devices = _inverter("mpb", g["pdb"], "pd", "pdb") + _inverter("mpi", g["pdi"], "pdb", "pdi")
+    for name, source, nand_out, out in (("s", "sample", "snb", "sen"), ("r", "reset", "rnb", "ren")):
+        devices += (
+            cells.Device(f"m{name}ap", "pfet_01v8", g["nand"]["p"], LENGTH, nand_out, source, "vdd", "vdd"),
+            cells.Device(f"m{name}bp", "pfet_01v8", g["nand"]["p"], LENGTH, nand_out, "pdb", "vdd", "vdd"),
+            cells.Device(f"m{name}an", "nfet_01v8", g["nand"]["n"], LENGTH, nand_out, source, f"{name}m", "vss"),
+            cells.Device(f"m{name}bn", "nfet_01v8", g["nand"]["n"], LENGTH, f"{name}m", "pdb", "vss", "vss"),
+        ) + _inverter(f"m{name}e", g["enable"], nand_out, out)
+    # The generic row puts each device's pfets and nfets in the order given; the generator groups wells.
+    devices = tuple(sorted(devices, key=lambda d: not d.is_pfet))
+    order = ("pdb", "snb", "rnb", "sm", "rm", "sample", "reset", "pd", "sen", "ren", "pdi", "vss", "vdd")
+    return cells.Cell(CTRL, ("sample", "reset", "pd", "sen", "ren", "pdi", "vdd", "vss"), devices, order)
+
+
+@dataclass(frozen=True)
+class Slice:
+    """One inverter of the drive cell: its row, the bit net it serves and its two devices."""
+    row: int
+    side: str
+    bit: int
+    pfet: cells.Device
+    nfet: cells.Device
+
+    @property
+    def input(self):
+        return self.pfet.g
+
+    @property
+    def output(self):
+        return self.pfet.d
+
+
+def drive_slices(sizing):
+    """Row 0 holds the bottom-plate inverters between VREFP and VREFN, row 1 the driver of each, row 2 the N side's
+    complement. The P side's plate follows B; the N side's follows its complement."""
+    found = []
+    for bit in range(sizing["bits"] - 1, -1, -1):
+        inverter, driver = sizing["inverters"][bit], sizing["drivers"][bit]
+        main = {"p": inverter["p"]["w"], "n": inverter["n"]["w"]}
+        p = _inverter(f"mbp{bit}", main, f"gp{bit}", f"bp{bit}", "vrefp", "vrefn")
+        n = _inverter(f"mbn{bit}", main, f"gn{bit}", f"bn{bit}", "vrefp", "vrefn")
+        found += [Slice(0, "p", bit, *p), Slice(0, "n", bit, *n)]
+        found.append(Slice(1, "p", bit, *_inverter(f"mdp{bit}", driver["p_side"][0], f"b{bit}", f"gp{bit}")))
+        found.append(Slice(1, "n", bit, *_inverter(f"mdn{bit}", driver["n_side"][1], f"cn{bit}", f"gn{bit}")))
+        found.append(Slice(2, "n", bit, *_inverter(f"mcn{bit}", driver["n_side"][0], f"b{bit}", f"cn{bit}")))
+    return found
+
+
+def drive_ports(bits):
+    codes = [f"b{bit}" for bit in range(bits - 1, -1, -1)]
+    plates = [f"{side}{bit}" for side in ("bp", "bn") for bit in range(bits - 1, -1, -1)]
+    return tuple(codes + plates + ["vrefp", "vrefn", "vdd", "vss"])
+
+
+def drive(sizing):
+    slices = drive_slices(sizing)
+    devices = tuple(device for s in slices for device in (s.pfet, s.nfet))
+    return cells.Cell(DRIVE, drive_ports(sizing["bits"]), devices)
+
+
+def top_netlist(bits, source):
+    """The top cell's subcircuit: each dummy LSB unit's bottom plate on VREFN."""
+    array_nets = []
+    for net in array.ports(bits):
+        array_nets.append("vrefn" if net in ("bpd", "bnd") else net)
+    lines = [
+        f"* {TOP}: generated by pecdac block from {source}; edit the generator, not this file",
+        f".subckt {TOP} {' '.join(top_ports(bits))}",
+        f"xarray {' '.join(array_nets)} {array.CELL}",
+        f"xsp vinp vtopp sen pdi vdd vss {BOOTSW}",
+        f"xrp vcm vtopp ren pdi vdd vss {BOOTSW}",
+        f"xsn vinn vtopn sen pdi vdd vss {BOOTSW}",
+        f"xrn vcm vtopn ren pdi vdd vss {BOOTSW}",
+        f"xctrl sample reset pd sen ren pdi vdd vss {CTRL}",
+        f"xdrive {' '.join(drive_ports(bits))} {DRIVE}",
+        f".ends {TOP}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(sizing, folder, source):
+    """build/netlist/pecdac8.spice: the gating and drive cells and the top cell; the array and the boost cell come
+    from their own netlists."""
+    from . import templates
+    parts = [templates.render("cell.spice.j2", cell=cell, source=source, command="pecdac block")
+             for cell in (ctrl(sizing), drive(sizing))]
+    path = Path(folder) / f"{TOP}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(parts) + top_netlist(sizing["bits"], source))
+    return path
