@@ -44,7 +44,7 @@ array: $(INSTALLED)
 # The committed netlists, generated benches and sizing report; signoff's rebuilt check holds them to build/.
 views: build
 	$(PECDAC) netlist --design $(DESIGN)
-	cp build/netlist/pecdac8_array.spice build/netlist/pecdac8_pitch.spice netlist/
+	cp build/netlist/pecdac8_array.spice build/netlist/pecdac8_pitch.spice build/netlist/pecdac8.spice netlist/
 	cp build/doc/sizing.md build/doc/array_* doc/
 
 # The ring check's tests edit copies of the array that `make build` drew.

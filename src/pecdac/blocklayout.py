@@ -536,3 +536,15 @@ def draw_top(drive_plan, gds_files, folder, gds, drc=False):
                     reads=[Path(p).resolve() for p in gds_files.values()], drc=drc)
     out = layout.write_gds(script, Path(folder) / "draw", gds, block.TOP)
     return drc_counts(out, Path(folder) / "draw") if drc else None
+
+
+def write_lef(folder, cell, lef):
+    """The cell's LEF abstract, by Magic from the cell as its boundary stage saved it: the boundary as its size, each
+    labelled port a pin, and every other shape hidden under obstructions."""
+    from pathlib import Path
+    lef = Path(lef).resolve()
+    lef.unlink(missing_ok=True)
+    layout.magic_command(f"load {cell}\nlef write {lef} -hide\nquit -noprompt\n", Path(folder), "lef")
+    if not lef.is_file():
+        raise layout.LayoutError(f"Magic wrote no {lef}")
+    return lef

@@ -1,6 +1,6 @@
 # pecdac-sizer
 
-pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. Its drawn cells are pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset, and pecdac8_array, the common-centroid array of 2 x 256 cap_mim_m3_1 units with its dummy ring and guard ring. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it, doc/array.md describes the array, and doc/array_pitch.md and doc/array_weights.md give its measured pitch and extracted bit weights.
+pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. It is drawn whole from five cells: pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset; pecdac8_array, the common-centroid array of 2 x 256 cap_mim_m3_1 units with its dummy ring and guard ring; pecdac8_drive, the bottom-plate inverters between VREFP and VREFN with their code drivers; pecdac8_ctrl, the PD gating of the four boost cells; and the top cell pecdac8, whose LEF abstract the build writes beside its GDS. doc/pecdac8.md describes the block. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it, doc/array.md describes the array, and doc/array_pitch.md and doc/array_weights.md give its measured pitch and extracted bit weights.
 
 ## Set-up
 
@@ -19,9 +19,9 @@ make test     # the unit tests, the short ngspice tests and the ring check's tes
 |---|---|
 | `make` | `make build`, then `make views` |
 | `make cells` | renders build/netlist/ and build/benches/, and draws build/layout/*.gds |
-| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and chooses the unit capacitor (build/unit.json); then measures the array pitch by Magic's full DRC of a small array (build/doc/array_pitch.*, and the study cell pecdac8_pitch), draws pecdac8_array at the design file's pitch, extracts it and writes its bit weights (build/doc/array_weights.md); last, sizes the switches and bottom-plate inverters on the extracted array and steps every bit on it at ss_cold (build/sizing.json, build/doc/sizing.md) |
+| `make build` | `make cells`, extracts pecdac8_bootsw with `signoff extract`, characterises every candidate at every corner (build/char/*.json) and chooses the unit capacitor (build/unit.json); then measures the array pitch by Magic's full DRC of a small array (build/doc/array_pitch.*, and the study cell pecdac8_pitch), draws pecdac8_array at the design file's pitch, extracts it and writes its bit weights (build/doc/array_weights.md); then sizes the switches, bottom-plate inverters, code drivers and PD gating on the extracted array and steps every bit on it at ss_cold (build/sizing.json, build/doc/sizing.md); last, draws pecdac8_ctrl, pecdac8_drive and pecdac8 with its LEF (build/layout/) and extracts pecdac8 |
 | `make array` | draws pecdac8_array again from the unit choice and pitch study already in build/ |
-| `make views` | renders the committed netlist/ and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
+| `make views` | renders the committed netlist/ (pecdac8.spice holds the gating cell, the drive cell and the top cell) and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
 | `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio and measures the cell's hold current from VDD with EN and PD low at every corner; writes build/doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
 | `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %). Writes build/doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
