@@ -1,6 +1,6 @@
 # pecdac8
 
-pecdac8 is a differential 8-bit charge-redistribution DAC for a 2 MS/s SAR converter running from 1.2 V. It samples VINP and VINN on the top plates of two binary-weighted arrays of cap_mim_m3_1 units and then steps the bottom plates between VREFP and VREFN under control of the SAR logic outside the block. The top plates, VTOPP and VTOPN, go straight to the comparator. One LSB is 2·VDD/256 of VTOPP − VTOPN. The boost switch, pecdac8_bootsw, and the capacitor array, pecdac8_array, are drawn so far.
+pecdac8 is a differential 8-bit charge-redistribution DAC for a 2 MS/s SAR converter running from 1.2 V. It samples VINP and VINN on the top plates of two binary-weighted arrays of cap_mim_m3_1 units and then steps the bottom plates between VREFP and VREFN under control of the SAR logic outside the block. The top plates, VTOPP and VTOPN, go straight to the comparator. One LSB is 2·VDD/256 of VTOPP − VTOPN. The block is drawn whole from four cells: the boost switch pecdac8_bootsw, the capacitor array pecdac8_array, the bottom-plate inverters with their code drivers in pecdac8_drive, and the PD gating pecdac8_ctrl.
 
 ## Ports
 
@@ -70,3 +70,38 @@ A pfet that holds VDD across its channel in power-down, or while the switch is o
 ## The capacitor array
 
 pecdac8_array holds both arrays in one common-centroid grid of 16 × 32 generator units at 5.12 × 3.75 um, with a dummy column between the halves, a dummy ring around the grid and a closed p+ tap ring on VSS (doc/array.md). Its extracted bit weights lie within 0.022 units of the binary ratio on both sides (doc/array_weights.md, ngspice run weights_pecdac8_array_tt).
+
+## The bottom-plate inverters and code drivers
+
+pecdac8_drive holds one inverter for every bit and side between VREFP and VREFN, each under its bit's pin at the bottom edge of the array, so that its output rises on met3 straight into the pin. Bit 7 sits at the outer edge of each half and bit 0 next to the dummy LSB, whose pins the cell ties to VREFN. Under each inverter is its driver, and under the N side's drivers a smaller inverter that takes the complement of B. The P plate therefore goes to VREFP for B = 1 and the N plate for B = 0, through two and three stages. The code lines B[7:0] run on met4 along the outer edge of the cell.
+
+Each row keeps its pfets in one n-well inside an n-tap ring on VDD. A met2 channel under the pfets carries VDD, VREFP, VREFN and VSS and joins the two drains on met1, and a p+ tap ring on VSS closes round all three rows. The reference rails are 0.8 um wide. The bottom-plate inverters' widths come from the settling relation on the extracted array (doc/sizing.md). Each driver drives the gates of the stage after it at a fan-out of 4 with pfets twice the width of their nfets, from 3.12/1.56 um for bit 7 down to the least width of 0.42 um for bits 2 to 0.
+
+The cell adds wiring to each bit net beyond the array's own, 10 fF on bp7 (557.5 fF against 547.7 fF in the array alone) and 4.7 fF on bp0 (35.8 fF against 31.1 fF), counted from the extracted pecdac8 and pecdac8_array of `signoff extract`. The sizing takes its loads from the array alone. The 4.7 fF lengthens the time constant of bit 0, the bit with the smallest load, by about a tenth, from 2.26 ns to about 2.5 ns at ss_cold, against the bound of 3.21 ns.
+
+## The PD gating
+
+pecdac8_ctrl gives the four boost cells their enables and power-down. SEN is SAMPLE AND NOT PD and REN is RESET AND NOT PD, each a NAND and an inverter, and PD reaches the cells' pd inputs through two inverters. With PD high both enables are low and every cell sees PD, whatever SAMPLE and RESET do. The stages are sized at the same fan-out of 4 from the gates of the boost cells, 9.5 um on each cell's EN and 7 um on its PD.
+
+| Stage | Drives | pfet (um) | nfet (um) |
+|---|---|---|---|
+| PD inverter | PD driver and both NANDs | 1.72 | 0.86 |
+| PD driver | PD of four cells | 4.67 | 2.34 |
+| NAND | its inverter | 0.80 | 0.84 each, in series |
+| EN inverter | EN of two cells | 3.17 | 1.59 |
+
+All devices of both cells are standard-threshold nfet_01v8 and pfet_01v8 at L = 0.15 um.
+
+## Floorplan
+
+The array lies in the middle with pecdac8_drive under it. The four boost cells stand above the array in two rows, the sampling cells over the reset cells, with the P cells mirrored so that the pins of both sides face a wiring gap of ten met3 lines between them. That gap sits where the top row's met5 straps of the two halves end, and each top plate drops on met5 from the gap onto its half's strap. pecdac8_ctrl sits above the N sampling cell with its pins on the gap. VDD and VSS run on met4 across the top of the array and down its sides on the drive cell's end straps. Every port is labelled on metal in the top cell: the inputs and controls at the top of their lines in the gap, the top plates on their met5 drops, VREFP and VREFN at the left end of their rails, and B[7:0] at the left end of the code lines.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| pecdac8 | 186.69 × 238.95 | 44610 |
+| pecdac8_array | 180.39 × 78.88 | 14229 |
+| pecdac8_drive | 186.39 × 71.55 | 13336 |
+| pecdac8_bootsw (each of four) | 73.125 × 30.10 | 2201.1 |
+| pecdac8_ctrl | 35.26 × 15.83 | 558.17 |
+
+The areas are the lvs figures of `signoff run signoff/pecdac8.toml`, and the block's lies within the stretch row's 0.05 mm2. Extracted, each top plate carries 26 fF of wiring from the block over what the array alone holds (364.7 fF against 338.7 fF in the nets of pecdac8 and pecdac8_array), within the 50 fF allowance that the sizing reserves for it.

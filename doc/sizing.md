@@ -35,6 +35,46 @@ The unit is chosen before the array is drawn, on the least that a top plate hold
 | sampling switch flavour | nfet_01v8_lvt, boosted | study | TG width for tracking, then its droop | TG 314 um a device droops 1.16e+04 LSB | ff_hot | char_tg_ff_hot |  | time-interleaved SAR thesis, 4.2 |
 | reset switch flavour | nfet_01v8_lvt, boosted | study | nvt kept only if its droop holds | nvt 1.15 um droops 1.83e+03 LSB | ff_hot | char_nvt_ff_hot |  | own relation |
 | bottom-plate flavour | nfet_01v8, pfet_01v8 | plan | standard threshold for power-down leakage |  | tt | char_inverter_tt |  | time-interleaved SAR thesis, 5.1.2 |
+| bit 7 driver pfet_01v8 width | 3.12 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 18.68 um |  |  |  | own relation |
+| bit 7 driver nfet_01v8 width | 1.56 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 18.68 um |  |  |  | own relation |
+| bit 7 N-side complement pfet_01v8 width | 0.78 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 4.68 um |  |  |  | own relation |
+| bit 7 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 4.68 um |  |  |  | own relation |
+| bit 6 driver pfet_01v8 width | 2.34 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 14.02 um |  |  |  | own relation |
+| bit 6 driver nfet_01v8 width | 1.17 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 14.02 um |  |  |  | own relation |
+| bit 6 N-side complement pfet_01v8 width | 0.59 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 3.51 um |  |  |  | own relation |
+| bit 6 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 3.51 um |  |  |  | own relation |
+| bit 5 driver pfet_01v8 width | 1.63 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 9.73 um |  |  |  | own relation |
+| bit 5 driver nfet_01v8 width | 0.82 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 9.73 um |  |  |  | own relation |
+| bit 5 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 2.45 um |  |  |  | own relation |
+| bit 5 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 2.45 um |  |  |  | own relation |
+| bit 4 driver pfet_01v8 width | 0.94 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 5.61 um |  |  |  | own relation |
+| bit 4 driver nfet_01v8 width | 0.47 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 5.61 um |  |  |  | own relation |
+| bit 4 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 1.41 um |  |  |  | own relation |
+| bit 4 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 1.41 um |  |  |  | own relation |
+| bit 3 driver pfet_01v8 width | 0.58 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 3.44 um |  |  |  | own relation |
+| bit 3 driver nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 3.44 um |  |  |  | own relation |
+| bit 3 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 1.00 um |  |  |  | own relation |
+| bit 3 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 1.00 um |  |  |  | own relation |
+| bit 2 driver pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.98 um |  |  |  | own relation |
+| bit 2 driver nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.98 um |  |  |  | own relation |
+| bit 2 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| bit 2 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| bit 1 driver pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.37 um |  |  |  | own relation |
+| bit 1 driver nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.37 um |  |  |  | own relation |
+| bit 1 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| bit 1 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| bit 0 driver pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.01 um |  |  |  | own relation |
+| bit 0 driver nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | bottom-plate inverter gates 1.01 um |  |  |  | own relation |
+| bit 0 N-side complement pfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| bit 0 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
+| EN driver pfet_01v8 width | 3.17 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN gates of two boost cells, 19.00 um |  |  |  | own relation |
+| EN driver nfet_01v8 width | 1.59 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN gates of two boost cells, 19.00 um |  |  |  | own relation |
+| EN NAND pfet_01v8 width | 0.8 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um; series nfets doubled |  |  |  | own relation |
+| EN NAND nfet_01v8 width | 0.84 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um; series nfets doubled |  |  |  | own relation |
+| PD driver pfet_01v8 width | 4.67 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD gates of four boost cells, 28.00 um |  |  |  | own relation |
+| PD driver nfet_01v8 width | 2.34 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD gates of four boost cells, 28.00 um |  |  |  | own relation |
+| PD inverter pfet_01v8 width | 1.72 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD driver and NAND gates 10.29 um |  |  |  | own relation |
+| PD inverter nfet_01v8 width | 0.86 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD driver and NAND gates 10.29 um |  |  |  | own relation |
 
 A value drawn and checked is the drawn pecdac8_bootsw's. Its other devices were sized around the switch by transient study, so the tool holds the drawn width against the relation and stops when it falls short, instead of scaling the cell by itself.
 
