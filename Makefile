@@ -47,7 +47,8 @@ views: build
 	cp build/netlist/pecdac8_array.spice build/netlist/pecdac8_pitch.spice netlist/
 	cp build/doc/sizing.md build/doc/array_* doc/
 
-# The ring check's tests edit copies of the array that `make build` drew.
+# The ring check's tests edit copies of the array that `make build` drew, and the block's tests read its netlist
+# and the drive cell drawn under the array.
 test: $(INSTALLED)
 	$(VENV_PYTHON) -m pytest -q tests
 

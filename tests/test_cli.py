@@ -480,6 +480,63 @@ def test_missing_input_named(tmp_path, capsys, no_magic, stage, name):
     assert no_magic == []
 
 
+# THE WHOLE BLOCK
+# pecdac block checks the boost cell's stream at a fixed path, so each test points that path into tmp_path.
+
+@pytest.fixture
+def block_inputs(tmp_path, monkeypatch):
+    files = inputs(tmp_path)
+    monkeypatch.setattr(cli, "BOOTSW_GDS", str(files[BOOTSW_GDS]))
+    argv = ["block", "--design", files["design.toml"], "--sizing", files["sizing.json"], "--array-layout",
+            files[ARRAY_GDS], "--netlist", tmp_path / "made" / "netlist", "--build", tmp_path / "made"]
+    return files, argv
+
+
+def block_refused(capsys, tmp_path, argv):
+    line = user_error(capsys, argv)
+    assert not (tmp_path / "made").exists()
+    return line
+
+
+def test_block_without_sizing(tmp_path, capsys, block_inputs):
+    files, argv = block_inputs
+    files["sizing.json"].unlink()
+    line = block_refused(capsys, tmp_path, argv)
+    assert line == f"pecdac: {files['sizing.json']} is missing; run pecdac size again"
+
+
+@pytest.mark.parametrize("source", ["design.toml", ARRAY_GDS])
+def test_block_with_sizing_older_than_its_source(tmp_path, capsys, block_inputs, source):
+    files, argv = block_inputs
+    stamp(files[source], files["sizing.json"].stat().st_mtime + 1)
+    line = block_refused(capsys, tmp_path, argv)
+    assert line == (f"pecdac: {files['sizing.json']} is older than {files[source]}, which it was made from; "
+                    "run pecdac size again")
+
+
+def test_block_with_boost_cell_older_than_design(tmp_path, capsys, block_inputs):
+    files, argv = block_inputs
+    stamp(files["design.toml"], files[BOOTSW_GDS].stat().st_mtime + 1)
+    for name in ("sizing.json", ARRAY_GDS):
+        stamp(files[name], files[BOOTSW_GDS].stat().st_mtime + 2)
+    line = block_refused(capsys, tmp_path, argv)
+    assert line == (f"pecdac: {files[BOOTSW_GDS]} is older than {files['design.toml']}, which it was made from; "
+                    "run pecdac build again")
+
+
+@pytest.mark.parametrize("text, words", [('{"inverters": \n', "is not as pecdac size writes it (JSONDecodeError"),
+                                         ("{}\n", "is not as pecdac size writes it (KeyError"),
+                                         (json.dumps({"inverters": [], "drivers": [], "gating": {},
+                                                      "settings": {"bits": 8}}), "does not size every one of 8 bits")],
+                         ids=["cut", "empty", "no bits"])
+def test_block_with_unusable_sizing(tmp_path, capsys, block_inputs, text, words):
+    files, argv = block_inputs
+    files["sizing.json"].write_text(text)
+    stamp(files["sizing.json"], EPOCH + 1000)
+    line = block_refused(capsys, tmp_path, argv)
+    assert str(files["sizing.json"]) in line and words in line
+
+
 # LIMITS FILE
 
 def test_garbled_limits_names_file(tmp_path, capsys):

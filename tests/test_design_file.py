@@ -156,6 +156,35 @@ def test_bit_count_must_fill_the_array(tmp_path, capsys):
     assert "sizing.bits = 9 needs 2^9 units" in line and "is 256" in line
 
 
+# DRIVER SETTINGS
+@pytest.mark.parametrize("old, new, words", [
+    ("driver_fanout = 4", "driver_fanout = 0.9999999999999999", "sizing.driver_fanout = 0.9999999999999999 is under 1"),
+    ("driver_ratio = 2", "driver_ratio = 0", "sizing.driver_ratio = 0 is not positive"),
+    ("driver_ratio = 2", "driver_ratio = -2", "sizing.driver_ratio = -2 is not positive"),
+    ("driver_fanout = 4", 'driver_fanout = "4"', "sizing.driver_fanout must be a finite number, got '4'"),
+    ("driver_ratio = 2", "driver_ratio = nan", "sizing.driver_ratio must be a finite number, got nan"),
+    ("driver_fanout = 4", "driver_fanout = true", "sizing.driver_fanout must be a finite number, got True"),
+    ("driver_ratio = 2", "driver_ratio = [2]", "sizing.driver_ratio must be a finite number, got [2]"),
+    ("driver_fanout = 4 ", "", "sizing.driver_fanout is missing"),
+], ids=["fanout_under_one", "ratio_zero", "ratio_negative", "fanout_string", "ratio_nan", "fanout_bool",
+        "ratio_list", "fanout_missing"])
+def test_driver_setting_refused(tmp_path, capsys, old, new, words):
+    design = edited(tmp_path, old, new)
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert str(design) in line and words in line
+
+
+@pytest.mark.parametrize("old, new", [("driver_fanout = 4", "driver_fanout = 1"),
+                                      ("driver_ratio = 2", "driver_ratio = 1e-300")], ids=["fanout", "ratio"])
+def test_driver_setting_at_its_limit_is_read(tmp_path, old, new):
+    cells.load_design(edited(tmp_path, old, new))
+
+
+def test_misspelt_driver_key_is_refused(tmp_path, capsys):
+    design = edited(tmp_path, "driver_ratio = 2", "driver_ratio = 2\ndriver_fanouts = 4")
+    line = refused(capsys, tmp_path, netlist_argv(tmp_path, design))
+    assert "[sizing] has unknown keys driver_fanouts" in line
+
 def test_valid_design_reads_as_toml():
     assert cells.load_design(DESIGN) == tomllib.loads(DESIGN.read_text())
 

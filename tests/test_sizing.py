@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -509,6 +510,89 @@ def test_orders_do_move_the_levels(tables):
     assert list(corners_reversed(tables)["bootsw"]["off"]) == ["ss_hot", "tt"]
 
 
+# DRIVERS AND GATING
+# F = 4, r = 2: a stage's pfet and nfet together are a quarter of the gate width it drives, split 2:1.
+# 18.68 um of gate: 4.67 um, nfet 1.5567 up to 1.56 um, pfet 3.1133 up to 3.12 um.
+# 2 um of gate: 0.5 um, nfet 0.17 and pfet 0.34 um, both held at 0.42 um.
+# 4 um of gate: 1.0 um, nfet 0.34 um held at 0.42 um, pfet 0.67 um.
+
+@pytest.mark.parametrize("load, p, n", [(18.68, 3.12, 1.56), (2.0, 0.42, 0.42), (4.0, 0.67, 0.42)],
+                         ids=["msb", "both clamped", "nfet clamped"])
+def test_hand_driver_stage(design, load, p, n):
+    stage = sizing.driver_stage(load, sizing.settings(design))
+    assert (stage["p"], stage["n"]) == (pytest.approx(p, abs=1e-9), pytest.approx(n, abs=1e-9))
+    assert (stage["load_um"], stage["needed_um"]) == (load, pytest.approx(load / 4, rel=1e-12))
+
+
+# At r = 1 and F = 1, 1.68 um of gate splits into 0.84 um each; r = 3 moves the split the other way.
+@pytest.mark.parametrize("ratio, p, n", [(1, 0.84, 0.84), (3, 1.26, 0.42)])
+def test_driver_stage_follows_the_ratio(design, ratio, p, n):
+    stage = sizing.driver_stage(1.68, sizing.settings(with_sizing(design, driver_fanout=1, driver_ratio=ratio)))
+    assert (stage["p"], stage["n"]) == (pytest.approx(p, abs=1e-9), pytest.approx(n, abs=1e-9))
+
+
+# Bit 7's inverter of the case tables, 8.65 + 3.01 = 11.66 um of gate: 2.915 um, nfet 0.9717 up to 0.98 um, pfet
+# 1.9433 up to 1.95 um. The N side's first stage drives those 2.93 um: 0.7325 um, nfet 0.2442 held at 0.42 um,
+# pfet 0.4883 up to 0.49 um.
+def test_hand_msb_drivers(design, tables):
+    msb = sized(design, tables)["drivers"][0]
+    last, first = msb["p_side"][0], msb["n_side"][0]
+    assert msb["bit"] == 7 and msb["n_side"][1] == last
+    assert (last["p"], last["n"]) == (pytest.approx(1.95, abs=1e-9), pytest.approx(0.98, abs=1e-9))
+    assert (first["p"], first["n"]) == (pytest.approx(0.49, abs=1e-9), pytest.approx(0.42, abs=1e-9))
+
+
+def test_driver_of_each_bit(design, tables):
+    result = sized(design, tables)
+    assert [row["bit"] for row in result["drivers"]] == list(range(7, -1, -1))
+    for row, inverter in zip(result["drivers"], result["inverters"]):
+        assert row["p_side"][0]["load_um"] == pytest.approx(inverter["p"]["w"] + inverter["n"]["w"], rel=1e-12)
+
+
+# The drawn boost cell by hand. EN gates: men 0.5, mep 4.0, map 3.0 and mbn 2.0 um, 9.5 um a cell. PD gates: mdn 1.0
+# and mdp 6.0 um, 7.0 um a cell.
+# EN driver, two cells, 19 um: 4.75 um, nfet 1.5833 up to 1.59, pfet 3.1667 up to 3.17 um.
+# NAND, 4.76 um: 1.19 um, nfet 0.3967 held at 0.42 and doubled to 0.84 um, pfet 0.7933 up to 0.80 um.
+# PD driver, four cells, 28 um: 7 um, nfet 2.3333 up to 2.34, pfet 4.6667 up to 4.67 um.
+# PD inverter, 7.01 um of the PD driver and 2 x 1.64 um of the NANDs, 10.29 um: 2.5725 um, nfet 0.8575 up to
+# 0.86, pfet 1.715 up to 1.72 um.
+GATING = {"enable": (3.17, 1.59), "nand": (0.80, 0.84), "pdi": (4.67, 2.34), "pdb": (1.72, 0.86)}
+
+
+def test_hand_gating_widths(design):
+    gating = sizing.gating_widths(cells.bootsw(design), sizing.settings(design))
+    assert (gating["en_load_um"], gating["pd_load_um"]) == (pytest.approx(9.5, abs=1e-12),
+                                                            pytest.approx(7.0, abs=1e-12))
+    found = {name: (gating[name]["p"], gating[name]["n"]) for name in GATING}
+    assert found == {name: (pytest.approx(p, abs=1e-9), pytest.approx(n, abs=1e-9))
+                     for name, (p, n) in GATING.items()}
+    assert gating["pdb"]["load_um"] == pytest.approx(10.29, abs=1e-9)
+
+
+def test_size_carries_the_gating(design, tables):
+    assert sized(design, tables)["gating"] == sizing.gating_widths(cells.bootsw(design), sizing.settings(design))
+
+
+@pytest.mark.parametrize("net", ["en", "pd"])
+def test_boost_cell_without_a_gate_fails(design, net):
+    cell = cells.bootsw(design)
+    devices = tuple(dataclasses.replace(device, g="vss") if device.g == net else device for device in cell.devices)
+    with pytest.raises(sizing.SizingError, match="pecdac8_bootsw has no gate on en or on pd"):
+        sizing.gating_widths(dataclasses.replace(cell, devices=devices), sizing.settings(design))
+
+
+def test_every_driver_has_its_rows(design, tables):
+    result = sized(design, tables)
+    names = [row["name"] for row in result["rows"]]
+    for bit in range(8):
+        for stage in ("driver", "N-side complement"):
+            for model in ("pfet_01v8", "nfet_01v8"):
+                assert names.count(f"bit {bit} {stage} {model} width") == 1
+    msb = {row["name"]: row for row in result["rows"]}
+    assert msb["bit 7 N-side complement nfet_01v8 width"]["how"] == "least width, clamped"
+    assert msb["bit 7 driver pfet_01v8 width"]["value"] == pytest.approx(1.95, abs=1e-9)
+
+
 # DESIGN FILE
 
 def test_settings_of_case_file(design):
@@ -531,17 +615,29 @@ def test_garbled_setting_fails(design, key, bad):
 
 
 @pytest.mark.parametrize("key, at, under", [("margin", 1.4, 1.39), ("min_width", 0.42, 0.41),
-                                            ("width_step", 0.005, 0.004), ("bits", 1, 0)])
+                                            ("width_step", 0.005, 0.004), ("bits", 1, 0),
+                                            ("driver_fanout", 1, 0.9999999999999999)])
 def test_setting_at_and_under_least(design, key, at, under):
     assert sizing.settings(with_sizing(design, **{key: at}))[key] == at
     with pytest.raises(cells.DesignError, match=f"sizing.{key} = {under} is under"):
         sizing.settings(with_sizing(design, **{key: under}))
 
 
-@pytest.mark.parametrize("key", ["settle_window_ns", "hold_ns", "droop_lsb", "top_wiring_ff", "settle_residue_lsb"])
+@pytest.mark.parametrize("key", ["settle_window_ns", "hold_ns", "droop_lsb", "top_wiring_ff", "settle_residue_lsb",
+                                 "driver_ratio"])
 def test_zero_setting_fails(design, key):
     with pytest.raises(cells.DesignError, match="not positive"):
         sizing.settings(with_sizing(design, **{key: 0}))
+
+
+@pytest.mark.parametrize("ratio", [-2, -5e-324])
+def test_negative_driver_ratio_fails(design, ratio):
+    with pytest.raises(cells.DesignError, match=f"sizing.driver_ratio = {ratio} is not positive"):
+        sizing.settings(with_sizing(design, driver_ratio=ratio))
+
+
+def test_least_positive_driver_ratio_passes(design):
+    assert sizing.settings(with_sizing(design, driver_ratio=5e-324))["driver_ratio"] == 5e-324
 
 
 def test_boost_ratio_of_one_fails(design):

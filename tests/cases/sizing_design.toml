@@ -3,6 +3,14 @@
 # not for pecdac8.
 block = "pecdac8"
 
+[bootsw]
+# As drawn in the tables' bootsw.json; the gating is sized on its gates
+switch_w = 2.0
+switch_l = 0.35
+boost_side = 20.0
+bottom_w = 2.0
+transfer_w = 5.0
+
 [characterise]
 levels = 3
 gate_l = 0.35
@@ -30,3 +38,5 @@ width_step = 0.01
 mismatch_3sigma_lsb = 0.25
 noise_lsb = 0.05
 droop_lsb = 0.25
+driver_fanout = 4
+driver_ratio = 2
