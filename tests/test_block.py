@@ -84,9 +84,21 @@ def test_sizing_with_a_bit_twice_fails(tmp_path, sized):
         block.read_sizing(written(tmp_path, table))
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason=(
-    "read_sizing does not check the gating stages or the widths of each row; a sizing.json without gating.nand "
-    "reaches block.ctrl and ends in a KeyError instead of a BlockError"))
+@pytest.mark.parametrize("width", [0, -1.0, "1.5", True, None])
+def test_sizing_with_a_driver_width_not_positive_fails(tmp_path, sized, width):
+    table = json.loads(json.dumps(sized))
+    table["drivers"][0]["n_side"][1]["p"] = width
+    with pytest.raises(block.BlockError, match="no positive width for bit 7 driver n_side 1"):
+        block.read_sizing(written(tmp_path, table))
+
+
+def test_sizing_with_a_driver_row_short_of_a_stage_fails(tmp_path, sized):
+    table = json.loads(json.dumps(sized))
+    del table["drivers"][2]["n_side"][0]
+    with pytest.raises(block.BlockError, match="a driver row of bit 5 lacks a stage"):
+        block.read_sizing(written(tmp_path, table))
+
+
 def test_sizing_lacking_a_gating_stage_fails(tmp_path, sized):
     table = json.loads(json.dumps(sized))
     del table["gating"]["nand"]

@@ -486,9 +486,9 @@ def test_missing_input_named(tmp_path, capsys, no_magic, stage, name):
 @pytest.fixture
 def block_inputs(tmp_path, monkeypatch):
     files = inputs(tmp_path)
-    monkeypatch.setattr(cli, "BOOTSW_GDS", str(files[BOOTSW_GDS]))
+    assert files[BOOTSW_GDS] == tmp_path / "layout" / "pecdac8_bootsw.gds"
     argv = ["block", "--design", files["design.toml"], "--sizing", files["sizing.json"], "--array-layout",
-            files[ARRAY_GDS], "--netlist", tmp_path / "made" / "netlist", "--build", tmp_path / "made"]
+            files[ARRAY_GDS], "--netlist", tmp_path / "made" / "netlist", "--build", tmp_path]
     return files, argv
 
 

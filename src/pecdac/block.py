@@ -1,6 +1,3 @@
-"""The whole pecdac8: the PD gating, the bottom-plate inverters with their code drivers, and the top cell that
-joins them to the array and the four boost cells. Every width comes from build/sizing.json."""
-
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +22,8 @@ def top_ports(bits):
 
 
 def read_sizing(path):
+    """The widths of build/sizing.json that the block's cells are drawn with, each checked to be a positive
+    number."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"sizing {path} is missing; run pecdac size")
@@ -32,13 +31,28 @@ def read_sizing(path):
         table = json.loads(path.read_text())
         inverters = {row["bit"]: row for row in table["inverters"]}
         drivers = {row["bit"]: row for row in table["drivers"]}
-        gating = table["gating"]
         bits = table["settings"]["bits"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        if sorted(inverters) != list(range(bits)) or sorted(drivers) != list(range(bits)):
+            raise BlockError(f"{path} does not size every one of {bits} bits")
+        short = [bit for bit, row in drivers.items() if len(row["p_side"]) != 1 or len(row["n_side"]) != 2]
+        if short:
+            raise BlockError(f"{path}: a driver row of bit {short[0]} lacks a stage")
+        gating = table["gating"]
+        stages = [(f"bit {bit} inverter", {"p": row["p"]["w"], "n": row["n"]["w"]}) for bit, row in inverters.items()]
+        stages += [(f"bit {bit} driver {side} {index}", stage) for bit, row in drivers.items()
+                   for side in ("p_side", "n_side") for index, stage in enumerate(row[side])]
+        stages += [(f"gating {name}", gating[name]) for name in GATING]
+        bad = [name for name, stage in stages
+               if not all(isinstance(stage[d], (int, float)) and not isinstance(stage[d], bool) and stage[d] > 0
+                          for d in "pn")]
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
         raise BlockError(f"{path} is not as pecdac size writes it ({type(error).__name__} {error})") from error
-    if sorted(inverters) != list(range(bits)) or sorted(drivers) != list(range(bits)):
-        raise BlockError(f"{path} does not size every one of {bits} bits")
+    if bad:
+        raise BlockError(f"{path}: no positive width for {', '.join(bad)}")
     return {"inverters": inverters, "drivers": drivers, "gating": gating, "bits": bits, "path": path}
+
+
+GATING = ("pdb", "pdi", "nand", "enable")
 
 
 def _inverter(name, stage, a, y, p_source="vdd", n_source="vss"):

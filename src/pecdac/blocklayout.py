@@ -1,12 +1,3 @@
-"""Magic layout of pecdac8_drive and of the pecdac8 top cell.
-
-pecdac8_drive holds one slice for every inverter: its pfet above its nfet, both drawn by the kit's generator in
-their own tap rings. The pfets of a row sit in one n-well inside an n-tap ring on VDD; below them a channel of met2
-rails takes the sources and bodies, and the two drains meet there on met1. The output rises on met3 to the top of
-the row, and the input comes up on met3 from below to both gates. Row 0 holds the bottom-plate inverters under the
-array's pins, row 1 their drivers and row 2 the N side's complement, each row's outputs on the inputs of the row
-above. A p+ ring on VSS closes round all rows, and the code lines run on met4 below it."""
-
 from dataclasses import dataclass, field
 
 from . import layout
@@ -135,7 +126,13 @@ def slice_centres(slices, pin_x):
 
 
 def plan_drive(slices, geos, pin_x, ties, codes, outside=None):
-    """Places every slice and draws its wiring. pin_x gives the x of the array pin that each row-0 output meets,
+    """pecdac8_drive holds one slice for every inverter: its pfet above its nfet, both drawn by the kit's generator
+    in their own tap rings. The pfets of a row sit in one n-well inside an n-tap ring on VDD; below them a channel
+    of met2 rails takes the sources and bodies, and the two drains meet there on met1. The output rises on met3 to
+    the top of the row, and the input comes up on met3 from below to both gates. A p+ ring on VSS closes round all
+    rows, and the code lines run on met4 below it.
+
+    Places every slice and draws its wiring. pin_x gives the x of the array pin that each row-0 output meets,
     ties the x of each column that joins a dummy unit's pin to VREFN, codes the code nets from the top bit down.
     The straps at the ends keep outside (left, right), the array's boundary, with a cell gap."""
     paint = Paint()

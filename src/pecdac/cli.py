@@ -69,12 +69,13 @@ def limits_of(design, path):
 def draw_block(arguments):
     """The gating and drive cells from the sizing, then pecdac8 from every drawn cell."""
     cells.load_design(arguments.design)
-    fresh.require_all([(arguments.sizing, [arguments.array_layout, arguments.design], "run pecdac size again"),
-                       (BOOTSW_GDS, [arguments.design], "run pecdac build again")])
+    folder = Path(arguments.build) / "layout"
+    gds = {array.CELL: Path(arguments.array_layout), block.BOOTSW: folder / f"{block.BOOTSW}.gds",
+           block.CTRL: folder / f"{block.CTRL}.gds", block.DRIVE: folder / f"{block.DRIVE}.gds"}
+    fresh.require_all([(arguments.sizing, [gds[array.CELL], arguments.design], "run pecdac size again"),
+                       (gds[block.BOOTSW], [arguments.design], "run pecdac build again")])
     sizing = block.read_sizing(arguments.sizing)
     print(f"wrote {block.write_netlist(sizing, arguments.netlist, Path(arguments.sizing).as_posix())}")
-    folder = Path(arguments.build) / "layout"
-    gds = {name: folder / f"{name}.gds" for name in (array.CELL, block.BOOTSW, block.CTRL, block.DRIVE)}
     layout.draw(block.ctrl(sizing), folder / block.CTRL, gds[block.CTRL])
     plan, _ = blocklayout.draw_drive(sizing, gds[array.CELL], folder / block.DRIVE, gds[block.DRIVE])
     top = folder / f"{block.TOP}.gds"

@@ -567,10 +567,12 @@ def driver_rows(drivers, gating, values):
     relation = f"W_p + W_n = W_load / F, W_p = r·W_n, F = {values['driver_fanout']:g}, r = {values['driver_ratio']:g}"
     found = []
 
-    def add(name, stage, inputs):
+    def add(name, stage, inputs, series=False):
         for device, model in (("p", "pfet_01v8"), ("n", "nfet_01v8")):
-            found.append({"name": f"{name} {model} width", "value": stage[device], "unit": "um",
-                          "how": "least width, clamped" if stage[device] == values["min_width"] else "relation",
+            how = "least width, clamped" if stage[device] == values["min_width"] else "relation"
+            if series and device == "n":
+                how = "relation, doubled for the series pair"
+            found.append({"name": f"{name} {model} width", "value": stage[device], "unit": "um", "how": how,
                           "relation": relation, "source": OWN, "inputs": inputs, "corner": "", "run": "",
                           "margin": None})
 
@@ -579,7 +581,7 @@ def driver_rows(drivers, gating, values):
         add(f"bit {row['bit']} driver", last, f"bottom-plate inverter gates {last['load_um']:.2f} um")
         add(f"bit {row['bit']} N-side complement", first, f"driver gates {first['load_um']:.2f} um")
     add("EN driver", gating["enable"], f"EN gates of two boost cells, {gating['enable']['load_um']:.2f} um")
-    add("EN NAND", gating["nand"], f"EN driver gates {gating['nand']['load_um']:.2f} um; series nfets doubled")
+    add("EN NAND", gating["nand"], f"EN driver gates {gating['nand']['load_um']:.2f} um", series=True)
     add("PD driver", gating["pdi"], f"PD gates of four boost cells, {gating['pdi']['load_um']:.2f} um")
     add("PD inverter", gating["pdb"], f"PD driver and NAND gates {gating['pdb']['load_um']:.2f} um")
     return found

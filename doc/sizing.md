@@ -69,8 +69,8 @@ The unit is chosen before the array is drawn, on the least that a top plate hold
 | bit 0 N-side complement nfet_01v8 width | 0.42 um | least width, clamped | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | driver gates 0.84 um |  |  |  | own relation |
 | EN driver pfet_01v8 width | 3.17 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN gates of two boost cells, 19.00 um |  |  |  | own relation |
 | EN driver nfet_01v8 width | 1.59 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN gates of two boost cells, 19.00 um |  |  |  | own relation |
-| EN NAND pfet_01v8 width | 0.8 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um; series nfets doubled |  |  |  | own relation |
-| EN NAND nfet_01v8 width | 0.84 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um; series nfets doubled |  |  |  | own relation |
+| EN NAND pfet_01v8 width | 0.8 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um |  |  |  | own relation |
+| EN NAND nfet_01v8 width | 0.84 um | relation, doubled for the series pair | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | EN driver gates 4.76 um |  |  |  | own relation |
 | PD driver pfet_01v8 width | 4.67 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD gates of four boost cells, 28.00 um |  |  |  | own relation |
 | PD driver nfet_01v8 width | 2.34 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD gates of four boost cells, 28.00 um |  |  |  | own relation |
 | PD inverter pfet_01v8 width | 1.72 um | relation | W_p + W_n = W_load / F, W_p = r·W_n, F = 4, r = 2 | PD driver and NAND gates 10.29 um |  |  |  | own relation |
