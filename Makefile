@@ -61,6 +61,11 @@ check-bootsw: $(INSTALLED)
 check-sizing: $(INSTALLED)
 	$(PECDAC) check-sizing --design $(DESIGN) --doc build/doc/sizing_checks.md
 
+# One conversion of the extracted pecdac8 at tt, judged against the charge redistribution of its extracted
+# capacitances
+check-conversion: $(INSTALLED)
+	$(PECDAC) check-conversion --design $(DESIGN) --doc build/doc/conversion.md
+
 # The own checks' reports into doc/, once `make signoff` and then both checks have run on this build
 docs:
 	@grep -qs '^## Rows judged by signoff' build/doc/bootsw.md || { echo "make docs: build/doc/bootsw.md has no signoff rows; run make signoff, then make check-bootsw" >&2; exit 1; }
@@ -89,4 +94,4 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: all cells extract build array views test check-bootsw check-sizing docs check-ring rc-study signoff clean
+.PHONY: all cells extract build array views test check-bootsw check-sizing check-conversion docs check-ring rc-study signoff clean

@@ -3,9 +3,9 @@ import json
 import sys
 from pathlib import Path
 
-from pecdac import (array, benches, block, blocklayout, bootsw_bench, cells, characterise, crosscheck, fresh, layout,
-                    models, netlist, pitch, placement, rcstudy, report, ringcheck, runner, sizing, sizing_report, spec,
-                    steps, weights)
+from pecdac import (array, benches, block, blocklayout, bootsw_bench, cells, characterise, conversion, crosscheck,
+                    fresh, layout, models, netlist, pitch, placement, rcstudy, report, ringcheck, runner, sizing,
+                    sizing_report, spec, steps, weights)
 from pecdac import boundary
 
 DESIGN = "design/pecdac8.toml"
@@ -23,6 +23,8 @@ ARRAY_GDS = f"build/layout/{array.CELL}.gds"
 ARRAY_EXTRACTED = f"build/extracted/{array.CELL}.spice"
 BOOTSW_EXTRACTED = "build/extracted/pecdac8_bootsw.spice"
 BOOTSW_GDS = "build/layout/pecdac8_bootsw.gds"
+BLOCK_EXTRACTED = f"build/extracted/{block.TOP}.spice"
+BLOCK_GDS = f"build/layout/{block.TOP}.gds"
 STEPS_CORNER = "ss_cold"
 
 
@@ -328,6 +330,22 @@ def check_bootsw(arguments):
     return 1 if result["failures"] else 0
 
 
+def check_conversion(arguments):
+    design = cells.load_design(arguments.design)
+    corners = {corner.name: corner for corner in spec.read_corners(limits_of(design, arguments.design))}
+    result = conversion.check(arguments.extracted, arguments.layout, arguments.sizing, arguments.weights,
+                              arguments.bootsw_extracted, corners, sizing.settings(design)["bits"],
+                              root=arguments.build,
+                              input_lsb=conversion.input_value(arguments.input_lsb))
+    text = conversion.markdown(result)
+    write_doc(arguments.doc, text)
+    print(text)
+    for failure in result["failures"]:
+        print(f"FAIL {failure}")
+    print("conversion check " + ("FAIL" if result["failures"] else "PASS"))
+    return 1 if result["failures"] else 0
+
+
 class Parser(argparse.ArgumentParser):
     """An argument parser whose errors are one line, like every other user error."""
 
@@ -411,6 +429,13 @@ def main(argv=None):
     add_command(commands, "check-bootsw", check_bootsw,
                 "on-resistance of the extracted cell against the schematic's, and its hold current",
                 extracted=BOOTSW_EXTRACTED, build="build", doc=None, signoff=None)
+
+    # THE WHOLE BLOCK'S CONVERSION
+    add_command(commands, "check-conversion", check_conversion,
+                "one conversion of the extracted pecdac8 at tt against the ideal charge redistribution",
+                extracted=BLOCK_EXTRACTED, layout=BLOCK_GDS, sizing="build/sizing.json",
+                weights="build/array_weights.json", bootsw_extracted=BOOTSW_EXTRACTED, build="build",
+                doc="build/doc/conversion.md", input_lsb=conversion.INPUT_LSB)
 
     try:
         arguments = parser.parse_args(argv)

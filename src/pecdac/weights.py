@@ -143,7 +143,7 @@ def check_ports(extracted, cell, ports):
     return found
 
 
-def _mim(words, where, side):
+def mim_ends(words, where, side):
     """(top, bottom) of a unit capacitor instance; any other size or parameter is refused."""
     if len(words) < 4 or words[3] != UNIT_MODEL:
         raise WeightError(f"{where}: unparsed line {' '.join(words)}")
@@ -170,7 +170,7 @@ def capacitances(extracted, cell, side):
         if not words or words[0].startswith("*") or words[0] in (".subckt", ".ends"):
             continue
         if words[0].startswith("x"):
-            _mim(words, f"{path}:{number}", side)
+            mim_ends(words, f"{path}:{number}", side)
         elif words[0].startswith("c") and len(words) == 4:
             spice_value(words[3], f"{path}:{number}")
         else:
@@ -189,7 +189,7 @@ def capacitances(extracted, cell, side):
             raise WeightError(f"{where}: instance {words[0]} repeats")
         names.add(words[0])
         if words[0].startswith("x"):
-            top, bottom = _mim(words, where, side)
+            top, bottom = mim_ends(words, where, side)
             if top in TOPS and bottom in units:
                 units[bottom][top] += 1
             elif top == bottom == GROUND:
