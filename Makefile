@@ -71,7 +71,8 @@ check-conversion: $(INSTALLED)
 docs:
 	@grep -qs '^## Rows judged by signoff' build/doc/bootsw.md || { echo "make docs: build/doc/bootsw.md has no signoff rows; run make signoff, then make check-bootsw" >&2; exit 1; }
 	@test -f build/doc/sizing_checks.md || { echo "make docs: no build/doc/sizing_checks.md; run make check-sizing" >&2; exit 1; }
-	cp build/doc/bootsw.md build/doc/sizing_checks.md doc/
+	@test -f build/doc/conversion.md || { echo "make docs: no build/doc/conversion.md; run make check-conversion" >&2; exit 1; }
+	cp build/doc/bootsw.md build/doc/sizing_checks.md build/doc/conversion.md doc/
 
 # Every site of the array one unit on its centre, the dummies' plates on the vss guard ring's net, and a closed
 # tap ring around them

@@ -28,15 +28,15 @@ make test     # the unit tests, the short ngspice tests and the ring check's tes
 | `make check-conversion` | after `make build`, runs one conversion of the extracted pecdac8 at tt (a +0.5 LSB input, the codes of an ideal SAR) and fails when VTOPP - VTOPN or either plate lies 1 LSB or more from the charge redistribution of the extracted capacitances at the end of any trial's 20 ns settling window or bit period; writes build/doc/conversion.md, with the plain binary values beside them. The run takes about 20 s |
 | `make rc-study` | after `make build`, extracts pecdac8_array once more with wiring resistance and runs the MSB steps on both extractions; writes doc/sizing_rc.json, which doc/sizing.md reports. It takes about 8 minutes and is not part of CI |
 | `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the array holds exactly one MIM unit on its centre, both plates of every dummy (the ring and the middle column) are on the guard ring's net, that net is the one under the vss label and carries no other label and no active unit's plate, and the p+ tap guard ring is one closed loop around every unit. The connectivity runs from the tap through met5 |
-| `make docs` | copies build/doc/bootsw.md and build/doc/sizing_checks.md into doc/; it refuses a bootsw report without the cell's signoff rows |
+| `make docs` | copies build/doc/bootsw.md, build/doc/sizing_checks.md and build/doc/conversion.md into doc/; it refuses a bootsw report without the cell's signoff rows |
 | `make signoff` | runs `signoff run signoff/pecdac8.toml` |
 
-The committed reports doc/bootsw.md and doc/sizing_checks.md change only in this order, so that the bootsw report carries the signoff run of the same layout:
+The committed reports doc/bootsw.md, doc/sizing_checks.md and doc/conversion.md change only in this order, so that the bootsw report carries the signoff run of the same layout:
 
 ```
 make
 make signoff
-make check-bootsw check-sizing
+make check-bootsw check-sizing check-conversion
 make docs
 ```
 
