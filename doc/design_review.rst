@@ -463,3 +463,51 @@ clone and from reading the cells' streams.
      - ``pecdac layout``, ``pitch`` and ``array`` fail a cell whose shapes
        stick out of its boundary (src/pecdac/boundary.py);
        tests/test_boundary.py holds a shape 0.005 um past each edge.
+
+Block after its first drawing
+-----------------------------
+
+pecdac8 was drawn whole from the sizing, extracted with ``signoff extract``
+and run once through a conversion at tt (``pecdac check-conversion``,
+doc/conversion.md). These cases came out of that work and of the tests
+written with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The inverters are sized on the bit-net loads of the array alone, and
+       pecdac8_drive adds its own wiring to each bit net: 10 fF on bp7 and
+       4.7 fF on bp0 in the extracted block. The time constant of bit 0
+       grows by about a tenth, to about 2.5 ns at ss_cold, inside the
+       3.21 ns bound but past the target that the margin of 1.4 sets.
+     - minor
+     - Open. The drive cell is drawn from the sizing, so its wiring cannot
+       enter the same sizing run without a second pass.
+     - The settle row on the extracted block is not built yet
+       (Verification, Benches); doc/pecdac8.md gives the loads.
+   * - 2
+     - The extracted ideal of the conversion check first added the boost
+       cells' whole output capacitance from the sizing to a plate that the
+       block's netlist already carried with their output wiring, about
+       19 fF counted twice, and trial 2 read -0.40 LSB.
+     - minor
+     - The ideal adds only the cells' device part, the sizing's figure less
+       the output wiring of the extracted boost cell.
+     - ``pecdac check-conversion`` on every CI run; every trial within
+       0.11 LSB.
+   * - 3
+     - ``pecdac block`` checked the freshness of one array and boost-cell
+       layout and drew from another when ``--build`` was not build/, and
+       a sizing.json without a gating stage or with a width that was no
+       positive number ended in a traceback.
+     - minor
+     - The command draws from the files it checks, and read_sizing checks
+       every stage and width it draws with.
+     - tests/test_cli.py and tests/test_block.py

@@ -441,19 +441,13 @@ def test_each_output_on_the_input_above():
             assert out == centre[above] + blocklayout.GATE_X
 
 
-def test_output_driving_nothing_fails():
+@pytest.mark.parametrize("name, pin, net, count", [("mdp0", "d", "gx0", 0), ("mbn0", "g", "gp0", 2)],
+                         ids=["nothing", "two"])
+def test_output_driving_other_than_one_fails(name, pin, net, count):
     found = by_name(slices())
-    loose = dataclasses.replace(found["mdp0"], pfet=dataclasses.replace(found["mdp0"].pfet, d="gx0"))
-    table = [loose if s is found["mdp0"] else s for s in found.values()]
-    with pytest.raises(layout.LayoutError, match="gx0 drives 0 inverters in the row above"):
-        blocklayout.slice_centres(table, {"bp0": 2000, "bn0": 6000})
-
-
-def test_output_driving_two_fails():
-    found = by_name(slices())
-    twin = dataclasses.replace(found["mbn0"], pfet=dataclasses.replace(found["mbn0"].pfet, g="gp0"))
-    table = [twin if s is found["mbn0"] else s for s in found.values()]
-    with pytest.raises(layout.LayoutError, match="gp0 drives 2 inverters in the row above"):
+    changed = dataclasses.replace(found[name], pfet=dataclasses.replace(found[name].pfet, **{pin: net}))
+    table = [changed if s is found[name] else s for s in found.values()]
+    with pytest.raises(layout.LayoutError, match=f"{net} drives {count} inverters in the row above"):
         blocklayout.slice_centres(table, {"bp0": 2000, "bn0": 6000})
 
 

@@ -1,8 +1,7 @@
 import json
-import math
 from pathlib import Path
 
-from . import block, cells, netlist, runner, weights
+from . import block, cells, netlist, runner, values, weights
 from . import fresh as fresh_inputs
 
 TEMPLATE = "conversion.sp.j2"
@@ -42,16 +41,11 @@ class ConversionError(ValueError):
 
 
 def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ConversionError(f"{what} = {value!r} is not a number")
-    return float(value)
+    return values.number(value, what, ConversionError)
 
 
 def _positive(value, what):
-    value = _number(value, what)
-    if value <= 0:
-        raise ConversionError(f"{what} = {value!r} is not positive")
-    return value
+    return values.positive(value, what, ConversionError)
 
 
 def input_value(text):

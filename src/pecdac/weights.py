@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from . import array, crosscheck, netlist, placement, runner, spec
+from . import array, crosscheck, netlist, placement, runner, spec, values
 
 CORNER = "tt"
 UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -53,16 +53,11 @@ def run_name(cell, corner):
 # INPUTS
 
 def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise WeightError(f"{what} = {value!r} is not a number")
-    return float(value)
+    return values.number(value, what, WeightError)
 
 
 def _positive(value, what):
-    value = _number(value, what)
-    if value <= 0:
-        raise WeightError(f"{what} = {value!r} is not positive")
-    return value
+    return values.positive(value, what, WeightError)
 
 
 def unit_capacitance(units_json, side, corner=CORNER):
