@@ -105,3 +105,7 @@ The array lies in the middle with pecdac8_drive under it. The four boost cells s
 | pecdac8_ctrl | 35.26 × 15.83 | 558.17 |
 
 The areas are the lvs figures of `signoff run signoff/pecdac8.toml`, and the block's lies within the stretch row's 0.05 mm2. Extracted, each top plate carries 26 fF of wiring from the block over what the array alone holds (364.7 fF against 338.7 fF in the nets of pecdac8 and pecdac8_array), within the 50 fF allowance that the sizing reserves for it.
+
+## First conversion
+
+`pecdac check-conversion` runs one conversion of the extracted block at tt: a wake from power-down with RESET high, RESET, SAMPLE of a +0.5 LSB input and eight bit trials of 50 ns with the codes of an ideal SAR (doc/conversion.md, run conversion_tt). Both plates and their difference are held against the charge redistribution of the block's extracted capacitances, which attenuate a bottom-plate step to 0.961 of the binary ratio on the P side and 0.962 on the N side. Every trial lies within 0.021 LSB of that ideal in VTOPP − VTOPN and within 0.108 LSB on each plate. Both plates sit about 0.1 LSB low from the fall of SAMPLE onwards, which cancels in the difference. Against the binary ratio with no parasitic, trial 2 lies 2.25 LSB off, which is the plates' attenuation alone.
