@@ -488,10 +488,14 @@ written with it.
        grows by about a tenth, to about 2.5 ns at ss_cold, inside the
        3.21 ns bound but past the target that the margin of 1.4 sets.
      - minor
-     - Open. The drive cell is drawn from the sizing, so its wiring cannot
-       enter the same sizing run without a second pass.
-     - The settle row on the extracted block is not built yet
-       (Verification, Benches); doc/pecdac8.md gives the loads.
+     - The drive cell is drawn from the sizing, so its wiring cannot enter
+       the same sizing run without a second pass. ``pecdac check-sizing``
+       now scales each bit's time constant by the wiring that the extracted
+       block adds and holds it against the bound: 2.48 ns at worst, bit 0's
+       pfet.
+     - ``pecdac check-sizing`` on every CI run (doc/sizing_checks.md). The
+       settle row on the extracted block is not built yet (Verification,
+       Benches).
    * - 2
      - The extracted ideal of the conversion check first added the boost
        cells' whole output capacitance from the sizing to a plate that the

@@ -77,10 +77,24 @@ def size_argv(tmp_path, files):
 
 
 def check_sizing_argv(tmp_path, files):
+    """The check's arguments, with the whole block drawn after the sizing and extracted after that."""
+    newest = max(path.stat().st_mtime for path in files.values())
+    for index, name in enumerate(("block.gds", "block.spice"), start=1):
+        (tmp_path / name).write_text(name)
+        stamp(tmp_path / name, newest + 10 * index)
     return ["check-sizing", "--design", files["design.toml"], "--extracted", files[BOOTSW_SPICE],
             "--bootsw-layout", files[BOOTSW_GDS], "--unit", files["unit.json"], "--array", files[ARRAY_SPICE],
             "--layout", files[ARRAY_GDS], "--sizing", files["sizing.json"], "--char", tmp_path / "char",
-            "--build", tmp_path / "build", "--pending", tmp_path / "pending"]
+            "--build", tmp_path / "build", "--pending", tmp_path / "pending", "--block", tmp_path / "block.spice",
+            "--block-layout", tmp_path / "block.gds"]
+
+
+def block_report(failing):
+    rows = [{"bit": 0, "device": "p", "corner": "ss_cold", "net": "bp0", "load_ff": 50.0, "added_ff": 5.0,
+             "tau_ns": 2.2, "block_tau_ns": 2.42}]
+    return {"array": "a", "block": "b", "bound_ns": 3.2, "target_ns": 2.3, "rows": rows,
+            "worst": {"bit": 0, "device": "p", "tau_ns": 2.42},
+            "failures": ["over the bound"] if "block:loads" in failing else []}
 
 
 def pitch_argv(tmp_path, files):
@@ -260,13 +274,28 @@ def crosscheck_report(failing):
     ([], "", 0, "sizing cross-checks PASS"),
     (["settle:rise"], "crosscheck:settle:rise  slower\n", 0, "MISS settle:rise"),
     (["load:tt"], "", 1, "FAIL load:tt"),
-], ids=["listed", "unlisted", "stale", "clean", "settle_listed", "load_unlisted"])
+    (["block:loads"], "", 1, "FAIL block:loads"),
+], ids=["listed", "unlisted", "stale", "clean", "settle_listed", "load_unlisted", "block_unlisted"])
 def test_check_sizing_status(tmp_path, capsys, monkeypatch, failing, listed, status, word):
     monkeypatch.setattr(crosscheck, "check", lambda *arguments, **options: crosscheck_report(failing))
+    monkeypatch.setattr(crosscheck, "block_loads", lambda *arguments, **options: block_report(failing))
+    monkeypatch.setattr(crosscheck, "load_json", lambda *arguments, **options: {})
     (tmp_path / "pending").write_text(listed)
     argv = check_sizing_argv(tmp_path, inputs(tmp_path))
     assert cli.main([str(part) for part in argv]) == status
     assert word in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stale, source", [("block.spice", "block.gds"), ("block.gds", "sizing.json")])
+def test_check_sizing_refuses_a_stale_block(tmp_path, capsys, monkeypatch, stale, source):
+    monkeypatch.setattr(crosscheck, "check", lambda *arguments, **options: pytest.fail("ran on a stale block"))
+    files = inputs(tmp_path)
+    argv = check_sizing_argv(tmp_path, files)
+    paths = {"block.spice": tmp_path / "block.spice", "block.gds": tmp_path / "block.gds",
+             "sizing.json": files["sizing.json"]}
+    stamp(paths[stale], paths[source].stat().st_mtime - 1)
+    line = user_error(capsys, argv)
+    assert line.startswith(f"pecdac: {paths[stale]} is older than {paths[source]}")
 
 
 def test_characterise_without_extraction(tmp_path, capsys):
@@ -612,3 +641,15 @@ def test_bad_arguments(capsys, argv):
 def test_help_is_no_error(capsys):
     assert cli.main(["--help"]) == 0
     assert "corners" in capsys.readouterr().out
+
+
+def test_check_sizing_reports_the_block_loads(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(crosscheck, "check", lambda *arguments, **options: crosscheck_report([]))
+    monkeypatch.setattr(crosscheck, "block_loads", lambda *arguments, **options: block_report([]))
+    monkeypatch.setattr(crosscheck, "load_json", lambda *arguments, **options: {})
+    (tmp_path / "pending").write_text("")
+    assert cli.main([str(part) for part in check_sizing_argv(tmp_path, inputs(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert "## Bit-net loads of the whole block" in out
+    assert "Worst: bit 0 pfet at 2.42 ns (pass)." in out
+    assert "| 0 | pfet | ss_cold | bp0 | 50 | 5 | 2.2 | 2.42 |" in out

@@ -687,3 +687,90 @@ def test_noise_guard_catches_gates_left_unheld(schematic, tmp_path):
     assert result["measured"] is None
     assert all(abs(error) < 1e-3 for error in result["op_error_v"].values())
     assert [failure for failure in result["failures"] if "the gate over" in failure] != []
+
+
+# BIT-NET LOADS OF THE WHOLE BLOCK
+
+def wiring_netlist(path, cell, capacitors):
+    lines = [f".subckt {cell} bp1 bp0 bn1 bn0 vss", "X0 vtopp bp1 sky130_fd_pr__cap_mim_m3_1 l=2 w=2"]
+    lines += [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(capacitors)]
+    path.write_text("\n".join(lines + [f".ends {cell}", ""]))
+    return path
+
+
+def test_net_wiring_counts_each_capacitor_on_both_its_nets(tmp_path):
+    path = wiring_netlist(tmp_path / "a.spice", "pecdac8", [("bp1", "vss", "3f"), ("bp1", "bn1", "2e-15"),
+                                                           ("bp0", "bp0", "1f"), ("bn0", "vss", "0.5f")])
+    found = crosscheck.net_wiring(path, "pecdac8", ["bp1", "bn1", "bp0", "bn0"])
+    assert found == pytest.approx({"bp1": 5.0, "bn1": 2.0, "bp0": 0.0, "bn0": 0.5})
+
+
+@pytest.mark.parametrize("line, words", [(("bp1", "vss", "3q"), "is not a SPICE value"),
+                                         (("bp1", "vss", "3f extra"), "unparsed capacitor")])
+def test_net_wiring_refuses_a_garbled_capacitor(tmp_path, line, words):
+    path = wiring_netlist(tmp_path / "a.spice", "pecdac8", [line])
+    with pytest.raises(CrosscheckError, match=words):
+        crosscheck.net_wiring(path, "pecdac8", ["bp1"])
+
+
+def test_net_wiring_refuses_a_net_it_does_not_hold(tmp_path):
+    path = wiring_netlist(tmp_path / "a.spice", "pecdac8", [("bp1", "vss", "3f")])
+    with pytest.raises(CrosscheckError, match="pecdac8 has no net bp7"):
+        crosscheck.net_wiring(path, "pecdac8", ["bp1", "bp7"])
+
+
+def test_net_wiring_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(CrosscheckError, match="missing"):
+        crosscheck.net_wiring(tmp_path / "absent.spice", "pecdac8", ["bp1"])
+
+
+def block_sizing(tau_ns=2.0):
+    inverters = [{"bit": bit, "p": {"load_ff": 100.0, "tau_ns": tau_ns, "corner": "ss_cold"},
+                  "n": {"load_ff": 100.0, "tau_ns": tau_ns / 2, "corner": "ss_hot"}} for bit in (1, 0)]
+    return {"bounds": {"settle_tau_max_ns": 3.0, "settle_tau_target_ns": 2.0}, "inverters": inverters}
+
+
+def block_netlists(tmp_path, added):
+    """The array with 10 fF on every bit net, and the block with added fF more on each net named."""
+    nets = ("bp1", "bp0", "bn1", "bn0")
+    alone = wiring_netlist(tmp_path / "array.spice", "pecdac8_array", [(net, "vss", "10f") for net in nets])
+    whole = wiring_netlist(tmp_path / "block.spice", "pecdac8",
+                           [(net, "vss", f"{10 + added.get(net, 0.0):g}f") for net in nets])
+    return alone, whole
+
+
+def test_block_loads_scale_each_tau_by_the_added_load(tmp_path):
+    alone, whole = block_netlists(tmp_path, {"bp0": 20.0, "bn0": 5.0})
+    result = crosscheck.block_loads(block_sizing(), alone, whole)
+    row = next(row for row in result["rows"] if row["bit"] == 0 and row["device"] == "p")
+    assert row["net"] == "bp0" and row["added_ff"] == pytest.approx(20.0)
+    assert row["block_tau_ns"] == pytest.approx(2.0 * 120 / 100)
+    assert result["worst"] == {"bit": 0, "device": "p", "tau_ns": pytest.approx(2.4)}
+    assert result["failures"] == []
+
+
+@pytest.mark.parametrize("added", [{"bp0": 20.0, "bn0": 5.0}, {"bp0": 5.0, "bn0": 20.0}])
+def test_block_loads_take_the_larger_side_in_either_order(tmp_path, added):
+    alone, whole = block_netlists(tmp_path, added)
+    result = crosscheck.block_loads(block_sizing(), alone, whole)
+    row = next(row for row in result["rows"] if row["bit"] == 0 and row["device"] == "p")
+    assert row["net"] == max(added, key=added.get) and row["added_ff"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("added, failing", [(49.0, False), (51.0, True)])
+def test_block_loads_fail_just_past_the_bound(tmp_path, added, failing):
+    # 2 ns at 100 fF reaches the 3 ns bound at 150 fF
+    alone, whole = block_netlists(tmp_path, {"bp1": added})
+    result = crosscheck.block_loads(block_sizing(), alone, whole)
+    assert bool(result["failures"]) is failing
+    if failing:
+        assert result["failures"] == ["bit 1 pfet: tau 3.020 ns with the block's 51.0 fF on bp1, over the bound of "
+                                      "3.000 ns"]
+
+
+def test_block_loads_refuse_a_sizing_without_its_bound(tmp_path):
+    alone, whole = block_netlists(tmp_path, {})
+    sizing = block_sizing()
+    del sizing["bounds"]["settle_tau_max_ns"]
+    with pytest.raises(CrosscheckError, match="bounds.settle_tau_max_ns"):
+        crosscheck.block_loads(sizing, alone, whole)

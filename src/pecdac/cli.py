@@ -23,6 +23,8 @@ ARRAY_GDS = f"build/layout/{array.CELL}.gds"
 ARRAY_EXTRACTED = f"build/extracted/{array.CELL}.spice"
 BOOTSW_EXTRACTED = "build/extracted/pecdac8_bootsw.spice"
 BOOTSW_GDS = "build/layout/pecdac8_bootsw.gds"
+BLOCK_EXTRACTED = "build/extracted/pecdac8.spice"
+BLOCK_GDS = "build/layout/pecdac8.gds"
 BLOCK_EXTRACTED = f"build/extracted/{block.TOP}.spice"
 BLOCK_GDS = f"build/layout/{block.TOP}.gds"
 STEPS_CORNER = "ss_cold"
@@ -291,10 +293,16 @@ def check_sizing(arguments):
     design = cells.load_design(arguments.design)
     fresh.require_all(fresh_char(arguments) + fresh_array(arguments) + [
         (arguments.sizing, [arguments.design, arguments.array] + char_files(arguments.char), "run pecdac size again"),
-        (arguments.extracted, [arguments.bootsw_layout, arguments.design], "run signoff extract again")])
+        (arguments.extracted, [arguments.bootsw_layout, arguments.design], "run signoff extract again"),
+        (arguments.block_layout, [arguments.sizing], "run pecdac block again"),
+        (arguments.block, [arguments.block_layout], "run signoff extract again")])
+    out = Path(arguments.build) / "crosscheck" / "report.json"
     result = crosscheck.check(arguments.design, limits_of(design, arguments.design), arguments.extracted,
-                              arguments.array, arguments.sizing, arguments.char, arguments.build,
-                              Path(arguments.build) / "crosscheck" / "report.json")
+                              arguments.array, arguments.sizing, arguments.char, arguments.build, out)
+    result["block"] = crosscheck.block_loads(crosscheck.load_json(arguments.sizing, "sizing"), arguments.array,
+                                             arguments.block)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=2) + "\n")
     verdict = crosscheck.judge(result, crosscheck.listed_misses(arguments.pending))
     text = sizing_report.checks_markdown(result, verdict)
     if arguments.doc:
@@ -408,7 +416,7 @@ def main(argv=None):
     add_command(commands, "check-sizing", check_sizing, "the sizing against independent ngspice runs",
                 extracted=BOOTSW_EXTRACTED, bootsw_layout=BOOTSW_GDS, unit="build/unit.json", array=ARRAY_EXTRACTED,
                 layout=ARRAY_GDS, sizing="build/sizing.json", char="build/char", build="build",
-                pending="signoff/pending", doc=None)
+                block=BLOCK_EXTRACTED, block_layout=BLOCK_GDS, pending="signoff/pending", doc=None)
 
     # ARRAY
     add_command(commands, "pitch", run_pitch, "the least DRC-clean pitch of the array's units",

@@ -343,6 +343,74 @@ def noise(sizing, corner, netlist, root=None, simulate=runner.run):
     return _judged(result, NOISE_TOLERANCE, "noise", "uV", 1e6)
 
 
+# BIT-NET LOADS OF THE WHOLE BLOCK
+# The inverters are sized on the array's own extraction, and the drive cell and the top cell add wiring to each bit
+# net. Each binding time constant is scaled by the load that the whole block's extraction adds.
+
+BLOCK_CELL = "pecdac8"
+
+
+def net_wiring(extracted, cell, nets):
+    """fF of the extracted capacitors from each of nets to any other net inside cell; a net that no statement of
+    the cell names fails."""
+    try:
+        path, _, body, _ = weights.cell_body(extracted, cell)
+        totals = dict.fromkeys(nets, 0.0)
+        named = set()
+        for number, words in body:
+            named.update(words[1:])
+            if not words[0].startswith("c"):
+                continue
+            where = f"{path}:{number}"
+            if len(words) != 4:
+                raise CrosscheckError(f"{where}: unparsed capacitor {' '.join(words)}")
+            value = weights.spice_value(words[3], where) * 1e15
+            if words[1] != words[2]:
+                for node in words[1:3]:
+                    if node in totals:
+                        totals[node] += value
+    except weights.WeightError as error:
+        raise CrosscheckError(str(error)) from error
+    missing = [net for net in nets if net not in named]
+    if missing:
+        raise CrosscheckError(f"{path}: {cell} has no net {', '.join(missing)}")
+    return totals
+
+
+def block_loads(sizing, array_path, block_path):
+    """Each bit's time constant at its sized corner with the wiring that the block adds to the larger of its two
+    nets, against the settling bound of the sizing."""
+    bound = _positive(_field(sizing, ("bounds", "settle_tau_max_ns"), "sizing"), "sizing bounds.settle_tau_max_ns")
+    target = _positive(_field(sizing, ("bounds", "settle_tau_target_ns"), "sizing"),
+                       "sizing bounds.settle_tau_target_ns")
+    inverters = _field(sizing, ("inverters",), "sizing")
+    bits = sorted(_field(row, ("bit",), "sizing inverter row") for row in inverters)
+    nets = [f"{prefix}{bit}" for prefix in placement.PREFIXES.values() for bit in bits]
+    alone = net_wiring(array_path, array.CELL, nets)
+    whole = net_wiring(block_path, BLOCK_CELL, nets)
+    rows, failures = [], []
+    for row in inverters:
+        bit = row["bit"]
+        added = {f"{prefix}{bit}": whole[f"{prefix}{bit}"] - alone[f"{prefix}{bit}"]
+                 for prefix in placement.PREFIXES.values()}
+        net = max(sorted(added), key=added.get)
+        for device in ("p", "n"):
+            what = f"sizing inverters bit {bit} {device}"
+            sized = _field(row, (device,), "sizing inverter row")
+            load = _positive(_field(sized, ("load_ff",), what), f"{what} load_ff")
+            tau = _positive(_field(sized, ("tau_ns",), what), f"{what} tau_ns")
+            scaled = tau * (load + added[net]) / load
+            rows.append({"bit": bit, "device": device, "corner": _field(sized, ("corner",), what), "net": net,
+                         "load_ff": load, "added_ff": added[net], "tau_ns": tau, "block_tau_ns": scaled})
+            if scaled > bound:
+                failures.append(f"bit {bit} {device}fet: tau {scaled:.3f} ns with the block's {added[net]:.1f} fF on "
+                                f"{net}, over the bound of {bound:.3f} ns")
+    worst = max(rows, key=lambda row: (row["block_tau_ns"], -row["bit"], row["device"]))
+    return {"array": str(array_path), "block": str(block_path), "bound_ns": bound, "target_ns": target,
+            "rows": rows, "worst": {"bit": worst["bit"], "device": worst["device"], "tau_ns": worst["block_tau_ns"]},
+            "failures": failures}
+
+
 # ALL THREE
 
 def check(design_path, limits_path, extracted, array_path, sizing_path, char_folder, root, out, simulate=runner.run):
@@ -437,6 +505,8 @@ def failure_keys(report):
             found[f"settle:{edge}"] = entry["failures"]
     if report["load"]["failures"]:
         found[f"load:{report['load']['corner']}"] = report["load"]["failures"]
+    if "block" in report and report["block"]["failures"]:
+        found["block:loads"] = report["block"]["failures"]
     for kind in ("ron", "noise"):
         for name, result in report[kind].items():
             if result["failures"]:

@@ -276,6 +276,29 @@ def _deviation(value, digits=1):
     return "none" if value is None else f"{value:+.{digits}%}"
 
 
+def _block_loads(block, listed):
+    if block is None:
+        return []
+    status = "listed miss" if "block:loads" in listed else "fail" if block["failures"] else "pass"
+    return [
+        "## Bit-net loads of the whole block",
+        "",
+        f"The inverters are sized on the bit-net loads of the extracted array alone. The extracted pecdac8 "
+        f"(`{block['block']}`) adds the wiring of the drive cell and the top cell to each bit net, counted as the "
+        f"extracted capacitance on the net beyond that of `{block['array']}`. Each time constant of the sizing is "
+        f"scaled by the larger addition of the bit's two nets and held against the bound of "
+        f"{_number(block['bound_ns'], 4)} ns; the sizing aimed at {_number(block['target_ns'], 4)} ns. Worst: bit "
+        f"{block['worst']['bit']} {block['worst']['device']}fet at {_number(block['worst']['tau_ns'], 4)} ns "
+        f"({status}).",
+        "",
+        _table(("Bit", "Device", "Corner", "Net", "Load (fF)", "Added (fF)", "Tau (ns)", "On the block (ns)"),
+               [(row["bit"], f"{row['device']}fet", row["corner"], row["net"], _number(row["load_ff"], 4),
+                 _number(row["added_ff"], 3), _number(row["tau_ns"], 4), _number(row["block_tau_ns"], 4))
+                for row in block["rows"]]),
+        "",
+    ]
+
+
 def checks_markdown(report, verdict):
     """doc/sizing_checks.md from a check-sizing report and its verdict."""
     msb = report["msb"]
@@ -326,6 +349,7 @@ def checks_markdown(report, verdict):
                  "listed miss" if f"load:{report['load']['corner']}" in listed else "fail" if row["failures"]
                  else "pass") for row in report["load"]["nets"]]),
         "",
+    ] + _block_loads(report.get("block"), listed) + [
         "## Sampling switch on-resistance",
         "",
         "The table's on-resistance of the drawn cell, scaled to the sized width, against DC operating points of the "

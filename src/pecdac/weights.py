@@ -92,7 +92,7 @@ def _lines(extracted):
     return Path(extracted), netlist.statements(extracted, WeightError, "extracted netlist")
 
 
-def _cell_body(extracted, cell):
+def cell_body(extracted, cell):
     """The subckt ports and the statements inside the cell; a netlist without the cell fails."""
     path, statements = _lines(extracted)
     cell = cell.lower()
@@ -124,7 +124,7 @@ def _cell_body(extracted, cell):
 
 
 def subckt_ports(extracted, cell):
-    return _cell_body(extracted, cell)[1]
+    return cell_body(extracted, cell)[1]
 
 
 def check_ports(extracted, cell, ports):
@@ -156,7 +156,7 @@ def mim_ends(words, where, side):
 def capacitances(extracted, cell, side):
     """The cell as numbers: the units joining each bottom net to each top plate, the parasitic in fF between
     every pair of nets, the units with both plates on vss and the units that join anything else."""
-    path, ports, body, statements = _cell_body(extracted, cell)
+    path, ports, body, statements = cell_body(extracted, cell)
 
     # EVERY LINE
     # A line of any other kind, inside or outside the cell, stops the count: a device that is not read could

@@ -24,7 +24,7 @@ make test     # the unit tests, the short ngspice tests and the ring check's tes
 | `make views` | renders the committed netlist/ (pecdac8.spice holds the gating cell, the drive cell and the top cell) and benches/bootsw_stress.sp and copies doc/sizing.md and doc/array_*, which signoff holds equal to build/ |
 | `make test` | runs the tests under tests/ |
 | `make check-bootsw` | after `make build`, holds the on-resistance of the extracted pecdac8_bootsw against the schematic's main switch at the same boost ratio and measures the cell's hold current from VDD with EN and PD low at every corner; writes build/doc/bootsw.md, with the cell's rows from build/signoff/pecdac8 when that run judged this layout |
-| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %). Writes build/doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
+| `make check-sizing` | after `make build`, holds the sizing against ngspice runs of its own: the tau of the sized MSB path against a transient of the extracted array with every sized inverter at ss_cold (20 %), and the settling of VTOPP - VTOPN on both MSB edges within ln(2^9) target taus; each bit net's load against an AC run of the extracted array (1 %); the switch's on-resistance against DC operating points of the extracted cell (25 %); and kT/C against integrated .noise of the tracking pair (20 %); and each bit's time constant with the wiring that the extracted pecdac8 adds to its nets, against the settling bound. Writes build/doc/sizing_checks.md. A failure listed as a crosscheck: row of signoff/pending is printed as a miss and passes |
 | `make check-conversion` | after `make build`, runs one conversion of the extracted pecdac8 at tt (a +0.5 LSB input, the codes of an ideal SAR) and fails when VTOPP - VTOPN or either plate lies 1 LSB or more from the charge redistribution of the extracted capacitances at the end of any trial's 20 ns settling window or bit period; writes build/doc/conversion.md, with the plain binary values beside them. The run takes about 20 s |
 | `make rc-study` | after `make build`, extracts pecdac8_array once more with wiring resistance and runs the MSB steps on both extractions; writes doc/sizing_rc.json, which doc/sizing.md reports. It takes about 8 minutes and is not part of CI |
 | `make check-ring` | after `make build`, reads build/layout/pecdac8_array.gds with KLayout and fails unless every site of the array holds exactly one MIM unit on its centre, both plates of every dummy (the ring and the middle column) are on the guard ring's net, that net is the one under the vss label and carries no other label and no active unit's plate, and the p+ tap guard ring is one closed loop around every unit. The connectivity runs from the tap through met5 |

@@ -77,7 +77,7 @@ pecdac8_drive holds one inverter for every bit and side between VREFP and VREFN,
 
 Each row keeps its pfets in one n-well inside an n-tap ring on VDD. A met2 channel under the pfets carries VDD, VREFP, VREFN and VSS and joins the two drains on met1, and a p+ tap ring on VSS closes round all three rows. The reference rails are 0.8 um wide. The bottom-plate inverters' widths come from the settling relation on the extracted array (doc/sizing.md). Each driver drives the gates of the stage after it at a fan-out of 4 with pfets twice the width of their nfets, from 3.12/1.56 um for bit 7 down to the least width of 0.42 um for bits 2 to 0.
 
-The cell adds wiring to each bit net beyond the array's own, 10 fF on bp7 (557.5 fF against 547.7 fF in the array alone) and 4.7 fF on bp0 (35.8 fF against 31.1 fF), counted from the extracted pecdac8 and pecdac8_array of `signoff extract`. The sizing takes its loads from the array alone. The 4.7 fF lengthens the time constant of bit 0, the bit with the smallest load, by about a tenth, from 2.26 ns to about 2.5 ns at ss_cold, against the bound of 3.21 ns.
+The cell adds wiring to each bit net beyond the array's own, 10 fF on bp7 (557.5 fF against 547.7 fF in the array alone) and 4.7 fF on bp0 (35.8 fF against 31.1 fF), counted from the extracted pecdac8 and pecdac8_array of `signoff extract`. The sizing takes its loads from the array alone. `pecdac check-sizing` scales each bit's time constant by the wiring that the block adds to the larger of its two nets and holds it against the settling bound of 3.21 ns (doc/sizing_checks.md). The 4.7 fF lengthens bit 0's, the bit with the smallest load, from 2.26 ns to 2.48 ns at ss_cold, past the 2.29 ns that the margin of 1.4 aims at.
 
 ## The PD gating
 
