@@ -43,6 +43,29 @@ Each bottom net's load by the sizing's relation, with the extraction's parasitic
 | bn0 | 40.263 | 40.263 | -0.000% | pass |
 | bnd | 37.442 | 37.442 | -0.000% | pass |
 
+## Bit-net loads of the whole block
+
+The inverters are sized on the bit-net loads of the extracted array alone. The extracted pecdac8 (`build/extracted/pecdac8.spice`) adds the wiring of the drive cell and the top cell to each bit net, counted as the extracted capacitance on the net beyond that of `build/extracted/pecdac8_array.spice`. Each time constant of the sizing is scaled by the larger addition of the bit's two nets and held against the bound of 3.206 ns; the sizing aimed at 2.29 ns. Worst: bit 0 pfet at 2.477 ns (pass).
+
+| Bit | Device | Corner | Net | Load (fF) | Added (fF) | Tau (ns) | On the block (ns) |
+|---|---|---|---|---|---|---|---|
+| 7 | pfet | ss_cold | bn7 | 1340 | 10.2 | 2.29 | 2.307 |
+| 7 | nfet | ss_hot | bn7 | 1340 | 10.2 | 2.283 | 2.3 |
+| 6 | pfet | ss_cold | bp6 | 1006 | 8.45 | 2.29 | 2.309 |
+| 6 | nfet | ss_hot | bp6 | 1006 | 8.45 | 2.288 | 2.307 |
+| 5 | pfet | ss_cold | bp5 | 697.9 | 7.18 | 2.289 | 2.313 |
+| 5 | nfet | ss_hot | bp5 | 697.9 | 7.18 | 2.287 | 2.31 |
+| 4 | pfet | ss_cold | bp4 | 401.6 | 6 | 2.287 | 2.321 |
+| 4 | nfet | ss_hot | bp4 | 401.6 | 6 | 2.267 | 2.301 |
+| 3 | pfet | ss_cold | bp3 | 246.1 | 5.32 | 2.287 | 2.336 |
+| 3 | nfet | ss_hot | bp3 | 246.1 | 5.32 | 2.261 | 2.31 |
+| 2 | pfet | ss_cold | bn2 | 130.6 | 4.92 | 2.28 | 2.366 |
+| 2 | nfet | ss_hot | bn2 | 130.6 | 4.92 | 1.457 | 1.512 |
+| 1 | pfet | ss_cold | bp1 | 79.43 | 4.8 | 2.276 | 2.414 |
+| 1 | nfet | ss_hot | bp1 | 79.43 | 4.8 | 0.8861 | 0.9396 |
+| 0 | pfet | ss_cold | bp0 | 48.95 | 4.72 | 2.259 | 2.477 |
+| 0 | nfet | ss_hot | bp0 | 48.95 | 4.72 | 0.5461 | 0.5988 |
+
 ## Sampling switch on-resistance
 
 The table's on-resistance of the drawn cell, scaled to the sized width, against DC operating points of the extracted cell with its gate net held at VIN + k·VDD, k from the same table. Limit 25 %. The worst level of each corner is listed.
