@@ -330,14 +330,19 @@ def check_bootsw(arguments):
     judged = None
     if arguments.signoff:
         judged = report.signoff_rows(arguments.signoff, [layout_path] + sorted(Path("benches").glob("*.sp")))
-    text = report.bootsw_markdown(result, arguments.extracted, judged)
-    if arguments.doc:
-        write_doc(arguments.doc, text)
+    return finish(report.bootsw_markdown(result, arguments.extracted, judged), result["failures"], arguments.doc,
+                  "bootsw check")
+
+
+def finish(text, failures, doc, name):
+    """Writes a check's report to doc, when one is named, and prints it with its failures and verdict."""
+    if doc:
+        write_doc(doc, text)
     print(text)
-    for failure in result["failures"]:
+    for failure in failures:
         print(f"FAIL {failure}")
-    print("bootsw check " + ("FAIL" if result["failures"] else "PASS"))
-    return 1 if result["failures"] else 0
+    print(f"{name} {'FAIL' if failures else 'PASS'}")
+    return 1 if failures else 0
 
 
 def check_conversion(arguments):
@@ -347,13 +352,7 @@ def check_conversion(arguments):
                               arguments.bootsw_extracted, corners, sizing.settings(design)["bits"],
                               root=arguments.build,
                               input_lsb=conversion.input_value(arguments.input_lsb))
-    text = conversion.markdown(result)
-    write_doc(arguments.doc, text)
-    print(text)
-    for failure in result["failures"]:
-        print(f"FAIL {failure}")
-    print("conversion check " + ("FAIL" if result["failures"] else "PASS"))
-    return 1 if result["failures"] else 0
+    return finish(conversion.markdown(result), result["failures"], arguments.doc, "conversion check")
 
 
 class Parser(argparse.ArgumentParser):

@@ -133,26 +133,10 @@ def decisions(bits, vdd, input_lsb, models, margin=MARGIN_LSB):
 
 def cell_lines(path, cell):
     """The ports of the cell's .subckt line and its statements."""
-    statements = netlist.statements(path, ConversionError, "extracted netlist")
-    ports = None
-    body = []
-    inside = False
-    for number, words in statements:
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            if ports is not None:
-                raise ConversionError(f"{path}:{number}: {cell} is defined twice")
-            ports = [word for word in words[2:] if "=" not in word]
-            inside = True
-        elif words[0] == ".ends":
-            inside = False
-        elif inside:
-            body.append((number, words))
-    if ports is None:
-        raise ConversionError(f"{path} has no subckt {cell}")
-    if inside:
-        raise ConversionError(f"{path}: {cell} has no .ends")
+    try:
+        _, ports, body, _ = weights.cell_body(path, cell)
+    except weights.WeightError as error:
+        raise ConversionError(str(error)) from error
     return ports, body
 
 
