@@ -768,6 +768,17 @@ def test_block_loads_fail_just_past_the_bound(tmp_path, added, failing):
                                       "3.000 ns"]
 
 
+def test_block_loads_judge_the_nfet_too(tmp_path):
+    # the nfet at 2.9 ns passes the 3 ns bound by itself and fails it with 4 fF more on 100 fF
+    alone, whole = block_netlists(tmp_path, {"bp0": 4.0})
+    sizing = block_sizing(tau_ns=1.0)
+    sizing["inverters"][1]["n"]["tau_ns"] = 2.9
+    result = crosscheck.block_loads(sizing, alone, whole)
+    assert result["failures"] == ["bit 0 nfet: tau 3.016 ns with the block's 4.0 fF on bp0, over the bound of "
+                                  "3.000 ns"]
+    assert result["worst"] == {"bit": 0, "device": "n", "tau_ns": pytest.approx(3.016)}
+
+
 def test_block_loads_refuse_a_sizing_without_its_bound(tmp_path):
     alone, whole = block_netlists(tmp_path, {})
     sizing = block_sizing()
