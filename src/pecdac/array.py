@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -378,16 +377,4 @@ def draw(table, side, pitch_x, pitch_y, folder, gds, name=CELL, drc=False, unit=
     out = layout.write_gds(script, folder / "draw", gds, name)
     if not drc:
         return None
-    counts = re.findall(r"^DRCCOUNT (\d+)$", out, re.M)
-    if len(counts) != 1:
-        raise ArrayError(f"Magic printed no DRC count in {folder / 'draw'}")
-    rules = {}
-    for line in out.splitlines():
-        if line.startswith("DRCRULE"):
-            match = re.match(r"^DRCRULE (\d+) (\S.*)$", line)
-            if not match:
-                raise ArrayError(f"unreadable DRC line in {folder / 'draw'}: {line!r}")
-            rules[match.group(2).strip()] = int(match.group(1))
-    if bool(int(counts[0])) != bool(rules):
-        raise ArrayError(f"Magic counted {counts[0]} DRC errors and listed {len(rules)} rules in {folder / 'draw'}")
-    return int(counts[0]), rules
+    return layout.drc_counts(out, folder / "draw", ArrayError)

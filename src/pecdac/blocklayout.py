@@ -1,25 +1,23 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from . import layout
+from . import array, block, boundary, layout, templates
 
 UNIT = layout.UNIT
 
-
-def iu(um):
-    return int(round(um / UNIT))
-
-
 # Rule-driven dimensions, in internal units (0.005 um)
-VIA1, VIA2, VIA3 = 52, 56, 64
+VIAS = {1: (layout.VIA1, "metal1", "metal2", "via"), 2: (layout.VIA2, "metal2", "metal3", "via2"),
+        3: (layout.VIA3, "metal3", "metal4", "via3")}
 PAD = {1: 6, 2: 10, 3: 12}   # metal beyond Magic's via of each kind on every side: the largest enclosure rule
-HALF = {kind: size // 2 + PAD[kind] for kind, size in ((1, 52), (2, 56), (3, 64))}
+HALF = {kind: size // 2 + PAD[kind] for kind, (size, *_) in VIAS.items()}
+VIA_STEP = 120          # from a gate jog's via1 to the via2 onto its input column
 RAIL = 64               # met2 rail of VDD or VSS
 REF_RAIL = 160          # met2 rail of VREFP or VREFN, 0.8 um
 RAIL_GAP = 60           # met2 between rails, 0.3 um
 COLUMN = 80             # met3 column, 0.4 um
 TAP_RING = 120          # tap ring width, 0.6 um
-LI = 80
-CONTACT = 34
+LI = array.LI
+CONTACT = array.CONTACT
 WELL_OVER_TAP = 40      # nwell beyond the n-tap ring
 RING_GAP = 100          # from a device's extent to a ring
 JOG = 60                # gate jog beyond a device's extent
@@ -44,15 +42,13 @@ class Paint:
 
     def via(self, kind, x, y):
         """A via of kind 1, 2 or 3 centred at (x, y) with a pad of both metals."""
-        size = {1: VIA1, 2: VIA2, 3: VIA3}[kind]
-        below, above, cut = {1: ("metal1", "metal2", "via"), 2: ("metal2", "metal3", "via2"),
-                             3: ("metal3", "metal4", "via3")}[kind]
-        half = size // 2 + PAD[kind]
+        size, below, above, cut = VIAS[kind]
+        half = HALF[kind]
         self.add(below, x - half, y - half, x + half, y + half)
         self.add(above, x - half, y - half, x + half, y + half)
         self.add(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
-    def ring(self, box, diff, contact, metal_sides=True):
+    def ring(self, box, diff, contact):
         """A tap ring of width TAP_RING around box (the ring's inner edge), with li all round and met1 on its left
         and right sides only, so that met1 may cross the top and bottom sides."""
         x0, y0, x1, y1 = box
@@ -68,7 +64,7 @@ class Paint:
             inset_x = (c - a - CONTACT) // 2 if vertical else TAP_RING
             inset_y = TAP_RING if vertical else (d - b - CONTACT) // 2
             self.add(contact, a + inset_x, b + inset_y, c - inset_x, d - inset_y)
-            if vertical and metal_sides:
+            if vertical:
                 self.add("mcon", a + inset_x, b + inset_y, c - inset_x, d - inset_y)
                 self.add("metal1", a, b, c, d)
         return outer
@@ -208,18 +204,18 @@ def plan_drive(slices, geos, pin_x, ties, codes, outside=None):
             paint.add("metal1", pgate[0], pgate[1], pgate[2], jy + JOG_WIDTH // 2)
             paint.add("metal1", gate_x, jy - JOG_WIDTH // 2, pgate[2], jy + JOG_WIDTH // 2)
             paint.via(1, gate_x, jy)
-            paint.add("metal2", gate_x - HALF[2], jy - 120, gate_x + HALF[2], jy)
-            paint.via(2, gate_x, jy - 120)
+            paint.add("metal2", gate_x - HALF[2], jy - VIA_STEP, gate_x + HALF[2], jy)
+            paint.via(2, gate_x, jy - VIA_STEP)
             ngate = _shift(ng.metal["g"], *n_origin)
             ny = n_origin[1] + ng.extent[1] - JOG - JOG_WIDTH // 2
             paint.add("metal1", ngate[0], ny - JOG_WIDTH // 2, ngate[2], ngate[3])
             paint.add("metal1", gate_x, ny - JOG_WIDTH // 2, ngate[2], ny + JOG_WIDTH // 2)
             paint.via(1, gate_x, ny)
-            paint.add("metal2", gate_x - HALF[2], ny - 120, gate_x + HALF[2], ny)
-            paint.via(2, gate_x, ny - 120)
-            columns.append(("in", s, gate_x, jy - 120 + HALF[2], None))
-            bottom = min(bottom, ny - 120 - HALF[2])
-        spans += [min(xs) + GATE_X - VIA2, max(xs) + OUT_X + VIA2]
+            paint.add("metal2", gate_x - HALF[2], ny - VIA_STEP, gate_x + HALF[2], ny)
+            paint.via(2, gate_x, ny - VIA_STEP)
+            columns.append(("in", s, gate_x, jy - VIA_STEP + HALF[2], None))
+            bottom = min(bottom, ny - VIA_STEP - HALF[2])
+        spans += [min(xs) + GATE_X - layout.VIA2, max(xs) + OUT_X + layout.VIA2]
         top = bottom - ROW_GAP
         columns = [(kind, s, x, y, top if kind == "in" and s.row == row and s.row != lowest[s.side] else end)
                    for kind, s, x, y, end in columns]
@@ -297,23 +293,8 @@ CONTACTS = ("nsc", "psc", "mcon", "via", "via2", "via3", "via4")
 
 
 def render(cell, gds, placements=(), instances=(), shapes=(), labels=(), reads=(), drc=False):
-    from . import templates
     return templates.render("block.tcl.j2", cell=cell, gds=str(gds), placements=placements, instances=instances,
                             shapes=shapes, labels=labels, reads=[str(r) for r in reads], contacts=CONTACTS, drc=drc)
-
-
-def drc_counts(out, folder):
-    """Magic's full-rule error count and the count of each rule, from a run of a script rendered with drc."""
-    import re
-    counts = re.findall(r"^DRCCOUNT (\d+)$", out, re.M)
-    if len(counts) != 1:
-        raise layout.LayoutError(f"Magic printed no DRC count in {folder}")
-    rules = {}
-    for line in out.splitlines():
-        match = re.match(r"^DRCRULE (\d+) (\S.*)$", line)
-        if match:
-            rules[match.group(2).strip()] = int(match.group(1))
-    return int(counts[0]), rules
 
 
 # READING THE DRAWN CELLS
@@ -322,7 +303,6 @@ LABEL_LAYERS = {(68, 5): "metal1", (69, 5): "metal2", (70, 5): "metal3", (71, 5)
 
 def gds_cell(gds, cell):
     """Each port label of a drawn cell as {net: (layer, x, y)}, its boundary and its met5 boxes, in internal units."""
-    from . import boundary
     lay, top = boundary.load(gds, cell, layout.LayoutError)
     scale = lay.dbu / UNIT
     pins, met5 = {}, []
@@ -350,7 +330,7 @@ LINE = 80               # met3 line in the wiring gap, 0.4 um
 LINE_PITCH = 160
 PIN_TRACK = 64          # the boost cell's and the gating cell's met2 tracks
 SUPPLY = 160            # met4 supply lines above the array, 0.8 um
-VIA4 = 236
+VIA4 = array.VIA4
 VIA4_PAD = {4: 40, 5: 42}   # met4 and met5 beyond Magic's via4; met5 at its least width (met5.1)
 TOP_LINES = ("vtopp", "vinp", "vcm", "vss", "vdd", "sen", "ren", "pdi", "vinn", "vtopn")
 # Boost cells: (instance, side, in, out, en) from the top row down
@@ -358,7 +338,7 @@ BOOST = (("xsp", "p", "vinp", "vtopp", "sen"), ("xsn", "n", "vinn", "vtopn", "se
          ("xrp", "p", "vcm", "vtopp", "ren"), ("xrn", "n", "vcm", "vtopn", "ren"))
 
 
-def plan_top(arr, boost, ctrl, drive, drive_plan):
+def plan_top(arr, boost, ctrl, drive_plan):
     """Places the array, the drive cell under it, the four boost cells above it in two rows with a wiring gap
     between the P and N cells, and the gating cell above them; returns instances, shapes and labels."""
     paint = Paint()
@@ -500,8 +480,6 @@ def plan_top(arr, boost, ctrl, drive, drive_plan):
 def draw_drive(sizing, array_gds, folder, gds, drc=False):
     """Probes the slices' devices, plans pecdac8_drive under the array's pins and draws it; returns its plan and,
     with drc, Magic's full-rule counts."""
-    from pathlib import Path
-    from . import array, block
     folder = Path(folder)
     layout.clear_gds(gds)
     slices = block.drive_slices(sizing)
@@ -517,28 +495,25 @@ def draw_drive(sizing, array_gds, folder, gds, drc=False):
     script = render(block.DRIVE, Path(gds).resolve(), plan.placements, (), plan.paint.shapes, plan.paint.labels,
                     drc=drc)
     out = layout.write_gds(script, folder / "draw", gds, block.DRIVE)
-    return plan, (drc_counts(out, folder / "draw") if drc else None)
+    return plan, (layout.drc_counts(out, folder / "draw") if drc else None)
 
 
 def draw_top(drive_plan, gds_files, folder, gds, drc=False):
     """Draws pecdac8 from the drawn cells' streams; gds_files maps each cell to its GDS."""
-    from pathlib import Path
-    from . import block
     arr = gds_cell(gds_files["pecdac8_array"], "pecdac8_array")
     boost = gds_cell(gds_files["pecdac8_bootsw"], "pecdac8_bootsw")
     ctrl = gds_cell(gds_files["pecdac8_ctrl"], "pecdac8_ctrl")
-    instances, paint = plan_top(arr, boost, ctrl, None, drive_plan)
+    instances, paint = plan_top(arr, boost, ctrl, drive_plan)
     layout.clear_gds(gds)
     script = render(block.TOP, Path(gds).resolve(), (), instances, paint.shapes, paint.labels,
                     reads=[Path(p).resolve() for p in gds_files.values()], drc=drc)
     out = layout.write_gds(script, Path(folder) / "draw", gds, block.TOP)
-    return drc_counts(out, Path(folder) / "draw") if drc else None
+    return layout.drc_counts(out, Path(folder) / "draw") if drc else None
 
 
 def write_lef(folder, cell, lef):
     """The cell's LEF abstract, by Magic from the cell as its boundary stage saved it: the boundary as its size, each
     labelled port a pin, and every other shape hidden under obstructions."""
-    from pathlib import Path
     lef = Path(lef).resolve()
     lef.unlink(missing_ok=True)
     layout.magic_command(f"load {cell}\nlef write {lef} -hide\nquit -noprompt\n", Path(folder), "lef")

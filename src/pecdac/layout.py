@@ -319,6 +319,24 @@ def fixed_dates(data):
     raise LayoutError("GDS stream has no ENDLIB record")
 
 
+def drc_counts(out, folder, error=LayoutError):
+    """Magic's full-rule error count and the count of each rule, from a drawing run that printed DRCCOUNT and a
+    DRCRULE line for each rule; error names a missing count, an unreadable rule line or the two disagreeing."""
+    counts = re.findall(r"^DRCCOUNT (\d+)$", out, re.M)
+    if len(counts) != 1:
+        raise error(f"Magic printed no DRC count in {folder}")
+    rules = {}
+    for line in out.splitlines():
+        if line.startswith("DRCRULE"):
+            match = re.match(r"^DRCRULE (\d+) (\S.*)$", line)
+            if not match:
+                raise error(f"unreadable DRC line in {folder}: {line!r}")
+            rules[match.group(2).strip()] = int(match.group(1))
+    if bool(int(counts[0])) != bool(rules):
+        raise error(f"Magic counted {counts[0]} DRC errors and listed {len(rules)} rules in {folder}")
+    return int(counts[0]), rules
+
+
 def clear_gds(gds):
     """Removes an old GDS, so that a failed run never leaves one behind."""
     Path(gds).unlink(missing_ok=True)
