@@ -26,7 +26,7 @@ def sized():
     values = sizing.settings(design)
     inverters = [{"bit": bit, "p": {"w": round(0.5 + 2 * bit, 2)}, "n": {"w": round(0.42 + 0.3 * bit, 2)}}
                  for bit in range(BITS - 1, -1, -1)]
-    return {"settings": {"bits": BITS}, "inverters": inverters,
+    return {"settings": {"bits": BITS}, "inverters": inverters, "inverter_l": 0.15,
             "drivers": sizing.driver_widths(inverters, values),
             "gating": sizing.gating_widths(cells.bootsw(design), values)}
 
@@ -97,6 +97,22 @@ def test_sizing_with_a_driver_row_short_of_a_stage_fails(tmp_path, sized):
     del table["drivers"][2]["n_side"][0]
     with pytest.raises(block.BlockError, match="a driver row of bit 5 lacks a stage"):
         block.read_sizing(written(tmp_path, table))
+
+
+@pytest.mark.parametrize("length", [0, -0.15, "0.15", True, None])
+def test_sizing_with_no_positive_inverter_length_fails(tmp_path, sized, length):
+    table = json.loads(json.dumps(sized))
+    table["inverter_l"] = length
+    with pytest.raises(block.BlockError, match="inverter_l = .* is no positive length"):
+        block.read_sizing(written(tmp_path, table))
+
+
+def test_every_device_takes_the_characterised_length(tmp_path, sized):
+    table = json.loads(json.dumps(sized))
+    table["inverter_l"] = 0.18
+    read = block.read_sizing(written(tmp_path, table))
+    devices = block.ctrl(read).devices + block.drive(read).devices
+    assert {device.l for device in devices} == {0.18}
 
 
 def test_sizing_lacking_a_gating_stage_fails(tmp_path, sized):
@@ -408,7 +424,7 @@ def test_planted_gating_fault_fails(sizing_table, edit):
 # mcn0 at 5380 - 300 - 160 = 4920.
 
 def slices(bits=1):
-    table = {"bits": bits, "inverters": {}, "drivers": {}}
+    table = {"bits": bits, "length": 0.15, "inverters": {}, "drivers": {}}
     stage = {"p": 0.84, "n": 0.42}
     for bit in range(bits):
         table["inverters"][bit] = {"p": {"w": 1.0}, "n": {"w": 0.5}}

@@ -2,13 +2,12 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import array, cells
+from . import array, cells, templates
 
 TOP = "pecdac8"
 CTRL = "pecdac8_ctrl"
 DRIVE = "pecdac8_drive"
 BOOTSW = "pecdac8_bootsw"
-LENGTH = 0.15           # every driver, gate and bottom-plate inverter (characterise.inverter_l)
 
 
 class BlockError(ValueError):
@@ -38,6 +37,7 @@ def read_sizing(path):
         if short:
             raise BlockError(f"{path}: a driver row of bit {short[0]} lacks a stage")
         gating = table["gating"]
+        length = table["inverter_l"]
         stages = [(f"bit {bit} inverter", {"p": row["p"]["w"], "n": row["n"]["w"]}) for bit, row in inverters.items()]
         stages += [(f"bit {bit} driver {side} {index}", stage) for bit, row in drivers.items()
                    for side in ("p_side", "n_side") for index, stage in enumerate(row[side])]
@@ -49,29 +49,34 @@ def read_sizing(path):
         raise BlockError(f"{path} is not as pecdac size writes it ({type(error).__name__} {error})") from error
     if bad:
         raise BlockError(f"{path}: no positive width for {', '.join(bad)}")
-    return {"inverters": inverters, "drivers": drivers, "gating": gating, "bits": bits, "path": path}
+    if isinstance(length, bool) or not isinstance(length, (int, float)) or not length > 0:
+        raise BlockError(f"{path}: inverter_l = {length!r} is no positive length")
+    return {"inverters": inverters, "drivers": drivers, "gating": gating, "bits": bits, "length": length,
+            "path": path}
 
 
 GATING = ("pdb", "pdi", "nand", "enable")
 
 
-def _inverter(name, stage, a, y, p_source="vdd", n_source="vss"):
-    return (cells.Device(f"{name}p", "pfet_01v8", stage["p"], LENGTH, y, a, p_source, "vdd"),
-            cells.Device(f"{name}n", "nfet_01v8", stage["n"], LENGTH, y, a, n_source, "vss"))
+def _inverter(name, stage, length, a, y, p_source="vdd", n_source="vss"):
+    """Every driver, gate and bottom-plate inverter is drawn at the length at which the bottom-plate inverter was
+    characterised."""
+    return (cells.Device(f"{name}p", "pfet_01v8", stage["p"], length, y, a, p_source, "vdd"),
+            cells.Device(f"{name}n", "nfet_01v8", stage["n"], length, y, a, n_source, "vss"))
 
 
 def ctrl(sizing):
     """pecdac8_ctrl: SEN = SAMPLE AND NOT PD, REN = RESET AND NOT PD, PDI = PD through two inverters. With PD high
     both enables are low and every boost cell sees PD, so all four are off whatever SAMPLE and RESET do."""
-    g = sizing["gating"]
-    devices = _inverter("mpb", g["pdb"], "pd", "pdb") + _inverter("mpi", g["pdi"], "pdb", "pdi")
+    g, length = sizing["gating"], sizing["length"]
+    devices = _inverter("mpb", g["pdb"], length, "pd", "pdb") + _inverter("mpi", g["pdi"], length, "pdb", "pdi")
     for name, source, nand_out, out in (("s", "sample", "snb", "sen"), ("r", "reset", "rnb", "ren")):
         devices += (
-            cells.Device(f"m{name}ap", "pfet_01v8", g["nand"]["p"], LENGTH, nand_out, source, "vdd", "vdd"),
-            cells.Device(f"m{name}bp", "pfet_01v8", g["nand"]["p"], LENGTH, nand_out, "pdb", "vdd", "vdd"),
-            cells.Device(f"m{name}an", "nfet_01v8", g["nand"]["n"], LENGTH, nand_out, source, f"{name}m", "vss"),
-            cells.Device(f"m{name}bn", "nfet_01v8", g["nand"]["n"], LENGTH, f"{name}m", "pdb", "vss", "vss"),
-        ) + _inverter(f"m{name}e", g["enable"], nand_out, out)
+            cells.Device(f"m{name}ap", "pfet_01v8", g["nand"]["p"], length, nand_out, source, "vdd", "vdd"),
+            cells.Device(f"m{name}bp", "pfet_01v8", g["nand"]["p"], length, nand_out, "pdb", "vdd", "vdd"),
+            cells.Device(f"m{name}an", "nfet_01v8", g["nand"]["n"], length, nand_out, source, f"{name}m", "vss"),
+            cells.Device(f"m{name}bn", "nfet_01v8", g["nand"]["n"], length, f"{name}m", "pdb", "vss", "vss"),
+        ) + _inverter(f"m{name}e", g["enable"], length, nand_out, out)
     # The generic row puts each device's pfets and nfets in the order given; the generator groups wells.
     devices = tuple(sorted(devices, key=lambda d: not d.is_pfet))
     order = ("pdb", "snb", "rnb", "sm", "rm", "sample", "reset", "pd", "sen", "ren", "pdi", "vss", "vdd")
@@ -99,16 +104,16 @@ class Slice:
 def drive_slices(sizing):
     """Row 0 holds the bottom-plate inverters between VREFP and VREFN, row 1 the driver of each, row 2 the N side's
     complement. The P side's plate follows B; the N side's follows its complement."""
-    found = []
+    found, length = [], sizing["length"]
     for bit in range(sizing["bits"] - 1, -1, -1):
         inverter, driver = sizing["inverters"][bit], sizing["drivers"][bit]
         main = {"p": inverter["p"]["w"], "n": inverter["n"]["w"]}
-        p = _inverter(f"mbp{bit}", main, f"gp{bit}", f"bp{bit}", "vrefp", "vrefn")
-        n = _inverter(f"mbn{bit}", main, f"gn{bit}", f"bn{bit}", "vrefp", "vrefn")
+        p = _inverter(f"mbp{bit}", main, length, f"gp{bit}", f"bp{bit}", "vrefp", "vrefn")
+        n = _inverter(f"mbn{bit}", main, length, f"gn{bit}", f"bn{bit}", "vrefp", "vrefn")
         found += [Slice(0, "p", bit, *p), Slice(0, "n", bit, *n)]
-        found.append(Slice(1, "p", bit, *_inverter(f"mdp{bit}", driver["p_side"][0], f"b{bit}", f"gp{bit}")))
-        found.append(Slice(1, "n", bit, *_inverter(f"mdn{bit}", driver["n_side"][1], f"cn{bit}", f"gn{bit}")))
-        found.append(Slice(2, "n", bit, *_inverter(f"mcn{bit}", driver["n_side"][0], f"b{bit}", f"cn{bit}")))
+        found.append(Slice(1, "p", bit, *_inverter(f"mdp{bit}", driver["p_side"][0], length, f"b{bit}", f"gp{bit}")))
+        found.append(Slice(1, "n", bit, *_inverter(f"mdn{bit}", driver["n_side"][1], length, f"cn{bit}", f"gn{bit}")))
+        found.append(Slice(2, "n", bit, *_inverter(f"mcn{bit}", driver["n_side"][0], length, f"b{bit}", f"cn{bit}")))
     return found
 
 
@@ -126,7 +131,6 @@ def drive(sizing):
 
 def top_netlist(bits, source):
     """The top cell's subcircuit: each dummy LSB unit's bottom plate on VREFN."""
-    from . import templates
     array_nets = ["vrefn" if net in ("bpd", "bnd") else net for net in array.ports(bits)]
     instances = [
         ("xarray", array_nets, array.CELL),
@@ -143,7 +147,6 @@ def top_netlist(bits, source):
 def write_netlist(sizing, folder, source):
     """build/netlist/pecdac8.spice: the gating and drive cells and the top cell; the array and the boost cell come
     from their own netlists."""
-    from . import templates
     parts = [templates.render("cell.spice.j2", cell=cell, source=source, command="pecdac block")
              for cell in (ctrl(sizing), drive(sizing))]
     path = Path(folder) / f"{TOP}.spice"

@@ -490,6 +490,7 @@ def size(design, tables, array):
         "boost": boost,
         "reset": reset,
         "tg": tg,
+        "inverter_l": tables["inverter"]["l"],
         "drivers": drivers,
         "gating": gating,
         "rows": rows(values, side, budgets, inverters, track, boost, reset, tg, settle_max, track_max, tables)
