@@ -15,7 +15,7 @@ class BlockError(ValueError):
 
 
 def top_ports(bits):
-    """The ports of ../shared/architecture.md, in its order, with B from the top bit down."""
+    """The block's ports in the order of the architecture's port table, with B from the top bit down."""
     return ("vdd", "vss", "vrefp", "vrefn", "vcm", "vinp", "vinn", "vtopp", "vtopn", "sample", "reset", "pd") \
         + tuple(f"b{bit}" for bit in range(bits - 1, -1, -1))
 
