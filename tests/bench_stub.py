@@ -2,7 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from pecdac import runner, templates
+from pecdac.core import render, runner
 
 TESTS = Path(__file__).parent
 REPO = TESTS.parent
@@ -15,7 +15,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 def stub(name, **values):
-    return templates.environment(CASES.resolve()).get_template(name).render(values)
+    return render.environment(CASES.resolve()).get_template(name).render(values)
 
 
 def levels(start, *changes):

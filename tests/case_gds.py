@@ -44,10 +44,11 @@ def write(path, cell, shapes=None, boundary=None, labels=(), subcell=None, bound
 class Magic:
     """Stands in for layout.magic_command. The drawing writes the cell's stream to the path of its script's
     'gds write'; the boundary stage writes it again with the FIXED_BBOX of its script, through change(shapes,
-    boundary) when given."""
+    boundary) when given, and with the outlines of boundaries beside it."""
 
-    def __init__(self, cell, shapes, subcell=None, output="", change=None):
+    def __init__(self, cell, shapes, subcell=None, output="", change=None, boundaries=()):
         self.cell, self.shapes, self.subcell, self.output, self.change = cell, shapes, subcell, output, change
+        self.boundaries = boundaries
         self.stages = []
 
     def __call__(self, script, folder, stage=None):
@@ -62,5 +63,5 @@ class Magic:
         shapes = self.shapes
         if self.change:
             shapes, boundary = self.change(shapes, boundary)
-        write(gds, self.cell, shapes, boundary, subcell=self.subcell)
+        write(gds, self.cell, shapes, boundary, subcell=self.subcell, boundaries=self.boundaries)
         return ""

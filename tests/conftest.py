@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from pecdac import models
+from pecdac.core import models
 
 STATUS = pytest.ExitCode.TESTS_FAILED
 

@@ -52,11 +52,13 @@ The specification is signoff/pecdac8.limits.toml, a locked copy that is never ed
 
 | Path | Holds |
 |---|---|
-| src/pecdac/ | the package: runner, relations, device tables, netlist and layout generators, benches |
-| src/pecdac/templates/ | Jinja2 templates of decks, netlists and Magic Tcl |
+| src/pecdac/core/ | what every block uses: the ngspice runner, kit corners, model lines and device limits, the design-file reader, freshness of inputs, the relations, the device sweeps, the boost cell pecdac8_bootsw with its characterisation and hold bench, netlist writing and the extracted-netlist reader, the Magic row placer and the GDS boundary, the number guard, the JSON reader and markdown tables |
+| src/pecdac/pecdac8/ | pecdac8's stages: the schema of design/pecdac8.toml (design.py), the characterisation of its candidates, the array (placement, drawing, pitch, weights, ring check), the sizing and its report, the gating, drive and top cells, the cross-checks, the conversion check and the block's commands |
+| src/pecdac/cli.py | the `pecdac` command; each block adds its subcommands from its own table |
+| src/pecdac/*/templates/ | Jinja2 templates of decks, netlists and Magic Tcl, beside the code that renders them |
 | design/ | design files |
 | netlist/ | generated schematic netlists, committed with their generator |
 | benches/ | signoff benches |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | reports and the design review table |
-| tests/ | pytest; tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere |
+| tests/ | pytest in tests/core/ and tests/pecdac8/, as the package; tests/cases/ for own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults of signoff/pecdac8.toml |
