@@ -89,10 +89,10 @@ First review
        file.
      - ``pecdac characterise`` stops unless the 2 x 2 um unit reads 7.52,
        9.24 or 11.24 fF within 1 % at each corner's cap level, as
-       tests/test_cap_corners.py also holds. The Monte Carlo of 200 units in
+       tests/core/test_cap_corners.py also holds. The Monte Carlo of 200 units in
        the tt_mm section gives sigma(dC/C) = 0.225 % and A_C = 0.450 %·um;
        a spread of zero or from one sample is an error
-       (tests/test_characterise.py).
+       (tests/pecdac8/test_characterise.py).
    * - 7
      - A full-scale MSB step slews and settles in about 6 tau, so sizing at
        the 3.21 ns bound fails the 20 ns row once the driver delay is added.
@@ -115,16 +115,16 @@ First review
      - ``pecdac pitch`` runs Magic's full rules on a study array of the same
        generator and measures 5.120 x 3.745 um (doc/array_pitch.md); signoff's
        drc, lvs and pex pass on the study cell pecdac8_pitch and on
-       pecdac8_array at 5.12 x 3.75 um, and tests/test_pitch.py fails a design
+       pecdac8_array at 5.12 x 3.75 um, and tests/pecdac8/test_pitch.py fails a design
        pitch under the measured one.
    * - 9
      - Dropping ln2 from the -3 dB form was said to undersize the switches.
      - rejected
      - None: the bound tightens to 2.22 ns and the switches grow in either
        form.
-     - tests/test_relations.py holds the hand values 3.21 ns and 49.6 MHz.
+     - tests/core/test_relations.py holds the hand values 3.21 ns and 49.6 MHz.
        The fault settle_ln2_dropped runs the sizing test against the hand
-       value (test_hand_settle_bound in tests/test_sizing.py). Without ln2
+       value (test_hand_settle_bound in tests/pecdac8/test_sizing.py). Without ln2
        every bottom-plate device above the least width grows 1.44 times, the
        MSB pfet from 17.11 to 24.68 um.
 
@@ -345,7 +345,7 @@ doc/sizing_checks.md).
        settling of VTOPP - VTOPN within ln(2^9) target taus, 14.29 ns, on
        both edges: 11.43 ns falling and 11.71 ns rising. The same check holds
        each net's load against an AC run of the extracted array within 1 %.
-       tests/test_loads.py, tests/test_steps.py and tests/test_sizing.py.
+       tests/pecdac8/test_loads.py, tests/pecdac8/test_steps.py and tests/pecdac8/test_sizing.py.
    * - 14
      - ``size``, ``check-sizing`` and ``weights`` reused tables, an
        extraction or a sizing made from an older design file and exited 0.
@@ -355,8 +355,8 @@ doc/sizing_checks.md).
      - serious
      - Every stage refuses an input that is missing or older than a file
        it was made from, names both in one line and exits 2
-       (src/pecdac/fresh.py).
-     - tests/test_cli.py, section STALE INPUTS: each product of ``unit``,
+       (src/pecdac/core/fresh.py).
+     - tests/pecdac8/test_cli.py, section STALE INPUTS: each product of ``unit``,
        ``pitch``, ``array``, ``weights``, ``size``, ``check-sizing`` and
        ``check-ring`` made older than each of its sources, as old as them,
        and missing.
@@ -373,10 +373,10 @@ doc/sizing_checks.md).
        net under every vss label, and no other label and no active unit's
        plate may be on it. Every site of the grid, active or dummy, must
        hold exactly one capm within 0.01 um of its centre.
-     - tests/test_ringcheck_drawn.py edits copies of the array that
+     - tests/pecdac8/test_ringcheck_drawn.py edits copies of the array that
        ``make build`` drew, one case each: the via4 short, the vss label
        removed and moved onto bp7, the unit at (8, 8) removed and moved by
-       0.5 um. tests/test_ringcheck.py holds the same cases on a small
+       0.5 um. tests/pecdac8/test_ringcheck.py holds the same cases on a small
        synthetic array.
    * - 16
      - ``python3 -m pip install -e .`` under Debian's /usr/bin/python3
@@ -406,7 +406,7 @@ doc/sizing_checks.md).
        bit track positions of the array generator. Unknown keys are refused
        in every section and at the top level, and a file that is not UTF-8
        names itself.
-     - tests/test_design_file.py: the five cases through the command line,
+     - tests/pecdac8/test_design_file.py: the five cases through the command line,
        each with exit 2, one line and no file written; each bound at its
        value and just past it; the track positions of 9 and 12 bit halves
        that fit and that crowd a column.
@@ -461,8 +461,8 @@ clone and from reading the cells' streams.
        21.400) um for pecdac8_bootsw and (-2.425, -12.705) to (177.965,
        66.175) um for pecdac8_array.
      - ``pecdac layout``, ``pitch`` and ``array`` fail a cell whose shapes
-       stick out of its boundary (src/pecdac/boundary.py);
-       tests/test_boundary.py holds a shape 0.005 um past each edge.
+       stick out of its boundary (src/pecdac/core/boundary.py);
+       tests/core/test_boundary.py holds a shape 0.005 um past each edge.
 
 Block after its first drawing
 -----------------------------
@@ -514,4 +514,79 @@ written with it.
      - minor
      - The command draws from the files it checks, and read_sizing checks
        every stage and width it draws with.
-     - tests/test_cli.py and tests/test_block.py
+     - tests/pecdac8/test_cli.py and tests/pecdac8/test_block.py
+
+Review of the package split
+---------------------------
+
+One reviewer read the plan's code organisation against the flat package
+that it reorganises. The rows keep the review's numbers. The split moved
+the files and changed no figure: every committed netlist and bench, the
+built LEF, the extractions and the signoff values came out byte for byte
+as before, and the signoff run gave the same items (7 of 16 spec rows,
+7 of 7 faults).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The fault settle_ln2_dropped runs one test file by path and expects
+       its FAILED line, so moving the tests would leave pytest with no such
+       file and signoff would count the fault as uncaught. About 20 test
+       files took the repository root from their own path.
+     - serious
+     - The tests moved to tests/core/ and tests/pecdac8/ with their path
+       constants. Every [[fault]] entry's patch, command and expected line
+       was rewritten for the new paths, each patch keeping its first lines.
+     - tests/pecdac8/test_fault_entries.py holds every patch (it applies
+       with ``git apply --check`` and says it is a deliberate test bug),
+       make target, test path, -k selection and expected line of
+       signoff/pecdac8.toml against the tree; signoff faults, 7 of 7.
+   * - 25
+     - The runner looked templates up by bare name in one folder, and only
+       the top package's templates were package data.
+     - serious
+     - The runner takes the template folder from its caller and refuses a
+       bare name without one. Each subpackage keeps its templates beside
+       its code and lists them as package data.
+     - tests/core/test_package_data.py builds a wheel, installs it outside
+       the repository and renders a template of core and one of pecdac8
+       from it; ``make build`` on a clean clone in .ci/run.
+   * - 26
+     - A second block with the same commands, outputs and run names would
+       break the parser and overwrite pecdac8's files, which would then
+       pass pecdac8's freshness checks.
+     - serious
+     - pecdac8 keeps its command names, build paths and run names. The
+       core sweeps take the devices, corners, levels, output folder and
+       run-name prefix as arguments, and each block adds its commands from
+       its own table.
+     - tests/pecdac8/test_characterise.py drives the whole
+       characterisation through the core sweeps and holds its run names;
+       tests/pecdac8/test_cli.py holds the command names of every block
+       apart. trimdac5's own names come with its first stage.
+   * - 27
+     - doc/sizing.md and doc/array_weights.md name their generator's path,
+       so byte for byte could not hold after the move.
+     - moderate
+     - That line is the one change, regenerated in the same commit. The
+       design read by pecdac8's design module keeps the path as given.
+     - signoff rebuilt, 9 of 9 items.
+   * - 28
+     - trimdac5's banded networks use the drawn boost cell and its hold
+       bench, which the plan had put in pecdac8, and the trim study needs
+       per-sample MSB weights that no stage writes.
+     - serious
+     - The boost cell's generator, its characterisation and its hold bench
+       live in core under the cell's present name.
+     - tests/core/test_imports.py holds that no core module imports a
+       block, that no block imports another and that no modules import
+       each other round a loop, with planted packages that break each rule.
+       The per-sample weights come with the linearity bench, which is not
+       built yet (Verification, Benches).
