@@ -160,6 +160,17 @@ def test_design_without_limits(tmp_path, capsys):
     assert "names no limits file" in line and str(path) in line
 
 
+def test_check_bootsw_needs_every_corner(tmp_path, capsys):
+    text = LIMITS.read_text()
+    start = text.index('[[corner]]\nname = "ff_cold"')
+    limits = tmp_path / "short.limits.toml"
+    limits.write_text(text[:start] + text[text.index("[[", start + 1):])
+    path = tmp_path / "design.toml"
+    path.write_text(DESIGN.read_text().replace('limits = "signoff/pecdac8.limits.toml"', f'limits = "{limits}"'))
+    line = user_error(capsys, ["check-bootsw", "--design", path, "--build", tmp_path / "build"])
+    assert f"{limits} has no corner ff_cold" in line
+
+
 # CHARACTERISATION AND SIZING
 
 def test_size_without_characterisation(tmp_path, capsys):

@@ -58,7 +58,8 @@ def build_root(root=None):
     return Path(os.environ.get("PECDAC_BUILD", "build"))
 
 
-def run(template, params, corner, name, expect, mismatch=False, seed=None, root=None, timeout=TIMEOUT, *, templates=None):
+def run(template, params, corner, name, expect, mismatch=False, seed=None, root=None, timeout=TIMEOUT, *,
+        templates=None):
     """Renders template, a name in the folder templates or a path of its own, runs it in build/runs/name and
     returns its figures."""
     if not isinstance(params, Mapping):

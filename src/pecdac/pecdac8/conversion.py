@@ -6,6 +6,7 @@ from ..core.bootsw import NAME as BOOTSW
 from ..core.kit import PREFIX
 from ..core.markdown import failure_section, table
 from . import TEMPLATES, block, weights
+from .sizing import lsb
 
 TEMPLATE = "conversion.sp.j2"
 CORNER = "tt"
@@ -50,10 +51,6 @@ def input_value(text):
     except (TypeError, ValueError) as error:
         raise ConversionError(f"input {text!r} is not a number of LSB") from error
     return guard.number(value, "input", ConversionError)
-
-
-def lsb(vdd, bits):
-    return 2 * vdd / 2 ** bits
 
 
 def mid_code(bits):

@@ -119,7 +119,7 @@ def _widths(sizing, bits):
 
 def _extra(sizing, corner):
     return guard.positive(_field(sizing, ("array", "plates", corner, "extra_ff"), "sizing"),
-                     f"sizing array.plates.{corner}.extra_ff", CrosscheckError)
+                          f"sizing array.plates.{corner}.extra_ff", CrosscheckError)
 
 
 def msb(sizing, inverter, extracted, array_path, corner, root=None, simulate=runner.run):
