@@ -515,6 +515,12 @@ written with it.
      - The command draws from the files it checks, and read_sizing checks
        every stage and width it draws with.
      - tests/pecdac8/test_cli.py and tests/pecdac8/test_block.py
+   * - 4
+     - The LEF gave no pin a direction or use, so its readers took vdd
+       and vss for signal inputs.
+     - minor
+     - The LEF stage sets each port's class and use and reads them back.
+     - tests/pecdac8/test_lef_pins.py
 
 Review of the package split
 ---------------------------

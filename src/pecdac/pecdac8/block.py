@@ -20,6 +20,17 @@ def top_ports(bits):
         + tuple(f"b{bit}" for bit in range(bits - 1, -1, -1))
 
 
+def top_pins(bits):
+    """Each port of the block with the class and use that Magic gives its LEF pin, in Magic's words: the supplies
+    bidirectional (LEF INOUT), VTOPP and VTOPN outputs and every other port an input, as in the port table of
+    doc/pecdac8.md; vdd power, vss ground, the reference, input and top-plate nets analog and the control and code
+    inputs signal."""
+    kinds = {"vdd": ("bidirectional", "power"), "vss": ("bidirectional", "ground"),
+             "vtopp": ("output", "analog"), "vtopn": ("output", "analog"),
+             **{net: ("input", "analog") for net in ("vrefp", "vrefn", "vcm", "vinp", "vinn")}}
+    return {port: kinds.get(port, ("input", "signal")) for port in top_ports(bits)}
+
+
 def read_sizing(path):
     """The widths of build/sizing.json that the block's cells are drawn with, each checked to be a positive
     number."""

@@ -515,12 +515,30 @@ def draw_top(drive_plan, gds_files, folder, gds, drc=False):
     return layout.drc_counts(out, Path(folder) / "draw") if drc else None
 
 
-def write_lef(folder, cell, lef):
+def write_lef(folder, cell, lef, pins):
     """The cell's LEF abstract, by Magic from the cell as its boundary stage saved it: the boundary as its size, each
-    labelled port a pin, and every other shape hidden under obstructions."""
+    labelled port a pin with the class and use that pins maps it to, and every other shape hidden under
+    obstructions. Magic reads each port's class and use back before it writes; a port it does not find, or one that
+    reads back otherwise, fails."""
     lef = Path(lef).resolve()
     lef.unlink(missing_ok=True)
-    layout.magic_command(f"load {cell}\nlef write {lef} -hide\nquit -noprompt\n", Path(folder), "lef")
+    lines = [f"load {cell}", "box values 0 0 0 0"]
+    for port, (kind, use) in pins.items():
+        lines += [f"port {port} class {kind}", f"port {port} use {use}",
+                  f'puts "PORTKIND {port} [port {port} class] [port {port} use]"']
+    lines += [f"lef write {lef} -hide", "quit -noprompt", ""]
+    output = layout.magic_command("\n".join(lines), Path(folder), "lef")
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["PORTKIND"]:
+            if len(words) != 4:
+                raise layout.LayoutError(f"Magic found no class and use in {line!r}")
+            found[words[1]] = (words[2], words[3])
+    wrong = [port for port in pins if found.get(port) != tuple(pins[port])]
+    if wrong:
+        raise layout.LayoutError(f"Magic gave {wrong[0]} of {cell} the class and use {found.get(wrong[0])}, "
+                                 f"not {tuple(pins[wrong[0]])}")
     if not lef.is_file():
         raise layout.LayoutError(f"Magic wrote no {lef}")
     return lef

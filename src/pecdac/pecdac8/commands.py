@@ -62,7 +62,9 @@ def draw_block(arguments):
     plan, _ = blocklayout.draw_drive(sizing, gds[array.CELL], folder / block.DRIVE, gds[block.DRIVE])
     top = folder / f"{block.TOP}.gds"
     blocklayout.draw_top(plan, {name: str(path) for name, path in gds.items()}, folder / block.TOP, top)
-    print(f"wrote {blocklayout.write_lef(folder / block.TOP / 'draw', block.TOP, folder / f'{block.TOP}.lef')}")
+    lef = blocklayout.write_lef(folder / block.TOP / "draw", block.TOP, folder / f"{block.TOP}.lef",
+                                block.top_pins(sizing["bits"]))
+    print(f"wrote {lef}")
     status = 0
     for name, path in [(block.CTRL, gds[block.CTRL]), (block.DRIVE, gds[block.DRIVE]), (block.TOP, top)]:
         print(f"wrote {path}")

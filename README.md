@@ -1,6 +1,6 @@
 # pecdac-sizer
 
-pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. It is drawn whole from five cells: pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset; pecdac8_array, the common-centroid array of 2 x 256 cap_mim_m3_1 units with its dummy ring and guard ring; pecdac8_drive, the bottom-plate inverters between VREFP and VREFN with their code drivers; pecdac8_ctrl, the PD gating of the four boost cells; and the top cell pecdac8, whose LEF abstract the build writes beside its GDS. doc/pecdac8.md describes the block. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it, doc/array.md describes the array, and doc/array_pitch.md and doc/array_weights.md give its measured pitch and extracted bit weights.
+pecdac-sizer sizes, draws and characterises switched-capacitor DACs for SAR converters on SKY130. From a short design file it characterises every candidate device with ngspice at the corners of the specification, applies the settling, mismatch, noise and leakage relations to choose the unit capacitor, the switch widths and the device flavours, renders the schematic netlists from Jinja2 templates, draws each cell in Magic from generated Tcl with the kit's device generators, and runs ngspice benches on the extracted cells. The first block is pecdac8, a differential 8-bit charge-redistribution DAC for 1.2 V. It is drawn whole from five cells: pecdac8_bootsw, the gate-boosted nfet_01v8_lvt switch used for sampling and for the top-plate reset; pecdac8_array, the common-centroid array of 2 x 256 cap_mim_m3_1 units with its dummy ring and guard ring; pecdac8_drive, the bottom-plate inverters between VREFP and VREFN with their code drivers; pecdac8_ctrl, the PD gating of the four boost cells; and the top cell pecdac8, whose LEF abstract, with each pin's direction and use, the build writes beside its GDS. doc/pecdac8.md describes the block. doc/sizing.md gives every chosen value with the relation, the corner and the run that produced it, doc/array.md describes the array, and doc/array_pitch.md and doc/array_weights.md give its measured pitch and extracted bit weights.
 
 ## Set-up
 
