@@ -521,6 +521,12 @@ written with it.
      - minor
      - The LEF stage sets each port's class and use and reads them back.
      - tests/pecdac8/test_lef_pins.py
+   * - 5
+     - doc/pecdac8.md timed the first step from the SAMPLE pin, which
+       the gating cell delays before EN, and claimed no power-down current.
+     - minor
+     - The rule counts from EN; power-down draws leakage (row pd_leakage).
+     - No run yet.
 
 Review of the package split
 ---------------------------

@@ -18,13 +18,13 @@ pecdac8 is a differential 8-bit charge-redistribution DAC for a 2 MS/s SAR conve
 
 ## Operation
 
-A conversion takes 500 ns. RESET is high for 15 ns and brings both top plates to VCM. SAMPLE is then high for 85 ns while the bottom plates sit at mid code (bit 7 high on the P side). After SAMPLE falls the SAR logic steps the code once every 50 ns, and the DAC settles in the first 20 ns of each bit period. Between bursts PD is high, every top-plate switch is open and no static current flows. When PD falls, RESET is held high until the top plates reach VCM, before the first sample.
+A conversion takes 500 ns. RESET is high for 15 ns and brings both top plates to VCM. SAMPLE is then high for 85 ns while the bottom plates sit at mid code (bit 7 high on the P side). After SAMPLE falls the SAR logic steps the code once every 50 ns, and the DAC settles in the first 20 ns of each bit period. Between bursts PD is high, every top-plate switch is open and only device leakage flows, which the specification bounds at tt alone (row pd_leakage). When PD falls, RESET is held high until the top plates reach VCM, before the first sample.
 
 The code timing is part of the interface, because each boosted gate sits up to VDD above its input:
 
 - B must be at mid code no later than the rising edge of RESET and must stay there until SAMPLE has fallen. A code that returns to mid only with SAMPLE pushes a top plate to the far rail after the reset, under a sampling gate at VIN + k·VDD. At ff_hot that is 1.26 V + 0.922 × 1.26 V = 2.42 V over a plate at 0 V (k from the row bootsw_boost).
 - B must return to mid code before PD rises and stay there through the reset that follows PD falling. A code held through power-down steps a leaked top plate to about −VDD/2 at wake, and the reset gate at VCM + k·VDD then stands 2.42 V above it at ff_hot.
-- The first bottom-plate step after a sample may start no earlier than 2 ns after SAMPLE falls through VDD/2. That is the limit of the row bootsw_turnoff, which the extracted cell meets with 1.35 ns at worst (ss_hot, IN at 0). In the same bench a bit-6 step (0.8 pF of the 3.2 pF plate, stepped by VDD) that starts 2 ns after the edge leaves the held plate within 0.0002 LSB of the same step made 20 ns later, at every corner (figure step_error_lsb). The cell as first drawn left up to 20.5 LSB there at ss_cold.
+- The first bottom-plate step after a sample may start no earlier than 2 ns after the boost cells' EN falls through VDD/2. That is the limit of the row bootsw_turnoff, which the extracted cell meets with 1.35 ns at worst (ss_hot, IN at 0). The row's bench drives each cell's EN straight from its SAMPLE source, with no gating cell, and in it a bit-6 step (0.8 pF of the 3.2 pF plate, stepped by VDD) that starts 2 ns after the edge leaves the held plate within 0.0002 LSB of the same step made 20 ns later, at every corner (figure step_error_lsb). The cell as first drawn left up to 20.5 LSB there at ss_cold. In the block, SAMPLE reaches the sampling cells' EN through pecdac8_ctrl (The PD gating), which delays EN behind the SAMPLE pin. A step 2 ns after SAMPLE falls at the pin therefore fails at ss_cold and leaves several tenths of an LSB on the held plates. No run of the extracted block has measured the gap at the pin yet, so this page gives none.
 
 Control inputs are full-swing VDD logic with edges of at most 1 ns. SAMPLE and RESET are never high together.
 
