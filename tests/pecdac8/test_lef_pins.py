@@ -173,6 +173,12 @@ def test_planted_wrong_direction_or_use_fails(name, lines, fault):
     assert fault in pin_faults(read_macro({**GOOD, name: lines}), TABLE)
 
 
+def test_a_direction_inside_a_port_is_not_the_pins():
+    text = "\n".join(["MACRO cell", "  PIN vdd", "    USE POWER ;", "    PORT", "      DIRECTION INOUT ;",
+                      "      LAYER met2 ;", "    END", "  END vdd", "END cell"])
+    assert lef_pins(text, "cell") == {"vdd": {"DIRECTION": None, "USE": "POWER"}}
+
+
 def test_planted_missing_and_extra_pins_fail():
     pins = {name: lines for name, lines in GOOD.items() if name != "b0"}
     pins["b9"] = GOOD["b0"]
@@ -268,6 +274,14 @@ def test_lef_stage_fails_on_a_port_that_magic_does_not_find(monkeypatch, tmp_pat
     kinds = {name: kind for name, kind in block.top_pins(8).items() if name != "b3"}
     monkeypatch.setattr(blocklayout.layout, "magic_command", LefMagic(kinds))
     with pytest.raises(blocklayout.layout.LayoutError, match="no class and use in 'PORTKIND b3"):
+        blocklayout.write_lef(tmp_path, block.TOP, tmp_path / "out.lef", block.top_pins(8))
+
+
+def test_lef_stage_fails_on_a_port_with_no_read_back(monkeypatch, tmp_path):
+    def magic(script, folder, stage=None):
+        return "".join(line + "\n" for line in LefMagic()(script, folder, stage).splitlines() if " b3 " not in line)
+    monkeypatch.setattr(blocklayout.layout, "magic_command", magic)
+    with pytest.raises(blocklayout.layout.LayoutError, match="gave b3 of pecdac8 the class and use None"):
         blocklayout.write_lef(tmp_path, block.TOP, tmp_path / "out.lef", block.top_pins(8))
 
 
